@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the specification, and a second time later
+from the pins and the sequences. Each finding was worked as a concrete case. The table keeps the failing case,
+how bad it was, the fix that is now in the design, and the run that shows the fix. Where that run does not
+exist yet, the last column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - DR1
+     - One reference net fed all 16 CLSA reference gates. Each 1/0.5 input draws about 3 fC when SEN fires,
+       so REF (60 fF) dropped about 0.46 V against 0.09 V on a matchline, and every one-bit miss read as a match.
+     - fatal
+     - The reference net is eight replica lines of twice a matchline's capacitance, one miss each, joined.
+       It carries 16 reference gates on 16 matchline capacitances, so its kick per unit capacitance is a
+       matchline's.
+     - ``sense`` bench (``kick_mv`` beside the margins, all 16 rows loaded) and the function rows.
+   * - DR2
+     - At 0.42/0.15 the pair sigma is 78 mV and at 1/0.15 it is 29 mV. Packets that stop a body below 0.25 V at
+       ff_hot leave only about 45 mV of gate-referred range at ss_cold, too little for such a pair.
+     - serious
+     - Input pair of at least W/L = 1/0.5 (about 10 mV). Step count and packet share set at ff_hot; trim range of
+       at least 3.5 sigma at ss_cold.
+     - ``offset`` bench: ``offset_sigma``, ``offset_cut``, ``body_bias_high``.
+   * - DR3
+     - Packets gated by CLSA outputs that precharge high whenever SEN is low were dumped on both sides at each
+       reset, and a CHG overlap drove a body to the rail.
+     - fatal
+     - Fixed event order in each TRAIN cycle, with the STEP pulse nested inside SEN and the output precharge
+       following SEN.
+     - ``offset`` bench, driven by the controller through d_cosim and the product's step pulse generator.
+   * - DR4
+     - A packet parked near VDD leaked into its body through one off nfet, so a stopped clock took the bodies
+       past +0.3 V in about 0.35 ms.
+     - serious
+     - Packets parked at VSS outside TRAIN; CHG only inside it; every switch on a body leads toward VSS.
+     - Retention run at ff_hot with the clock stopped for 100 us (``make retention``, outside CI).
+   * - DR5
+     - TSTROBE drove the MATCH latches, so MATCH read 0xFFFF after each training.
+     - serious
+     - The MATCH latches are enabled by the search clock only.
+     - ``search`` bench: a periodic training between two searches, where any MATCH change is an error.
+   * - DR6
+     - With TEST_REF high the test gate held REF toward VREF_EXT during TRAIN, so training trimmed against the
+       tester.
+     - serious
+     - The gate is off from the start of DISCHARGE to the end of TRAIN and REF is precharged then (see SR3).
+     - Test-mode deck with a training inside a sweep: not built yet (pending).
+   * - DR7
+     - READY fell at the edge that started DISCHARGE, so a request at that edge was both taken and dropped.
+     - serious
+     - READY falls one cycle before a training, and a request is taken only if READY was high in the cycle
+       before its edge.
+     - ``search`` bench (requests around the periodic training); the logic bench holding SEARCH across a
+       training start is not built yet (pending).
+   * - DR8
+     - A trimmed body at 0.25 V forward-biases its device's junctions while source and drain sit near VSS after
+       a strobe, giving 11 mV of differential droop in 10 us at 37% duty.
+     - minor
+     - SEN is a self-timed pulse of about 1.2 ns in search cycles, and the stored bias stays below 0.25 V.
+     - ``offset`` bench: 10 us of 125 MHz search strobes before the ramp.
+   * - DR9
+     - The whole-macro search bench might take 25 to 50 minutes a corner, past the default run limit.
+     - serious
+     - One search cycle is timed first; keys do double duty; only the measured nets are saved; the bench's
+       minutes follow the measurement.
+     - Per-bench CPU time in the README.
+   * - SR1
+     - KEY, ADDR and write data were not latched. A host that moves its bus just after the clock edge
+       overwrote a second entry, or raised opposite search lines and discharged a matching line.
+     - serious
+     - Latches transparent while CLK is low hold KEY, KMASK, ADDR, WDATA, WMASK and the request qualifiers.
+       Setup and hold are specified at the rising edge.
+     - ``search`` bench: every input moves 0.5 ns after the rising edge.
+   * - SR2
+     - The controller's period put the second training right before the offset ramp, so the 10 us retention
+       was never measured.
+     - serious
+     - The offset bench builds the controller with a period of 1600 cycles, starts its TRAIN_OFF half with
+       RST_N, and prints the trainings that start between the first one and the end of the ramp.
+     - ``offset`` bench and the project's row ``offset_no_stray_training``.
+   * - SR3
+     - A test-mode search taken in the cycle where READY falls lost VREF_EXT, because the gate followed READY,
+       and all rows reported a match.
+     - serious
+     - The test gate enable is TEST_REF gated off from the start of DISCHARGE to the end of TRAIN (and during
+       self-test), not READY.
+     - Controller logic; the test-mode deck is not built yet (pending).
+   * - DR10
+     - The packet reached the body through two series nfets, gated by STEP and by the side's output. On the
+       winning side STEP charged the node between them, and the next output precharge passed that charge to
+       the body, so training moved both bodies and a trained offset came out larger than an untrained one.
+     - serious
+     - One share switch per side, gated by a local AND of STEP and the side's output. This was found by
+       simulation while the slice was built, not by the reviews.
+     - ``offset`` bench: ``offset_sigma`` and ``offset_cut``.
+
+The second review's three cases are taken as follows. SR1 is fixed in the controller's input latches and
+exercised by the search bench. SR2 is fixed in the offset bench, with its own row. SR3 is fixed in the
+controller; the test-mode deck that would show it is not built yet.

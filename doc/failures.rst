@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each failure met while building the macro, with its cause and the fix now in the design. Runs are schematic
+simulations unless a note says otherwise.
+
+Matchline level depended on the previous search
+   With the search-line device next to the matchline (ML, SL, data, VSS), a full match right after a miss on
+   the same row sat 70 mV low at tt (1.733 V against 1.818 V). The stack nodes drained by the earlier miss
+   shared charge with the line. The stacks are now ML, data, SL, VSS, and the match level stays at 1.818 V
+   whatever came before.
+
+Reference lines lighter than two matchlines
+   With one keeper per reference line, a line had 1.81 times a matchline's capacitance, and REF fell 60% of
+   the way to a one-bit miss. The long keeper gate adds about 5 fF, so each reference line now carries two
+   keepers, which gives exactly 2.00 times (78.9 fF against 39.4 fF at tt).
+
+Strobe late with a third-size timing line
+   The strobe path behind the timing line's trip inverter takes 150 to 230 ps, while a one-bit miss falls about
+   2.7 V/ns at tt. With a timing line of a third of a matchline the strobe came 390 ps after the search line.
+   The timing line is now about a fifth of a matchline and its trip inverter is skewed high (313 ps at tt).
+
+Packet charge leaked onto the winning body
+   The packet reached the body through two series nfets, one gated by STEP and one by the side's output. On
+   the winning side STEP still charged the node between them from the packet, and the next output precharge
+   turned the output switch on and dumped that charge onto the body. Training then moved both bodies and left
+   a larger offset than no training (42.9 mV against 26.4 mV on one tt sample). The packet now shares with the
+   body through one switch gated by a local AND of STEP and the side's output.
+
+Controller outputs one nanosecond late
+   d_cosim delays each output by 1 ns unless told otherwise, which shifted every strobe and precharge 1 ns
+   after CLK. The benches set ``delay=10p`` on the controller's model, and the bridges have 10 ps delays.
+
+Array storage cells without a supply
+   The array subcircuit listed VDD and VSS last among its 130 ports. In ngspice its cells then powered up with
+   both storage nodes near 0.1 V, and a written 1 stayed at the access device's VDD - Vt (1.03 V at tt). The
+   compare stacks ran at about a quarter of their current, so one- and two-bit misses stayed above REF and read
+   as matches (72 wrong bits at tt). A 4 x 16 array failed the same way and a 16 x 4 array did not. The cause
+   inside ngspice was not found; with the supplies first on the line the cells power up and write at full rail.
+
+Bodies drifting during search strobes
+   With the kit's p-well to deep n-well diode on a body, the body fell from 0.27 V to 0.12 V in 800 ns with no
+   signal at all: in a transient the diode drew a reverse current near 1 uA above about 1 V of reverse bias,
+   while the operating point showed none. The body nodes now carry the junction's capacitance (7 fF, from an AC
+   run of the diode) as a capacitor, and the missing leakage is listed as open.
+
+Preloaded benches stuck at the operating point
+   The sense and energy benches preload the array with .ic. The operating point through 2,000 latched storage
+   nodes had not finished after 10 minutes, so these benches start from the initial conditions (uic).
+
+Offsets read as invalid near the trip point
+   Near its trip point the losing output of a CLSA dips to about 0.85 V before the latch resolves, which the
+   first offset measurement took as a second decision. A side now counts as fallen below VDD/4. At ss_cold one
+   strobe of a ramp can stay undecided for the whole SEN pulse; such a strobe is skipped, and a ramp with more
+   than two is void.
+
+Whole-macro runs killed for memory
+   Each whole-macro run holds about 5.5 GB, because ngspice keeps the kit's model bins for every transistor
+   (about 770 kB each). With eight runs at once the machine ran out of memory and four search corners were
+   killed. A swap file did not help, since the runs kept touching those pages. CI now gives signoff only as
+   many CPUs as memory holds.
+
+Search bench too long for CI
+   The first whole search bench, with the product's 42-cycle trainings and a ``.tran`` step of 20 ps, would
+   have run for hours. ngspice caps its internal step at the ``.tran`` step, which cost a factor of six on
+   the array alone; the benches now give 0.2 ns and leave the rest to the truncation-error control. The
+   benches' controller build keeps the training sequence but with four steps a phase, which brought the
+   search bench to 71 cycles and 29 minutes at tt.
+
+Controller co-simulation stopped at tt
+   The final search bench at tt stopped at 288 ns with "time reversal in Icarus Shim VPI" from d_cosim, after
+   several "XSPICE time is behind vtime" warnings. The same deck ran through at fs_hot and sf_hot. The
+   controller's 10 ps output delay is the suspect, since a 1 ns delay never showed it; no fix has been tried.
+
+Miss outputs stalling at sf_hot
+   At sf_hot and ss_cold the CLSA resolves every row correctly, but the falling output of a missing row stops near 0.5 V,
+   because its pull-down runs through the REF-side input device while REF itself falls toward 0.8 V. The
+   match latch still reads it, but the output never reaches 90% of its swing, so the search delay is
+   undefined there. An earlier strobe or a footed latch would fix it; neither has been tried.

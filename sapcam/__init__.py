@@ -1,0 +1,1 @@
+"""Behavioural model, test pattern and waveform measurements of the Sapcam macro."""

@@ -1,0 +1,317 @@
+"""Test pattern of the search bench and its stimulus for ngspice."""
+
+import argparse
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .tcam import ENTRIES, FULL, WIDTH, Tcam
+
+PERIOD_NS = 8.0
+FIRST_EDGE_NS = 16.0      # VDD has settled by then
+VDD_RAMP_NS = 10.0
+EDGE_NS = 0.1
+HOLD_NS = 0.5             # inputs move this long after the rising edge
+SAMPLE_BEFORE_EDGE_NS = 0.3
+SOURCE_OHMS = 500         # driving gate of the host bus
+
+# CONTROLLER SCHEDULE
+RESET_RELEASE_EDGE = 3    # RST_N rises in the low phase before this edge
+SYNC_EDGES = 2            # reset synchroniser depth
+# The whole-macro benches run a controller build with a 41-cycle period and four steps a phase.
+PHASE_CYCLES = 4
+TRAINING_CYCLES = 2 + 2 * PHASE_CYCLES
+MARGIN_CYCLES = 2
+SEARCH_PERIOD = 41
+
+BUS_PINS = {"key": WIDTH, "kmask": WIDTH, "addr": 4, "wdata": WIDTH, "wmask": WIDTH}
+
+
+@dataclass
+class Operation:
+    kind: str             # write, search, write_search
+    address: int = 0
+    value: int = 0
+    mask: int = 0
+    note: str = ""
+
+
+@dataclass
+class Schedule:
+    edges: dict = field(default_factory=dict)   # edge index -> Operation
+    last_edge: int = 0
+    trainings: list = field(default_factory=list)
+    train_off: bool = False
+    vdd_ramp: bool = True     # else VDD is up before the run starts, as a preload needs
+
+
+def entries():
+    """Sixteen distinct entries; neighbours differ in one cared bit, two X bits each."""
+    base = 0xA5C3
+    table = []
+    for row in range(ENTRIES):
+        value = base ^ ((1 << row) - 1)
+        mask = (1 << ((row + 5) % WIDTH)) | (1 << ((row + 11) % WIDTH))
+        table.append((value, mask))
+    return table
+
+
+def operations():
+    """Writes, then full-match keys (each a one-bit miss of its neighbours), one extra miss and wildcards."""
+    table = entries()
+    writes = []
+    for row, (value, mask) in enumerate(table):
+        writes.append(Operation("write", row, value, mask, f"entry {row}"))
+    # SEARCH with WRITE performs the write alone and leaves MATCH as it was
+    writes[-1].kind = "write_search"
+
+    searches = []
+    for row, (value, _) in enumerate(table):
+        note = f"full match {row}" + (f", one-bit miss {row + 1} at bit {row}" if row < ENTRIES - 1 else "")
+        searches.append(Operation("search", 0, value, 0, note))
+    value0 = table[0][0]
+    searches.append(Operation("search", 0, value0 ^ (1 << (WIDTH - 1)), 0, "one-bit miss 0 at bit 15"))
+    for first in range(0, ENTRIES, 4):
+        wildcard = ((1 << 4) - 1) << first
+        searches.append(Operation("search", 0, table[first][0], wildcard, f"wildcard bits {first}..{first + 3}"))
+    return writes, searches
+
+
+def schedule(period=SEARCH_PERIOD):
+    writes, searches = operations()
+    first_training = RESET_RELEASE_EDGE + SYNC_EDGES
+    second_training = first_training + period
+    plan = Schedule(trainings=[first_training, second_training])
+
+    # READY is low in the cycle before a training, so the last request sits two edges ahead of it
+    edge = first_training + TRAINING_CYCLES + MARGIN_CYCLES + 1
+    slots = second_training - MARGIN_CYCLES - edge
+    before = slots - len(writes)
+    if before < 1 or before >= len(searches):
+        raise ValueError(f"period {period} leaves {slots} request slots before the training")
+    for op in writes + searches[:before]:
+        plan.edges[edge] = op
+        edge += 1
+
+    edge = second_training + TRAINING_CYCLES + MARGIN_CYCLES + 1
+    for op in searches[before:]:
+        plan.edges[edge] = op
+        edge += 1
+    plan.last_edge = edge + 1
+    return plan
+
+
+def edge_time(edge):
+    return FIRST_EDGE_NS + PERIOD_NS * edge
+
+
+def expected(plan, preloaded=None):
+    """Match vector after every cycle, from the behavioural TCAM."""
+    tcam = Tcam()
+    for row, (value, mask) in enumerate(preloaded or []):
+        tcam.write(row, value, mask)
+    match = 0
+    cycles = []
+    for edge in range(plan.last_edge):
+        op = plan.edges.get(edge)
+        if op is not None:
+            if op.kind in ("write", "write_search"):
+                tcam.write(op.address, op.value, op.mask)
+            else:
+                match = tcam.search(op.value, op.mask)
+        cycles.append(match)
+    return cycles
+
+
+class Waveform:
+    """Piecewise-linear logic waveform with fixed edges."""
+
+    def __init__(self, initial=0):
+        self.points = [(0.0, initial)]
+
+    def set(self, time_ns, level):
+        last_time, last_level = self.points[-1]
+        if level == last_level:
+            return
+        if time_ns <= last_time:
+            raise ValueError("edges out of order")
+        self.points.append((time_ns, last_level))
+        self.points.append((time_ns + EDGE_NS, level))
+
+    def spice(self):
+        words = []
+        for time_ns, level in self.points:
+            words.append(f"{time_ns:.3f}n {'{vdd}' if level else '0'}")
+        lines = []
+        for start in range(0, len(words), 6):
+            lines.append("+ " + " ".join(words[start:start + 6]))
+        return lines
+
+
+def waveforms(plan):
+    waves = {"clk": Waveform(), "rst_n": Waveform(), "search": Waveform(), "write": Waveform(),
+             "train_off": Waveform(int(plan.train_off))}
+    for pin, width in BUS_PINS.items():
+        for bit in range(width):
+            waves[f"{pin}{bit}"] = Waveform()
+
+    for edge in range(plan.last_edge + 1):
+        rise = edge_time(edge)
+        waves["clk"].set(rise, 1)
+        waves["clk"].set(rise + PERIOD_NS / 2, 0)
+    waves["rst_n"].set(edge_time(RESET_RELEASE_EDGE) - PERIOD_NS / 4, 1)
+
+    for edge in range(plan.last_edge):
+        op = plan.edges.get(edge)
+        when = edge_time(edge - 1) + HOLD_NS
+        if op is None:
+            waves["search"].set(when, 0)
+            waves["write"].set(when, 0)
+            continue
+        waves["search"].set(when, int(op.kind in ("search", "write_search")))
+        waves["write"].set(when, int(op.kind in ("write", "write_search")))
+        if op.kind == "search":
+            fields = {"key": op.value, "kmask": op.mask}
+        else:
+            fields = {"addr": op.address, "wdata": op.value, "wmask": op.mask}
+        for pin, word in fields.items():
+            for bit in range(BUS_PINS[pin]):
+                waves[f"{pin}{bit}"].set(when, (word >> bit) & 1)
+    return waves
+
+
+def stimulus(plan):
+    lines = ["* Stimulus written by sapcam/pattern.py"]
+    if plan.vdd_ramp:
+        lines.append(f"v_supply vdd_drive 0 pwl(0 0 {VDD_RAMP_NS:g}n {{vdd}})")
+    else:
+        lines.append("v_supply vdd_drive 0 {vdd}")
+    lines.append("r_supply vdd_drive vdd 0.1")
+    for name, wave in waveforms(plan).items():
+        lines.append(f"v_{name} {name}_drive 0 pwl(")
+        lines.extend(wave.spice())
+        lines.append("+ )")
+        lines.append(f"r_{name} {name}_drive {name} {SOURCE_OHMS}")
+    last = max(plan.edges)
+    lines.append(f".param last_cycle_start={edge_time(last):.3f}n last_cycle_stop={edge_time(last + 1):.3f}n")
+    lines.append(f".param tstop={edge_time(plan.last_edge) + 1:.1f}n")
+    return "\n".join(lines) + "\n"
+
+
+def saves(prefix="xmacro."):
+    """Nets that the search and sense checks read."""
+    nets = ["vdd", "clk", "ready", f"{prefix}sen", f"{prefix}ref", f"{prefix}pre_b", f"{prefix}sclk"]
+    nets += [f"match{bit}" for bit in range(WIDTH)]
+    for name in ("sl", "slb"):
+        nets += [f"{prefix}{name}{bit}" for bit in range(WIDTH)]
+    for name in ("ml", "out", "outb"):
+        nets += [f"{prefix}{name}{row}" for row in range(ENTRIES)]
+    # one written cell and its word and bit lines, for write debugging
+    nets += [f"{prefix}wl0", f"{prefix}wl1", f"{prefix}bl0_0", f"{prefix}blb0_0", f"{prefix}wclk"]
+    nets += [f"{prefix}xarray.x1_0.{node}" for node in ("d0", "d0b", "d1", "d1b")]
+    lines = ["* Saved nets, written by sapcam/pattern.py"]
+    for start in range(0, len(nets), 8):
+        lines.append(".save " + " ".join(f"v({net})" for net in nets[start:start + 8]))
+    return "\n".join(lines) + "\n"
+
+
+def preload(table, prefix="xmacro.xarray"):
+    """Initial conditions that store each (value, mask) entry in its row without writes."""
+    lines = ["* Preloaded entries, written by sapcam/pattern.py"]
+    for row, (value, mask) in enumerate(table):
+        words = []
+        for column in range(WIDTH):
+            cared = not (mask >> column) & 1
+            bit = (value >> column) & 1
+            d0 = cared and not bit
+            d1 = cared and bit
+            cell = f"{prefix}.x{row}_{column}"
+            for node, level in (("d0", d0), ("d0b", not d0), ("d1", d1), ("d1b", not d1)):
+                words.append(f"v({cell}.{node})={'{vdd}' if level else '0'}")
+        for start in range(0, len(words), 4):
+            lines.append(".ic " + " ".join(words[start:start + 4]))
+    return "\n".join(lines) + "\n"
+
+
+SENSE_KEY = 0x5A96
+
+
+def sense_entries():
+    """Rows 0 to 7 match the key, rows 8 to 15 miss it in one bit, each in a different column."""
+    table = []
+    for row in range(ENTRIES):
+        mask = 1 << ((row * 5 + 3) % WIDTH) if row < 8 else 0
+        value = SENSE_KEY if row < 8 else SENSE_KEY ^ (1 << (2 * (row - 8) + 1))
+        table.append((value, mask))
+    return table
+
+
+def sense_plan():
+    """Reset with TRAIN_OFF, so the macro is ready after DISCHARGE, then one mixed search."""
+    start = RESET_RELEASE_EDGE + SYNC_EDGES + 2 + MARGIN_CYCLES + 1
+    plan = Schedule(trainings=[RESET_RELEASE_EDGE + SYNC_EDGES], train_off=True, vdd_ramp=False)
+    plan.edges[start] = Operation("search", 0, SENSE_KEY, 0, "eight full matches, eight one-bit misses")
+    plan.last_edge = start + 1
+    return plan
+
+
+def energy_key():
+    return (~entries()[0][0]) & FULL
+
+
+def energy_plan(count=3):
+    """Power-up training, then all-miss searches back to back."""
+    first = RESET_RELEASE_EDGE + SYNC_EDGES
+    start = first + TRAINING_CYCLES + MARGIN_CYCLES + 1
+    plan = Schedule(trainings=[first], vdd_ramp=False)
+    for index in range(count):
+        plan.edges[start + index] = Operation("search", 0, energy_key(), 0, "all-miss key")
+    plan.last_edge = start + count
+    return plan
+
+
+def description(plan, preloaded=None):
+    vectors = expected(plan, preloaded)
+    ops = []
+    for edge in sorted(plan.edges):
+        op = plan.edges[edge]
+        ops.append({"edge": edge, "kind": op.kind, "address": op.address, "value": op.value,
+                    "mask": op.mask, "note": op.note})
+    return {
+        "period_ns": PERIOD_NS,
+        "first_edge_ns": FIRST_EDGE_NS,
+        "sample_before_edge_ns": SAMPLE_BEFORE_EDGE_NS,
+        "trainings": plan.trainings,
+        "last_edge": plan.last_edge,
+        "operations": ops,
+        "match_after_cycle": vectors,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, required=True, help="folder for the stimulus and the expected vectors")
+    parser.add_argument("--period", type=int, default=SEARCH_PERIOD)
+    args = parser.parse_args(argv)
+    args.out.mkdir(parents=True, exist_ok=True)
+    plan = schedule(args.period)
+    (args.out / "search_stimulus.spice").write_text(stimulus(plan))
+    (args.out / "search_expected.json").write_text(json.dumps(description(plan), indent=1) + "\n")
+
+    (args.out / "saves.spice").write_text(saves())
+
+    plan = sense_plan()
+    (args.out / "sense_stimulus.spice").write_text(stimulus(plan))
+    (args.out / "sense_preload.spice").write_text(preload(sense_entries()))
+    sense = description(plan, sense_entries())
+    (args.out / "sense_expected.json").write_text(json.dumps(sense, indent=1) + "\n")
+
+    plan = energy_plan()
+    (args.out / "energy_stimulus.spice").write_text(stimulus(plan))
+    (args.out / "energy_preload.spice").write_text(preload(entries()))
+    energy = description(plan, entries())
+    (args.out / "energy_expected.json").write_text(json.dumps(energy, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    main()

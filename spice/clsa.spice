@@ -1,0 +1,69 @@
+* CURRENT-LATCH SENSE AMPLIFIER WITH BODY TRIM
+
+.subckt clsa ML REF SEN DIS CHG PARK STEP_REF STEP_ML OUT OUTB VDD VSS
+
+* INPUT PAIR
+* Each device sits alone in an isolated p-well over the shared deep n-well, so its p-well is its body node.
+xin_ref xref REF tail body_ref sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 mV pair sigma; the trim range covers 3.5 sigma
+xin_ml xml ML tail body_ml sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xin_ref
+
+* TAIL
+xtail tail SEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pair width, so the pair sets the current
+
+* LATCH
+xlatch_nref OUT OUTB xref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the pair width
+xlatch_nml OUTB OUT xml VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xlatch_nref
+xlatch_pref OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the losing side high
+xlatch_pml OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xlatch_pref
+
+* OUTPUT PRECHARGE
+xpre_ref OUT SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores OUT within the 4 ns low phase
+xpre_ml OUTB SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xpre_ref
+
+* PACKET CHARGE ENABLE
+xchg_p chg_b CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two packet pfet gates
+xchg_n chg_b CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; drives two packet pfet gates
+
+* REF SIDE TRIM
+xpkt_ref_chg pkt_ref chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; 1 fF to charge in 4 ns
+xpkt_ref_park pkt_ref PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.8 as=0.1218 pd=3.6 ps=1.42 $ minimum; its drain is drawn as the packet diffusion
+xshare_ref pkt_ref share_ref body_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
+* A single switch gated by STEP AND the side's output. Two switches in series left a node between them
+* that the packet charged on the winning side and the next precharge dumped onto its body.
+xand_ref_pa nand_ref STEP_REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
+xand_ref_pb nand_ref OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
+xand_ref_na nand_ref STEP_REF and_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
+xand_ref_nb and_ref OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ small load on the latch output
+xand_ref_ip share_ref nand_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xand_ref_in share_ref nand_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdis_ref body_ref DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcap_ref body_ref VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 170 packets keep the body below 0.25 V at ff_hot
+* The kit's pw2dn card draws a spurious 1 uA reverse current in ngspice transients above about 1 V of
+* reverse bias, which walked the floating body by tens of mV a microsecond, and its saturation current
+* scales to nothing at this area. The well junction is therefore its capacitance at 1.5 V of reverse
+* bias, taken from an AC run of that card.
+cwell_ref body_ref VDD 7f $ 4.0 x 3.0 um isolated p-well over deep n-well
+
+* ML SIDE TRIM
+xpkt_ml_chg pkt_ml chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; 1 fF to charge in 4 ns
+xpkt_ml_park pkt_ml PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.8 as=0.1218 pd=3.6 ps=1.42 $ minimum; its drain is drawn as the packet diffusion
+xshare_ml pkt_ml share_ml body_ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
+* A single switch gated by STEP AND the side's output. Two switches in series left a node between them
+* that the packet charged on the winning side and the next precharge dumped onto its body.
+xand_ml_pa nand_ml STEP_ML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
+xand_ml_pb nand_ml OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ minimum
+xand_ml_na nand_ml STEP_ML and_ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum
+xand_ml_nb and_ml OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ small load on the latch output
+xand_ml_ip share_ml nand_ml VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xand_ml_in share_ml nand_ml VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xdis_ml body_ml DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xdis_ref
+xcap_ml body_ml VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+cwell_ml body_ml VDD 7f
+
+* WIRE LOAD
+cw_out OUT VSS 1.5f $ 10 um of met1 to the row latch and the trim gate
+cw_outb OUTB VSS 1.5f $ 10 um of met1
+cw_body_ref body_ref VSS 0.6f $ 4 um of met1 to the capacitor above the pair
+cw_body_ml body_ml VSS 0.6f $ 4 um of met1
+
+.ends clsa

@@ -1,0 +1,97 @@
+.subckt replica SLR_IN TEST_REF PRE_B REF SEN TSTROBE VDD VSS
+
+* REPLICA SEARCH LINE
+* One driver with a real search line's load: nine miss gates, seven dummy gates and 64 um of wire.
+xdrv SLR_IN slr VDD VSS sl_driver
+cslr slr VSS 9.6f $ 64 um of met1 column
+xgd0 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
+xgd1 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
+xgd2 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
+xgd3 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
+xgd4 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
+xgd5 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
+xgd6 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
+
+* TEST MODE ENABLE
+xtep test_b TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives eight static gates
+xten test_b TEST_REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives eight static gates
+
+* REFERENCE LINES
+xref0 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref1 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref2 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref3 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref4 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref5 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref6 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref7 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+
+* TIMING LINE
+* The line is about a fifth of a matchline and trips early, because the strobe path behind it takes
+* about as long again as the trip itself.
+xtpre tl PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xtmd  tl VDD tmid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ same stack as a cell miss
+xtms  tmid slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ same stack as a cell miss
+* Two cared-on and two cared-off stacks are lumped into one wide pair each, with their summed width, areas and perimeters.
+xton  tl VDD ton VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42 $ two stacks, data on
+xtons ton VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two stacks, data on
+xtof  tl VSS tof VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.84 ps=1.42 $ two stacks, data off
+xtofs tof VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two stacks, data off
+ctl tl VSS 3f $ 20 um of met1
+
+* STROBE PULSE
+xtrp fire tl VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point above VDD/2
+xtrn fire tl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip point above VDD/2
+xdlp dly1 fire VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the delay line off the strobe path
+xdln dly1 fire VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the delay line off the strobe path
+xdl1 dly1 dly2 VDD VSS replica_delay
+xdl2 dly2 dly3 VDD VSS replica_delay
+xdl3 dly3 dly4 VDD VSS replica_delay
+xdl4 dly4 ended VDD VSS replica_delay
+
+* STROBE OR TRAIN STROBE
+xaon1 senb fire    nx  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=1.79 $ series pair, fan-out 3 into the buffer
+xaon2 nx   ended   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ series pair, fan-out 3 into the buffer
+xaon3 senb TSTROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ training edge is not critical
+xaop1 py   TSTROBE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ series with the pair below
+xaop2 senb fire    py  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ ends the strobe
+xaop3 senb ended   py  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ ends the strobe
+
+* SENSE ENABLE BUFFER
+xsbp SEN senb VDD VDD sky130_fd_pr__pfet_01v8 w=9.0 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fan-out 6 into 16 sense amplifiers and 70 um
+xsbn SEN senb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fan-out 6 into 16 sense amplifiers and 70 um
+
+.ends replica
+
+.subckt replica_line REF SLR PRE_B TEST_REF TEST_B VDD VSS
+
+* PRECHARGE AND KEEPERS
+* All hang from a header that TEST_REF opens, so the tester's source alone sets REF in test mode.
+xhdr  hdr TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the precharge, little drop
+xpre  REF PRE_B hdr VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two matchline precharges, same kick per fF
+xsna  fba REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ml_keeper
+xspa  fba REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ml_keeper
+xkpa  REF fba hdr VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ml_keeper
+* The second keeper matters for its gate capacitance, about 5 fF through its long gate.
+xsnb  fbb REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ml_keeper
+xspb  fbb REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ml_keeper
+xkpb  REF fbb hdr VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ml_keeper
+
+* REFERENCE MISS
+xmd REF TEST_B mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ same stack as a cell miss
+xms mid SLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ same stack as a cell miss
+
+* DUMMY STACKS
+* Two matchlines' stacks less the miss, lumped into one wide pair per data state with their summed width, areas and perimeters.
+xon  REF VDD son VSS sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.7758 as=1.8879 pd=44.02 ps=22.01 $ 31 stacks, data on
+xons son VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=1.8879 as=3.7758 pd=22.01 ps=44.02 $ 31 stacks, data on
+xof  REF VSS sof VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=1.9488 pd=45.44 ps=22.72 $ 32 stacks, data off
+xofs sof VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=1.9488 as=3.8976 pd=22.72 ps=45.44 $ 32 stacks, data off
+cwire REF VSS 36f $ two 120 um matchline runs of met1
+
+.ends replica_line
+
+.subckt replica_delay IN OUT VDD VSS
+xp OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, four stages set the strobe width
+xn OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, four stages set the strobe width
+.ends replica_delay

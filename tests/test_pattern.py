@@ -1,0 +1,78 @@
+import pytest
+
+from sapcam import pattern
+from sapcam.tcam import ENTRIES, FULL, Tcam
+
+
+def searched(plan):
+    return [op for _, op in sorted(plan.edges.items()) if op.kind == "search"]
+
+
+def test_every_entry_gets_full_match_one_bit_miss_and_wildcard():
+    plan = pattern.schedule()
+    table = pattern.entries()
+    tcam = Tcam()
+    for row, (value, mask) in enumerate(table):
+        tcam.write(row, value, mask)
+    full, one_miss, wildcard = set(), {}, set()
+    for op in searched(plan):
+        for row, entry in enumerate(tcam.entries):
+            if entry.matches(op.value, op.mask):
+                (wildcard if op.mask else full).add(row)
+            elif op.mask == 0 and entry.misses(op.value) == 1:
+                bit = ((entry.value ^ op.value) & ~entry.mask & FULL).bit_length() - 1
+                one_miss.setdefault(row, set()).add(bit)
+    assert full == set(range(ENTRIES))
+    assert wildcard == set(range(ENTRIES))
+    assert set(one_miss) == set(range(ENTRIES))
+    # a different bit in each row: row r misses on bit r - 1, row 0 on bit 15
+    chosen = {row: (row - 1) % ENTRIES for row in range(ENTRIES)}
+    assert all(chosen[row] in one_miss[row] for row in range(ENTRIES))
+    assert len(set(chosen.values())) == ENTRIES
+
+
+def test_entries_are_distinct_with_x_bits():
+    table = pattern.entries()
+    assert len(set(table)) == ENTRIES
+    assert all(bin(mask).count("1") == 2 for _, mask in table)
+
+
+def test_requests_avoid_training_windows():
+    plan = pattern.schedule()
+    for start in plan.trainings:
+        for edge in plan.edges:
+            assert not start - 1 <= edge <= start + pattern.TRAINING_CYCLES, edge
+    edges = sorted(plan.edges)
+    searches = [edge for edge in edges if plan.edges[edge].kind == "search"]
+    second = plan.trainings[1]
+    assert any(edge < second for edge in searches) and any(edge > second for edge in searches)
+
+
+def test_expected_vector_holds_between_searches():
+    plan = pattern.schedule()
+    vectors = pattern.expected(plan)
+    write_search = [edge for edge, op in plan.edges.items() if op.kind == "write_search"]
+    assert write_search and vectors[write_search[0]] == vectors[write_search[0] - 1]
+    first_search = min(edge for edge, op in plan.edges.items() if op.kind == "search")
+    assert vectors[first_search] == 0b1
+
+
+def test_inputs_change_just_after_the_edge():
+    plan = pattern.schedule()
+    waves = pattern.waveforms(plan)
+    edge = min(plan.edges)
+    rise = pattern.edge_time(edge - 1)
+    times = [t for t, _ in waves["write"].points]
+    assert pytest.approx(rise + pattern.HOLD_NS) in times
+
+
+def test_short_period_is_refused():
+    with pytest.raises(ValueError):
+        pattern.schedule(period=30)
+
+
+def test_waveform_rejects_edges_out_of_order():
+    wave = pattern.Waveform()
+    wave.set(5.0, 1)
+    with pytest.raises(ValueError):
+        wave.set(4.0, 0)

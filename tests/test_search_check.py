@@ -1,0 +1,105 @@
+import numpy as np
+import pytest
+
+from sapcam import search_check
+
+VDD = 1.8
+PERIOD = 8e-9
+FIRST = 16e-9
+
+
+def edge(index):
+    return FIRST + PERIOD * index
+
+
+def step(time, at, rising):
+    share = np.clip((time - at) / 50e-12, 0, 1)
+    return VDD * (share if rising else 1 - share)
+
+
+def build(delays, match_after, sl_rise=0.3e-9, change_at=None):
+    """Two searches at edges 2 and 3; delays[search][row] is the CLSA fall after the search-line edge."""
+    time = np.arange(0, edge(5), 10e-12)
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    searches = [2, 3]
+    for bit in range(16):
+        line = np.zeros_like(time)
+        for cycle in searches:
+            line += step(time, edge(cycle) + sl_rise, True) - step(time, edge(cycle) + 4e-9, True)
+        vectors[f"v(xmacro.sl{bit})"] = line
+        vectors[f"v(xmacro.slb{bit})"] = np.zeros_like(time)
+    for row in range(16):
+        out = np.full_like(time, VDD)
+        outb = np.full_like(time, VDD)
+        for index, cycle in enumerate(searches):
+            fall = edge(cycle) + sl_rise + delays[index][row]
+            target = outb if (match_after[index] >> row) & 1 else out
+            target -= step(time, fall, True) - step(time, fall + 1e-9, True)
+        vectors[f"v(xmacro.out{row})"] = out
+        vectors[f"v(xmacro.outb{row})"] = outb
+        level = np.zeros_like(time)
+        previous = 0
+        for index, cycle in enumerate(searches):
+            value = (match_after[index] >> row) & 1
+            level += (value - previous) * step(time, edge(cycle) + 1.5e-9, True)
+            previous = value
+        vectors[f"v(match{row})"] = level
+    if change_at is not None:
+        vectors["v(match5)"] = vectors["v(match5)"] + step(time, change_at, True)
+        vectors["v(match5)"] = np.clip(vectors["v(match5)"], 0, VDD)
+    description = {
+        "period_ns": 8.0, "first_edge_ns": 16.0, "sample_before_edge_ns": 0.3,
+        "operations": [{"edge": 1, "kind": "write", "address": 0, "value": 0, "mask": 0, "note": ""},
+                       {"edge": 2, "kind": "search", "address": 0, "value": 1, "mask": 0, "note": "a"},
+                       {"edge": 3, "kind": "search", "address": 0, "value": 2, "mask": 0, "note": "b"}],
+        "match_after_cycle": [0, 0, match_after[0], match_after[1], match_after[1]],
+    }
+    return vectors, description
+
+
+def test_known_delay_and_no_errors():
+    delays = [[0.8e-9] * 16, [0.8e-9] * 16]
+    delays[1][7] = 1.25e-9
+    vectors, description = build(delays, [0x0001, 0x0002])
+    errors, worst, unresolved, _ = search_check.check(vectors, description)
+    assert errors == 0 and unresolved == 0
+    # output at 10% of VDD is 90% through its 50 ps fall; the line is at 50% halfway through its rise
+    assert worst == pytest.approx(1.25e-9 + 45e-12 - 25e-12, abs=3e-12)
+
+
+def test_worst_is_found_in_either_order():
+    first = [[1.4e-9] + [0.8e-9] * 15, [0.9e-9] * 16]
+    second = [[0.9e-9] * 16, [1.4e-9] + [0.8e-9] * 15]
+    for delays in (first, second):
+        vectors, description = build(delays, [0x0001, 0x0002])
+        _, worst, _, _ = search_check.check(vectors, description)
+        assert worst == pytest.approx(1.4e-9 + 45e-12 - 25e-12, abs=3e-12)
+
+
+def test_wrong_bit_is_counted():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002])
+    description["match_after_cycle"][3] = 0x0003
+    errors, _, _, report = search_check.check(vectors, description)
+    assert errors == 1
+    assert any("1 wrong" in line for line in report)
+
+
+def test_change_between_searches_is_an_error():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002], change_at=edge(1) + 2e-9)
+    errors, _, _, _ = search_check.check(vectors, description)
+    assert errors >= 1
+
+
+def test_unresolved_row_counts():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002])
+    vectors["v(xmacro.out3)"] = np.full_like(vectors["time"], VDD)
+    vectors["v(xmacro.outb3)"] = np.full_like(vectors["time"], VDD)
+    errors, _, unresolved, _ = search_check.check(vectors, description)
+    assert unresolved == 2 and errors == 0
+
+
+def test_missing_vector_fails():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002])
+    del vectors["v(match9)"]
+    with pytest.raises(KeyError):
+        search_check.check(vectors, description)

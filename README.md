@@ -1,0 +1,134 @@
+# Sapcam
+
+Sapcam is a 16-entry by 16-bit ternary CAM hard macro for a sky130 microcontroller. Each entry holds a
+protection region as a value and a don't-care mask, and every bus address is compared with all 16 entries in
+one clock cycle. The matchlines are precharged high and sensed at small swing by current-latch sense amplifiers
+(CLSA). Each CLSA input pair sits in two isolated p-wells over deep n-well, and a body bias stored on MIM
+capacitors cancels its offset. The bias is trained at power-up and every 10 us while searches are held off.
+
+The circuits are hand-written SPICE on sky130A, the controller is SystemVerilog run in ngspice through d_cosim
+and Icarus Verilog, and the measurements are Python.
+
+## Block diagram
+
+```
+ KEY, KMASK ──► input latches ─► key gates ─► SL drivers (32) ─► SL/SLB[15:0] ───────────┐
+ ADDR, WDATA, WMASK ──► input latches ─► WL decoder, BL drivers ─► 16 x 16 array of 16T cells
+                                                                      │ ML[15:0]
+            replica SL driver ─┬─► reference net (8 lines of 2C, one miss each) ─► REF ─┤
+                               └─► timing line (one miss) ─► SEN pulse                   │
+ VREF_EXT ─► test gate (test_en) ─────────────────────────────────────────────► REF      │
+     sense slice x16: precharge, keeper, CLSA, body trim ─► match latches (search only) ─► MATCH[15:0]
+ CLK, RST_N, SEARCH, WRITE, TRAIN_OFF, TEST_REF ─► controller ─► sclk, wclk, TSTROBE, CHG, PARK, DIS,
+                                                                 phase A/B ─► step pulse ─► STEP_REF, STEP_ML
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V; deep n-well ties to VDD |
+| CLK | in | 125 MHz; precharge while low, search or write while high |
+| RST_N | in | asynchronous reset, released synchronously; starts a training |
+| SEARCH, KEY[15:0], KMASK[15:0] | in | search request, key, key mask (1 masks the bit) |
+| WRITE, ADDR[3:0], WDATA[15:0], WMASK[15:0] | in | write request, entry, value, stored mask (1 stores X) |
+| MATCH[15:0] | out | match vector, held until the next search |
+| READY | out | low from one cycle before a training until it ends |
+| TEST_REF, VREF_EXT | in | tester override of the sensing reference (VREF_EXT is analog) |
+| TRAIN_OFF | in | skips TRAIN after DISCHARGE, for offset measurement |
+| BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test; not built yet, outputs tied low |
+
+Every input is held by a latch that is transparent while CLK is low, so inputs must be set up before the
+rising edge and may change right after it. A request is taken at a rising edge only if READY was high in the
+cycle before that edge. SEARCH with WRITE performs the write and leaves MATCH unchanged.
+
+## Operation
+
+While CLK is low the matchlines, the replica lines and the CLSA outputs are precharged. In a search cycle the
+rising edge releases the precharge and each unmasked key bit raises SL (key 1) or SLB (key 0). A cell that
+stores the opposite value pulls its matchline down through a two-transistor stack (data device next to the
+matchline). The reference net, eight replica lines of twice a matchline's capacitance with one miss each, falls
+at half the rate of a one-bit miss. A timing line with one miss starts SEN, a self-timed pulse of about 1.2 ns,
+and each CLSA compares its matchline with REF. A latch per row, enabled only in search cycles, holds MATCH.
+
+At reset and every 1250 cycles the controller runs a training: two DISCHARGE cycles reset both body nodes of
+every CLSA to VSS, then 40 TRAIN cycles strobe the CLSAs with both inputs at VDD. In each TRAIN cycle a charge
+packet of about 1 fF is shared onto the body of the losing side, REF side for the first 20 cycles and ML side
+for the next 20.
+
+## Results
+
+All figures are from schematic simulations on sky130A; no layout is drawn yet. "CI attempt" means the
+`signoff run` that started at 22:06 on 2026-12-24 in a clean clone of this design; it was stopped after its
+whole-macro runs ran out of memory, but the runs listed here had finished. "sim" means a single
+`signoff sim signoff/sapcam.toml BENCH --corner CORNER` run on the same design.
+
+| Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| Wrong match bits over the test pattern | 0 | 0 / 0 / 0 | fs_hot / sf_hot / ss_cold | sim, `search` |
+| Search delay, search line to CLSA output at 90% | 3.0 ns max | 0.59 ns / not reached / not reached | fs_hot / sf_hot / ss_cold | sim, `search` |
+| Energy per all-miss search | 15 pJ max | 10.49 pJ | tt | CI attempt, `energy` |
+| Full match minus one-bit miss at the strobe | 120 mV min | 830 mV / 723 mV | sf_hot / fs_hot | CI attempt, `sense` (0.1 ns step limit) |
+| Full match above REF at the strobe | 40 mV min | 428 mV / 346 mV | sf_hot / fs_hot | CI attempt, `sense` (0.1 ns step limit) |
+| REF above a one-bit miss at the strobe | 40 mV min | 403 mV / 377 mV | sf_hot / fs_hot | CI attempt, `sense` (0.1 ns step limit) |
+| Offset sigma, training on | 5 mV max | 1.7 mV / 5.7 mV | tt (17 samples) / ss_cold (30) | CI attempt, `offset` |
+| Offset sigma, training off | | 25.6 mV / 35.2 mV | tt (17 samples) / ss_cold (30) | CI attempt, `offset` |
+| Highest stored body bias | 0.3 V max | 0.309 V / 0.306 V | tt / ss_cold | CI attempt, `offset` (missed) |
+| Lowest stored body bias | -0.5 V min | -0.015 V | tt, ss_cold | CI attempt, `offset` |
+
+The search bench at tt stopped at 288 ns with ngspice's d_cosim error "time reversal in Icarus Shim VPI", so
+the typical function row has no figure from the final design yet. At sf_hot and ss_cold every match bit was right, but
+the falling output of a missing row stalls near 0.5 V once REF has dropped, so the 90% point of the delay is
+never reached. Rows that miss, and parts not built yet, are listed with their reasons in `signoff/pending`.
+
+## CPU time
+
+One thread a run. The whole-macro benches hold about 5.5 GB each, so CI runs signoff on as many CPUs as
+memory allows (four on a 24 GB machine).
+
+| Bench | Content | CPU a run |
+|---|---|---|
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 21 searches, a periodic training (71 cycles) | 29 min at tt |
+| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | about 15 min at tt with a 0.1 ns step limit; the step limit is now 0.2 ns |
+| `energy` | preloaded macro, training, three all-miss searches | 7 min at tt |
+| `offset` | one sense slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 100 to 125 s |
+
+Before the pattern was written, one cycle of the whole macro was timed at about 12 s of CPU (15 cycles of reset
+and training at tt in 182 s). The first whole search bench, with the product's 42-cycle trainings, took 54
+minutes, so the benches' controller build uses four steps a phase (10-cycle trainings) and a 41-cycle period.
+The offset bench runs the product's full 20-step phases.
+
+## Getting started
+
+The project needs ngspice 45 with d_cosim and Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with
+numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
+`signoff` is a sign-off; SIGNOFF OPEN means every failing item is on the pending list in `signoff/pending`.
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make search` | builds the controller and the stimuli, then runs the whole macro searching its test pattern at typical and prints the match vectors |
+| `make test` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
+
+`.ci/run` installs the Python packages and runs `make test`.
+
+## Outside CI
+
+`make retention` runs the retention deck at ff_hot with the kit's ff models and nominal passives: one slice is
+trained, then the clock stops for 100 us. In the run made while the slice was designed, body_ref went from
+-0.0041 V to +0.0001 V and body_ml from 0.2595 V to 0.2610 V. The ML-side body rose instead of falling toward
+VSS, so retention is listed as open. The crossing runs (slow and cold, fast and hot at low supply, passives
+against transistors) have not been made.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `spice/` | one block a file; `tcam_array.spice` and `sapcam.spice` are written by `gen_array.py` and `gen_top.py` |
+| `rtl/` | the controller, run in ngspice through d_cosim |
+| `benches/` | plain ngspice decks, one per bench |
+| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader and the bench measurements |
+| `tests/` | pytest tests, own cases in `tests/cases/`, the planted fault in `tests/faults/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | design review and design failures |
