@@ -13,11 +13,10 @@ KICK_WINDOW = 200e-12
 
 
 def kick(time, signal, at):
-    """Step of a line in the window after the strobe, less the trend of the window before it."""
-    before = waves.sample(time, signal, at - KICK_WINDOW)
-    now = waves.sample(time, signal, at)
-    after = waves.sample(time, signal, at + KICK_WINDOW)
-    return (after - now) - (now - before)
+    """Step of a line over the window after the strobe."""
+    if at + KICK_WINDOW > time[-1]:
+        raise ValueError("the run ends inside the kick window")
+    return waves.sample(time, signal, at + KICK_WINDOW) - waves.sample(time, signal, at)
 
 
 def levels(vectors, description, prefix="xmacro."):

@@ -12,19 +12,24 @@ xgd4 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xgd5 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
 xgd6 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
 
-* TEST MODE ENABLE
-xtep test_b TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives eight static gates
-xten test_b TEST_REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives eight static gates
+* REFERENCE DISCHARGE ENABLE
+* The reference misses stop once SEN rises, so REF holds its strobe level. A REF that kept falling starved
+* the losing side of a missing row, whose pull-down runs through the REF input device, at sf_hot and ss_cold.
+xgon_test refgo TEST_REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test mode is static
+xgon_sen refgo SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 miss gates and 64 um within 50 ps
+xgop_test refgo_mid TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.13 $ stack of two, releases before the next search
+xgop_sen refgo SEN refgo_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.13 ps=3.94 $ stack of two, releases before the next search
+cw_refgo refgo VSS 9.6f $ 64 um of met1 along the eight lines
 
 * REFERENCE LINES
-xref0 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
-xref1 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
-xref2 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
-xref3 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
-xref4 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
-xref5 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
-xref6 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
-xref7 REF slr PRE_B TEST_REF test_b VDD VSS replica_line
+xref0 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
+xref1 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
+xref2 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
+xref3 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
+xref4 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
+xref5 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
+xref6 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
+xref7 REF slr PRE_B TEST_REF refgo VDD VSS replica_line
 
 * TIMING LINE
 * The line is about a fifth of a matchline and trips early, because the strobe path behind it takes
@@ -63,7 +68,7 @@ xsbn SEN senb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=
 
 .ends replica
 
-.subckt replica_line REF SLR PRE_B TEST_REF TEST_B VDD VSS
+.subckt replica_line REF SLR PRE_B TEST_REF GO VDD VSS
 
 * PRECHARGE AND KEEPERS
 * All hang from a header that TEST_REF opens, so the tester's source alone sets REF in test mode.
@@ -78,7 +83,7 @@ xspb  fbb REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xkpb  REF fbb hdr VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as in ml_keeper
 
 * REFERENCE MISS
-xmd REF TEST_B mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ same stack as a cell miss
+xmd REF GO mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ same stack as a cell miss
 xms mid SLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ same stack as a cell miss
 
 * DUMMY STACKS

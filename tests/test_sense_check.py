@@ -7,13 +7,13 @@ VDD = 1.8
 
 
 def build(match_level=1.78, miss_level=1.50, ref_level=1.64, ref_kick=-0.010, line_kick=-0.004, sen_at=18.5e-9):
-    """Lines fall linearly to their levels at the strobe, then take a step over the next 100 ps."""
+    """Lines fall linearly to their levels at the strobe, hold, and take a step over the next 100 ps."""
     time = np.arange(0, 25e-9, 5e-12)
     start = 16e-9
 
     def line(level, step):
         slope = (level - VDD) / (sen_at - start)
-        wave = np.where(time < start, VDD, VDD + slope * (time - start))
+        wave = np.where(time < start, VDD, VDD + slope * (np.minimum(time, sen_at) - start))
         wave = wave + step * np.clip((time - sen_at) / 100e-12, 0, 1)
         return wave
 
@@ -70,6 +70,14 @@ def test_missing_strobe_fails():
 def test_all_match_pattern_is_refused():
     vectors, description = build()
     description["match_after_cycle"][2] = 0xFFFF
+    with pytest.raises(ValueError):
+        sense_check.levels(vectors, description)
+
+
+def test_run_ending_inside_the_kick_window_fails():
+    vectors, description = build()
+    keep = vectors["time"] < 18.6e-9
+    vectors = {name: wave[keep] for name, wave in vectors.items()}
     with pytest.raises(ValueError):
         sense_check.levels(vectors, description)
 
