@@ -17,10 +17,11 @@ $(BUILD)/rtl/sapcam_ctrl_p%.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=$* $(RTL_SOURCES)
 
-# Whole-macro benches: a short period and four steps a phase keep each training to 10 cycles.
+# Whole-macro benches: a short period and one step a phase keep each training to 4 cycles; the offset bench
+# runs the full 20 steps a phase.
 $(BUILD)/rtl/sapcam_ctrl_bench.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=41 -P sapcam_ctrl.PHASE_CYCLES=4 $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=35 -P sapcam_ctrl.PHASE_CYCLES=1 $(RTL_SOURCES)
 
 $(BUILD)/rtl/sapcam_ctrl.vvp: $(BUILD)/rtl/sapcam_ctrl_p1250.vvp
 	cp $< $@

@@ -18,11 +18,11 @@ SOURCE_OHMS = 500         # driving gate of the host bus
 # CONTROLLER SCHEDULE
 RESET_RELEASE_EDGE = 3    # RST_N rises in the low phase before this edge
 SYNC_EDGES = 2            # reset synchroniser depth
-# The whole-macro benches run a controller build with a 41-cycle period and four steps a phase.
-PHASE_CYCLES = 4
+# The whole-macro benches run a controller build with a 35-cycle period and one step a phase (Makefile).
+PHASE_CYCLES = 1
 TRAINING_CYCLES = 2 + 2 * PHASE_CYCLES
 MARGIN_CYCLES = 2
-SEARCH_PERIOD = 41
+SEARCH_PERIOD = 35
 
 BUS_PINS = {"key": WIDTH, "kmask": WIDTH, "addr": 4, "wdata": WIDTH, "wmask": WIDTH}
 

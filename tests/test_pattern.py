@@ -68,7 +68,7 @@ def test_inputs_change_just_after_the_edge():
 
 def test_short_period_is_refused():
     with pytest.raises(ValueError):
-        pattern.schedule(period=30)
+        pattern.schedule(period=25)
 
 
 def test_waveform_rejects_edges_out_of_order():
