@@ -73,7 +73,21 @@ Controller co-simulation stopped at tt
    controller's 10 ps output delay is the suspect, since a 1 ns delay never showed it; no fix has been tried.
 
 Miss outputs stalling at sf_hot
-   At sf_hot and ss_cold the CLSA resolves every row correctly, but the falling output of a missing row stops near 0.5 V,
-   because its pull-down runs through the REF-side input device while REF itself falls toward 0.8 V. The
-   match latch still reads it, but the output never reaches 90% of its swing, so the search delay is
-   undefined there. An earlier strobe or a footed latch would fix it; neither has been tried.
+   At sf_hot and ss_cold the CLSA resolved every row correctly, but the falling output of a missing row stopped
+   near 0.5 V, because its pull-down runs through the REF-side input device while REF itself kept falling
+   toward 0.8 V. The match latch still read it, but the output never reached 90% of its swing, so the search
+   delay was undefined there. The reference misses are now gated by NOR(TEST_REF, SEN), so REF holds its
+   strobe level once SEN rises. In the sense bench at sf_hot the missing rows' outputs then fell to VSS
+   within about 0.5 ns, with the margins unchanged (831.6, 429.8 and 401.8 mV).
+
+REF kick measured against a falling trend
+   The sense bench's ``kick_mv`` first took REF's step 200 ps after SEN with REF's own falling trend
+   subtracted. Once REF was frozen at SEN that trend no longer existed and the figure came out at 199 mV at
+   sf_hot, which was the subtraction, not a kick. The kick is now the plain step of each line over the
+   200 ps after SEN, and a run that ends inside that window fails instead of giving a figure.
+
+Offset runs too slow for their sample count
+   One offset run takes about 100 s of CPU (about 98 accepted points in each 8 ns cycle, 74 s of it device
+   evaluation), so the 90 runs of the three offset corners take about 150 CPU-minutes. Tighter and looser
+   tolerances, slower edges and Gear integration gained little; ``bypass=1`` saved 14% but moved the trained
+   offset by 1.5 to 3 mV on two samples, so it was not taken. The cost stays, and CI is over its CPU plan.
