@@ -111,7 +111,8 @@ Two commands do all the set-up on a fresh machine:
 | `make search` | builds the controller and the stimuli, then runs the whole macro searching its test pattern at typical and prints the match vectors |
 | `make test` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs the Python packages and runs `make test`.
+`.ci/run` installs the Debian packages it is missing and the Python packages, checks for ngspice 45 or newer, and
+runs `make test`.
 
 ## Outside CI
 
