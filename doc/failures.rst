@@ -29,7 +29,8 @@ Packet charge leaked onto the winning body
 
 Controller outputs one nanosecond late
    d_cosim delays each output by 1 ns unless told otherwise, which shifted every strobe and precharge 1 ns
-   after CLK. The benches set ``delay=10p`` on the controller's model, and the bridges have 10 ps delays.
+   after CLK. The benches then set ``delay=10p`` on the controller's model, and the bridges have 10 ps delays;
+   that delay later proved too short for the co-simulation (see "Controller co-simulation stopped at tt").
 
 Array storage cells without a supply
    The array subcircuit listed VDD and VSS last among its 130 ports. In ngspice its cells then powered up with
@@ -64,13 +65,20 @@ Search bench too long for CI
    The first whole search bench, with the product's 42-cycle trainings and a ``.tran`` step of 20 ps, would
    have run for hours. ngspice caps its internal step at the ``.tran`` step, which cost a factor of six on
    the array alone; the benches now give 0.2 ns and leave the rest to the truncation-error control. The
-   benches' controller build keeps the training sequence but with four steps a phase, which brought the
-   search bench to 71 cycles and 29 minutes at tt.
+   benches' controller build then kept the training sequence with four steps a phase, which brought the
+   search bench to 71 cycles and 29 minutes at tt, still too long beside CI's other whole-macro runs. The
+   build now takes one step a phase and a 35-cycle period, so the bench is 59 cycles with two trainings; it
+   took 22 to 24 minutes a corner at ss_cold, sf_hot and tt, three runs at a time.
 
 Controller co-simulation stopped at tt
-   The final search bench at tt stopped at 288 ns with "time reversal in Icarus Shim VPI" from d_cosim, after
-   several "XSPICE time is behind vtime" warnings. The same deck ran through at fs_hot and sf_hot. The
-   controller's 10 ps output delay is the suspect, since a 1 ns delay never showed it; no fix has been tried.
+   The search bench at tt twice ended with "Error: time reversal in Icarus Shim VPI" from d_cosim (at 288 ns,
+   and at 240 ns in the 59-cycle bench), after several "XSPICE time is behind vtime" warnings; the same deck
+   ran clean at the other corners. With a 10 ps output delay, d_cosim cuts the analog step at each controller
+   output to 3.3 ps after it. When that cut step was itself rejected and retried shorter, ngspice accepted a
+   time point up to 1.6 ps before the time Icarus had already reached, and Icarus cannot go back; past its
+   1 ps tick the shim reports the reversal. The run went on to the end, but its log holds the error, so it
+   gives no figure. The controller's outputs now follow its inputs by 100 ps, a clock-to-output delay closer
+   to synthesised logic, and d_cosim then hands almost every output over without cutting a step.
 
 Miss outputs stalling at sf_hot
    At sf_hot and ss_cold the CLSA resolved every row correctly, but the falling output of a missing row stopped
