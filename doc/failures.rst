@@ -99,3 +99,17 @@ Offset runs too slow for their sample count
    evaluation), so the 90 runs of the three offset corners take about 150 CPU-minutes. Tighter and looser
    tolerances, slower edges and Gear integration gained little; ``bypass=1`` saved 14% but moved the trained
    offset by 1.5 to 3 mV on two samples, so it was not taken. The cost stays, and CI is over its CPU plan.
+
+Preloaded benches started with the controller unknown
+   The sense bench, which starts with VDD up and the array preloaded by initial conditions, gave no figure at
+   ss_cold (SEN high from 10 ns on, so the strobe of the search was never seen) and nonsense at ff_hot (no
+   search at all, READY never high, every line at VDD at the strobe) in the CI run of 2026-12-25. Short runs
+   that saved the controller's outputs showed why. With every node at 0 V at the start, the input buffers'
+   outputs passed through mid-supply as they settled, so the controller read CLK and RST_N edges at time
+   zero while its flip-flops were still unknown. At ff_hot the reset never reached the analog side (DIS stayed
+   low and TSTROBE sat at VDD/2 whenever CLK was high); at ss_cold TSTROBE stayed at VDD/2 after the reset,
+   which the TSTROBE buffer turned into a high SEN. The benches that start with VDD up now set each input pin
+   and its buffer to the pin's first level, and the host asserts RST_N with a falling edge 2 ns into the run,
+   as it does after power-up. The sense bench then gave 820 mV, 383 mV and 437 mV at ss_cold and 888 mV,
+   446 mV and 442 mV at ff_hot (single ``signoff sim`` runs, schematic). The search bench, which ramps VDD
+   with RST_N low, was not affected.

@@ -17,6 +17,7 @@ SOURCE_OHMS = 500         # driving gate of the host bus
 
 # CONTROLLER SCHEDULE
 RESET_RELEASE_EDGE = 3    # RST_N rises in the low phase before this edge
+RESET_ASSERT_NS = 2.0     # with VDD already up, the host pulls RST_N low this long into the run
 SYNC_EDGES = 2            # reset synchroniser depth
 # The whole-macro benches run a controller build with a 35-cycle period and one step a phase (Makefile).
 PHASE_CYCLES = 1
@@ -149,8 +150,10 @@ class Waveform:
 
 
 def waveforms(plan):
-    waves = {"clk": Waveform(), "rst_n": Waveform(), "search": Waveform(), "write": Waveform(),
-             "train_off": Waveform(int(plan.train_off))}
+    # A run that starts with VDD up asserts reset with a falling edge, as a host does after power-up;
+    # one that ramps VDD holds RST_N low from the start.
+    waves = {"clk": Waveform(), "rst_n": Waveform(int(not plan.vdd_ramp)), "search": Waveform(),
+             "write": Waveform(), "train_off": Waveform(int(plan.train_off))}
     for pin, width in BUS_PINS.items():
         for bit in range(width):
             waves[f"{pin}{bit}"] = Waveform()
@@ -159,6 +162,7 @@ def waveforms(plan):
         rise = edge_time(edge)
         waves["clk"].set(rise, 1)
         waves["clk"].set(rise + PERIOD_NS / 2, 0)
+    waves["rst_n"].set(RESET_ASSERT_NS, 0)
     waves["rst_n"].set(edge_time(RESET_RELEASE_EDGE) - PERIOD_NS / 4, 1)
 
     for edge in range(plan.last_edge):
@@ -233,6 +237,26 @@ def preload(table, prefix="xmacro.xarray"):
     return "\n".join(lines) + "\n"
 
 
+def start_levels(plan, prefix="xmacro.xlogic"):
+    """Initial conditions that start each input pin and its buffer at the pin's first level.
+
+    A run that starts with VDD up (uic) would otherwise begin with every node at 0 V, and the input
+    buffers' outputs pass through mid-supply as they settle, which the controller reads as edges.
+    """
+    pins = {name: wave.points[0][1] for name, wave in waveforms(plan).items()}
+    pins.update({"test_ref": 0, "bist_start": 0})   # tied low through 1 kohm in these benches
+    words = ["v(vdd)={vdd}"]
+    for name, level in pins.items():
+        high, low = "{vdd}", "0"
+        words.append(f"v({name})={high if level else low}")
+        words.append(f"v({prefix}.xin_{name}.mid)={low if level else high}")
+        words.append(f"v({prefix}.{name}_buf)={high if level else low}")
+    lines = ["* Start levels of the input pins and buffers, written by sapcam/pattern.py"]
+    for start in range(0, len(words), 4):
+        lines.append(".ic " + " ".join(words[start:start + 4]))
+    return "\n".join(lines) + "\n"
+
+
 SENSE_KEY = 0x5A96
 
 
@@ -302,13 +326,13 @@ def main(argv=None):
 
     plan = sense_plan()
     (args.out / "sense_stimulus.spice").write_text(stimulus(plan))
-    (args.out / "sense_preload.spice").write_text(preload(sense_entries()))
+    (args.out / "sense_preload.spice").write_text(preload(sense_entries()) + start_levels(plan))
     sense = description(plan, sense_entries())
     (args.out / "sense_expected.json").write_text(json.dumps(sense, indent=1) + "\n")
 
     plan = energy_plan()
     (args.out / "energy_stimulus.spice").write_text(stimulus(plan))
-    (args.out / "energy_preload.spice").write_text(preload(entries()))
+    (args.out / "energy_preload.spice").write_text(preload(entries()) + start_levels(plan))
     energy = description(plan, entries())
     (args.out / "energy_expected.json").write_text(json.dumps(energy, indent=1) + "\n")
 

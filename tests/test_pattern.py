@@ -76,3 +76,39 @@ def test_waveform_rejects_edges_out_of_order():
     wave.set(5.0, 1)
     with pytest.raises(ValueError):
         wave.set(4.0, 0)
+
+
+def test_preloaded_runs_assert_reset_with_a_falling_edge():
+    release = pattern.edge_time(pattern.RESET_RELEASE_EDGE) - pattern.PERIOD_NS / 4
+    preloaded = pattern.waveforms(pattern.sense_plan())["rst_n"].points
+    assert preloaded[0] == (0.0, 1)
+    assert preloaded[1:3] == [(pattern.RESET_ASSERT_NS, 1), (pattern.RESET_ASSERT_NS + pattern.EDGE_NS, 0)]
+    assert preloaded[3:] == [(release, 0), (pytest.approx(release + pattern.EDGE_NS), 1)]
+    # a run that ramps VDD holds RST_N low from the start, so the assertion edge is not there
+    ramped = pattern.waveforms(pattern.schedule())["rst_n"].points
+    assert ramped == [(0.0, 0), (release, 0), (pytest.approx(release + pattern.EDGE_NS), 1)]
+
+
+def test_start_levels_follow_each_pin_and_its_two_inverters():
+    text = pattern.start_levels(pattern.sense_plan())
+    values = dict(word.split("=") for line in text.splitlines() if line.startswith(".ic")
+                  for word in line.split()[1:])
+    assert values["v(vdd)"] == "{vdd}"
+    # CLK starts low: the first inverter's output is high, the buffer's output low
+    assert (values["v(clk)"], values["v(xmacro.xlogic.xin_clk.mid)"], values["v(xmacro.xlogic.clk_buf)"]) \
+        == ("0", "{vdd}", "0")
+    # TRAIN_OFF and RST_N start high in the sense run
+    for pin in ("train_off", "rst_n"):
+        assert (values[f"v({pin})"], values[f"v(xmacro.xlogic.xin_{pin}.mid)"],
+                values[f"v(xmacro.xlogic.{pin}_buf)"]) == ("{vdd}", "0", "{vdd}")
+    # every logic input of the macro is there, bus bits included
+    for pin in ("search", "write", "test_ref", "bist_start", "key15", "kmask0", "addr3", "wdata7", "wmask12"):
+        assert f"v(xmacro.xlogic.{pin}_buf)" in values
+
+
+def test_start_levels_follow_a_changed_first_level():
+    plan = pattern.sense_plan()
+    plan.train_off = False
+    text = pattern.start_levels(plan)
+    assert "v(xmacro.xlogic.train_off_buf)=0" in text
+    assert "v(xmacro.xlogic.xin_train_off.mid)={vdd}" in text

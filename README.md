@@ -88,15 +88,18 @@ memory allows (four on a 24 GB machine).
 
 | Bench | Content | CPU a run |
 |---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 21 searches, a periodic training (71 cycles) | 29 min at tt |
-| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | about 15 min at tt with a 0.1 ns step limit; the step limit is now 0.2 ns |
-| `energy` | preloaded macro, training, three all-miss searches | 7 min at tt |
-| `offset` | one sense slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 100 to 125 s |
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 21 searches, a periodic training (59 cycles) | 22 to 24 min a corner |
+| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 3 min at tt |
+| `energy` | preloaded macro, training, three all-miss searches | 6 min at tt |
+| `offset` | one sense slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 100 to 125 s a sample |
 
-Before the pattern was written, one cycle of the whole macro was timed at about 12 s of CPU (15 cycles of reset
-and training at tt in 182 s). The first whole search bench, with the product's 42-cycle trainings, took 54
-minutes, so the benches' controller build uses four steps a phase (10-cycle trainings) and a 41-cycle period.
-The offset bench runs the product's full 20-step phases.
+The times are wall-clock minutes of single `signoff sim` runs made on 2026-12-25, three at a time on this
+machine (search at ss_cold, sf_hot and tt; sense and energy at tt), and of the offset samples in the CI attempt
+of 2026-12-24; each run is one thread, so its CPU time is about the same. Before the pattern was written, one
+cycle of the whole macro was timed at about 12 s of CPU (15 cycles of reset and training at tt in 182 s). The
+first whole search bench, with the product's 42-cycle trainings, took 54 minutes, so the benches' controller
+build takes one step a phase (4-cycle trainings) and a 35-cycle period. The offset bench runs the product's
+full 20-step phases. In every bench the controller's outputs follow its inputs by 100 ps.
 
 ## Getting started
 
