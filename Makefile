@@ -38,8 +38,10 @@ netlists:
 	python3 spice/gen_top.py
 
 # RUNS
+# The search run at typical, then the match vector of every search beside the behavioural TCAM's.
 search: all
 	signoff sim signoff/sapcam.toml search --corner tt
+	cat $(BUILD)/signoff/sapcam.sim.search/spec/search/tt/post.log
 
 # The retention run sits outside CI, so it loads the kit's ff models itself; res and cap stay nominal.
 RETENTION := $(BUILD)/retention

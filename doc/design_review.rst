@@ -22,7 +22,9 @@ exist yet, the last column says so.
      - The reference net is eight replica lines of twice a matchline's capacitance, one miss each, joined.
        It carries 16 reference gates on 16 matchline capacitances, so its kick per unit capacitance is a
        matchline's.
-     - ``sense`` bench (``kick_mv`` beside the margins, all 16 rows loaded) and the function rows.
+     - ``sense`` bench (``kick_mv`` beside the margins, all 16 rows loaded) and the function rows. In the CI
+       run of 2026-12-25 REF stepped 35 to 53 mV more than a matching line over the 200 ps after SEN, part
+       of it REF's own fall before its misses stop; the margins stayed above 346 mV at every corner.
    * - DR2
      - At 0.42/0.15 the pair sigma is 78 mV and at 1/0.15 it is 29 mV. Packets that stop a body below 0.25 V at
        ff_hot leave only about 45 mV of gate-referred range at ss_cold, too little for such a pair.

@@ -78,7 +78,9 @@ Controller co-simulation stopped at tt
    time point up to 1.6 ps before the time Icarus had already reached, and Icarus cannot go back; past its
    1 ps tick the shim reports the reversal. The run went on to the end, but its log holds the error, so it
    gives no figure. The controller's outputs now follow its inputs by 100 ps, a clock-to-output delay closer
-   to synthesised logic, and d_cosim then hands almost every output over without cutting a step.
+   to synthesised logic, so d_cosim hands most outputs over within the step that holds them instead of
+   cutting it; the tt search run then ran through with no "behind" warning and no error (0 wrong bits,
+   0.597 ns, ``signoff sim`` of 2026-12-25 03:04, schematic).
 
 Miss outputs stalling at sf_hot
    At sf_hot and ss_cold the CLSA resolved every row correctly, but the falling output of a missing row stopped

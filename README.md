@@ -58,28 +58,29 @@ for the next 20.
 
 ## Results
 
-All figures are from schematic simulations on sky130A; no layout is drawn yet. "CI attempt" means the
-`signoff run` that started at 22:06 on 2026-12-24 in a clean clone of this design; it was stopped after its
-whole-macro runs ran out of memory, but the runs listed here had finished. "sim" means a single
-`signoff sim signoff/sapcam.toml BENCH --corner CORNER` run on the same design.
+All figures are from schematic simulations on sky130A; no layout is drawn yet. "CI" means the `.ci/run` that
+started at 04:51 on 2026-12-25 in a clean clone of this design (the figures are read from its
+`build/signoff/sapcam/` folder).
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-| Wrong match bits over the test pattern | 0 | 0 / 0 / 0 | fs_hot / sf_hot / ss_cold | sim, `search` |
-| Search delay, search line to CLSA output at 90% | 3.0 ns max | 0.59 ns / not reached / not reached | fs_hot / sf_hot / ss_cold | sim, `search` |
-| Energy per all-miss search | 15 pJ max | 10.49 pJ | tt | CI attempt, `energy` |
-| Full match minus one-bit miss at the strobe | 120 mV min | 830 mV / 723 mV | sf_hot / fs_hot | CI attempt, `sense` (0.1 ns step limit) |
-| Full match above REF at the strobe | 40 mV min | 428 mV / 346 mV | sf_hot / fs_hot | CI attempt, `sense` (0.1 ns step limit) |
-| REF above a one-bit miss at the strobe | 40 mV min | 403 mV / 377 mV | sf_hot / fs_hot | CI attempt, `sense` (0.1 ns step limit) |
-| Offset sigma, training on | 5 mV max | 1.7 mV / 5.7 mV | tt (17 samples) / ss_cold (30) | CI attempt, `offset` |
-| Offset sigma, training off | | 25.6 mV / 35.2 mV | tt (17 samples) / ss_cold (30) | CI attempt, `offset` |
-| Highest stored body bias | 0.3 V max | 0.309 V / 0.306 V | tt / ss_cold | CI attempt, `offset` (missed) |
-| Lowest stored body bias | -0.5 V min | -0.015 V | tt, ss_cold | CI attempt, `offset` |
+| Wrong match bits over the test pattern | 0 | 0 at every corner | tt, ff_hot, fs_hot, sf_hot, ss_cold | CI, `search` |
+| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.597 / 0.485 / 0.560 / 0.795 / 0.849 ns | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `search` |
+| Energy per all-miss search | 15 pJ max | 10.72 pJ | tt | CI, `energy` |
+| Full match minus one-bit miss at the strobe | 120 mV min | 857 / 888 / 726 / 832 / 820 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
+| Full match above REF at the strobe | 40 mV min | 405 / 446 / 346 / 429 / 383 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
+| REF above a one-bit miss at the strobe | 40 mV min | 452 / 442 / 379 / 402 / 437 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
+| REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | -37 / -41 / -35 / -53 / -39 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
+| Offset sigma, training on | 5 mV max | OFFSET_ON | tt, ss_cold, ff_hot (30 samples each) | CI, `offset` |
+| Offset sigma, training off, at tt | | OFFSET_OFF | tt (30 samples) | CI, `offset` |
+| Highest stored body bias | 0.3 V max | BODY_HIGH | over the 90 samples | CI, `offset` (missed) |
+| Lowest stored body bias | -0.5 V min | BODY_LOW | over the 90 samples | CI, `offset` |
+| Trainings between the first one and the end of the ramp | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
 
-The search bench at tt stopped at 288 ns with ngspice's d_cosim error "time reversal in Icarus Shim VPI", so
-the typical function row has no figure from the final design yet. At sf_hot and ss_cold every match bit was right, but
-the falling output of a missing row stalls near 0.5 V once REF has dropped, so the 90% point of the delay is
-never reached. Rows that miss, and parts not built yet, are listed with their reasons in `signoff/pending`.
+Every match bit is right at every corner, and the sense margins hold with about 300 mV to spare at the worst
+corner (fs_hot). The highest trained body bias is over its limit on a few samples, and the parts not built yet
+(model, logic bench and flow, slice layout, self-test, tester procedure, datasheet) are listed with their
+reasons in `signoff/pending`, which CI prints.
 
 ## CPU time
 
@@ -95,7 +96,8 @@ memory allows (four on a 24 GB machine).
 
 The times are wall-clock minutes of single `signoff sim` runs made on 2026-12-25, three at a time on this
 machine (search at ss_cold, sf_hot and tt; sense and energy at tt), and of the offset samples in the CI attempt
-of 2026-12-24; each run is one thread, so its CPU time is about the same. Before the pattern was written, one
+of 2026-12-24; each run is one thread, so its CPU time is about the same. In the CI run of 2026-12-25 the
+search runs took 20 to 22 minutes each, four at a time. Before the pattern was written, one
 cycle of the whole macro was timed at about 12 s of CPU (15 cycles of reset and training at tt in 182 s). The
 first whole search bench, with the product's 42-cycle trainings, took 54 minutes, so the benches' controller
 build takes one step a phase (4-cycle trainings) and a 35-cycle period. The offset bench runs the product's
@@ -120,10 +122,12 @@ runs `make test`.
 ## Outside CI
 
 `make retention` runs the retention deck at ff_hot with the kit's ff models and nominal passives: one slice is
-trained, then the clock stops for 100 us. In the run made while the slice was designed, body_ref went from
--0.0041 V to +0.0001 V and body_ml from 0.2595 V to 0.2610 V. The ML-side body rose instead of falling toward
-VSS, so retention is listed as open. The crossing runs (slow and cold, fast and hot at low supply, passives
-against transistors) have not been made.
+trained, then the clock stops for 100 us. In the run of 2026-12-25 at 04:52 (schematic, the 100 ps controller
+output delay of every bench) body_ref went from 34.1 mV to 36.8 mV and body_ml from 15.4 mV to 18.5 mV. Both
+bodies rose by about 3 mV instead of falling toward VSS, so retention is listed as open. An earlier run, made
+while the slice was designed and with a 10 ps controller output delay, trained body_ml to 0.2595 V and saw it
+rise to 0.2610 V. The crossing runs (slow and cold, fast and hot at low supply, passives against transistors)
+have not been made.
 
 ## Files
 
