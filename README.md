@@ -60,7 +60,9 @@ for the next 20.
 
 All figures are from schematic simulations on sky130A; no layout is drawn yet. "CI" means the `.ci/run` that
 started at 04:51 on 2026-12-25 in a clean clone of this design (the figures are read from its
-`build/signoff/sapcam/` folder).
+`build/signoff/sapcam/` folder). signoff prints the offset sigma of the worst corner and the two typical ones;
+the training-on sigma at ff_hot and the training-off sigmas at ss_cold and ff_hot were computed here from the
+`vos_on_mv` and `vos_off_mv` that each of the 30 sample runs printed (sample standard deviation).
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
@@ -71,16 +73,24 @@ started at 04:51 on 2026-12-25 in a clean clone of this design (the figures are 
 | Full match above REF at the strobe | 40 mV min | 405 / 446 / 346 / 429 / 383 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
 | REF above a one-bit miss at the strobe | 40 mV min | 452 / 442 / 379 / 402 / 437 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
 | REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | -37 / -41 / -35 / -53 / -39 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
-| Offset sigma, training on | 5 mV max | OFFSET_ON | tt, ss_cold, ff_hot (30 samples each) | CI, `offset` |
-| Offset sigma, training off, at tt | | OFFSET_OFF | tt (30 samples) | CI, `offset` |
-| Highest stored body bias | 0.3 V max | BODY_HIGH | over the 90 samples | CI, `offset` (missed) |
-| Lowest stored body bias | -0.5 V min | BODY_LOW | over the 90 samples | CI, `offset` |
+| Offset sigma, training on | 5 mV max | 1.29 / 3.47 / 1.75 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
+| Offset sigma, training off | printed | 30.2 / 33.3 / 29.7 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
+| Highest stored body bias | 0.3 V max | 0.322 V, 9 of 90 samples above 0.3 V | tt sample 6 | CI, `offset` (missed) |
+| Lowest stored body bias | -0.5 V min | -0.019 V | ff_hot sample 12 | CI, `offset` |
 | Trainings between the first one and the end of the ramp | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
 
 Every match bit is right at every corner, and the sense margins hold with about 300 mV to spare at the worst
 corner (fs_hot). The highest trained body bias is over its limit on a few samples, and the parts not built yet
 (model, logic bench and flow, slice layout, self-test, tester procedure, datasheet) are listed with their
 reasons in `signoff/pending`, which CI prints.
+
+Two circuit faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design. With
+two reference misses on each reference line (one per CLSA instead of one per two), the CI run found the miss
+margin down from 379-452 mV to 62-103 mV over the five corners, still above its 40 mV limit, so the sense rows
+do not catch that fault; it is listed as not caught. With the reference misses enabled by the inverted strobe,
+a `signoff run --only faults` started at 06:06 on 2026-12-25 in a clean clone found the full match level at or
+just below REF at the strobe (-0.1 to -2.1 mV against the 40 mV limit) at all five corners; that partial run
+was stopped while it re-ran the clean design for comparison, so its verdict was not reached.
 
 ## CPU time
 
