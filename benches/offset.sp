@@ -9,8 +9,8 @@ Sapcam offset bench: one sense slice trained by the controller, then trip-point 
 
 * CONTROLLER
 * The controller's outputs follow its inputs by 100 ps, a short clock-to-output delay for synthesised
-* logic; with 10 ps d_cosim cut most analog steps at a controller output, and a cut step that was retried
-* shorter left Icarus ahead of ngspice.
+* logic; d_cosim cuts an analog step that runs past a controller output by more than this delay, and
+* with 10 ps such a cut step, retried shorter, left Icarus ahead of ngspice.
 .model sapcam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sapcam_ctrl_p1600.vvp"] delay=100p
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)

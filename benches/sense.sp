@@ -7,8 +7,8 @@ Sapcam sense bench: one mixed search on a preloaded array
 .include $ROOT/spice/tcam_array.spice
 .include $ROOT/spice/sapcam.spice
 * The controller's outputs follow its inputs by 100 ps, a short clock-to-output delay for synthesised
-* logic; with 10 ps d_cosim cut most analog steps at a controller output, and a cut step that was retried
-* shorter left Icarus ahead of ngspice.
+* logic; d_cosim cuts an analog step that runs past a controller output by more than this delay, and
+* with 10 ps such a cut step, retried shorter, left Icarus ahead of ngspice.
 .model sapcam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sapcam_ctrl_bench.vvp"] delay=100p
 
 * HOST

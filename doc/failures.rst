@@ -78,8 +78,8 @@ Controller co-simulation stopped at tt
    time point up to 1.6 ps before the time Icarus had already reached, and Icarus cannot go back; past its
    1 ps tick the shim reports the reversal. The run went on to the end, but its log holds the error, so it
    gives no figure. The controller's outputs now follow its inputs by 100 ps, a clock-to-output delay closer
-   to synthesised logic, so d_cosim hands most outputs over within the step that holds them instead of
-   cutting it; the tt search run then ran through with no "behind" warning and no error (0 wrong bits,
+   to synthesised logic, so d_cosim cuts a step only where it runs more than 100 ps past an output; the tt
+   search run then ran through with no "behind" warning and no error (0 wrong bits,
    0.597 ns, ``signoff sim`` of 2026-12-25 03:04, schematic).
 
 Miss outputs stalling at sf_hot
@@ -105,7 +105,7 @@ Offset runs too slow for their sample count
 Preloaded benches started with the controller unknown
    The sense bench, which starts with VDD up and the array preloaded by initial conditions, gave no figure at
    ss_cold (SEN high from 10 ns on, so the strobe of the search was never seen) and nonsense at ff_hot (no
-   search at all, READY never high, every line at VDD at the strobe) in the CI run of 2026-12-25. Short runs
+   search at all, READY never high, every line at VDD at the strobe) in the CI run of 2026-12-25 03:30. Short runs
    that saved the controller's outputs showed why. With every node at 0 V at the start, the input buffers'
    outputs passed through mid-supply as they settled, so the controller read CLK and RST_N edges at time
    zero while its flip-flops were still unknown. At ff_hot the reset never reached the analog side (DIS stayed
