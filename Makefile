@@ -51,7 +51,7 @@ retention: rtl
 	{ head -n 1 benches/retention.sp; \
 	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff'; \
 	  echo '.temp 85'; echo '.param vdd=1.98'; \
-	  for block in clsa step_pulse ml_keeper; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
+	  for block in sense_slice step_pulse; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
 	  tail -n +2 benches/retention.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(RETENTION)/run.sp
 	cd $(RETENTION) && ngspice -b run.sp | tee run.log | grep -E '^body_(ref|ml)_(start|end)_v'
 

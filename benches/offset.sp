@@ -67,8 +67,7 @@ rline_pre_b_ref pre_b_ref_raw pre_b_ref 500
 cw_sen sen 0 15f $ 100 um of met2 across 16 slices
 
 * SENSE SLICE
-xslice ml ref sen dis chg park step_ref step_ml out outb vdd 0 clsa
-xkeeper ml sclk vdd 0 ml_keeper
+xslice ml ref sen dis chg park step_ref step_ml sclk out outb vdd 0 sense_slice
 xstep sen pha phb step_ref step_ml vdd 0 step_pulse
 cml ml 0 33f $ 16 cells and 120 um of met1, without the sense gate
 cload_out out 0 2f $ gate of the row latch's input inverter

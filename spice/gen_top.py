@@ -75,9 +75,8 @@ def netlist():
 
     lines.append("* SENSE COLUMN")
     for row in range(ROWS):
-        lines.append(f"xkeeper{row} ml{row} pre_b VDD VSS ml_keeper")
-    for row in range(ROWS):
-        lines.append(f"xsense{row} ml{row} ref sen dis chg park step_ref step_ml out{row} outb{row} VDD VSS clsa")
+        lines.append(f"xsense{row} ml{row} ref sen dis chg park step_ref step_ml pre_b out{row} outb{row} VDD VSS "
+                     "sense_slice")
     lines.append("xstep sen pha phb step_ref step_ml VDD VSS step_pulse")
     # The step lines carry their wire inside step_pulse.
     for net, what in (("ref", "reference trunk"), ("sen", "sense strobe"), ("dis", "body discharge"),

@@ -122,38 +122,22 @@ xarray VDD VSS wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 + tcam_array
 
 * SENSE COLUMN
-xkeeper0 ml0 pre_b VDD VSS ml_keeper
-xkeeper1 ml1 pre_b VDD VSS ml_keeper
-xkeeper2 ml2 pre_b VDD VSS ml_keeper
-xkeeper3 ml3 pre_b VDD VSS ml_keeper
-xkeeper4 ml4 pre_b VDD VSS ml_keeper
-xkeeper5 ml5 pre_b VDD VSS ml_keeper
-xkeeper6 ml6 pre_b VDD VSS ml_keeper
-xkeeper7 ml7 pre_b VDD VSS ml_keeper
-xkeeper8 ml8 pre_b VDD VSS ml_keeper
-xkeeper9 ml9 pre_b VDD VSS ml_keeper
-xkeeper10 ml10 pre_b VDD VSS ml_keeper
-xkeeper11 ml11 pre_b VDD VSS ml_keeper
-xkeeper12 ml12 pre_b VDD VSS ml_keeper
-xkeeper13 ml13 pre_b VDD VSS ml_keeper
-xkeeper14 ml14 pre_b VDD VSS ml_keeper
-xkeeper15 ml15 pre_b VDD VSS ml_keeper
-xsense0 ml0 ref sen dis chg park step_ref step_ml out0 outb0 VDD VSS clsa
-xsense1 ml1 ref sen dis chg park step_ref step_ml out1 outb1 VDD VSS clsa
-xsense2 ml2 ref sen dis chg park step_ref step_ml out2 outb2 VDD VSS clsa
-xsense3 ml3 ref sen dis chg park step_ref step_ml out3 outb3 VDD VSS clsa
-xsense4 ml4 ref sen dis chg park step_ref step_ml out4 outb4 VDD VSS clsa
-xsense5 ml5 ref sen dis chg park step_ref step_ml out5 outb5 VDD VSS clsa
-xsense6 ml6 ref sen dis chg park step_ref step_ml out6 outb6 VDD VSS clsa
-xsense7 ml7 ref sen dis chg park step_ref step_ml out7 outb7 VDD VSS clsa
-xsense8 ml8 ref sen dis chg park step_ref step_ml out8 outb8 VDD VSS clsa
-xsense9 ml9 ref sen dis chg park step_ref step_ml out9 outb9 VDD VSS clsa
-xsense10 ml10 ref sen dis chg park step_ref step_ml out10 outb10 VDD VSS clsa
-xsense11 ml11 ref sen dis chg park step_ref step_ml out11 outb11 VDD VSS clsa
-xsense12 ml12 ref sen dis chg park step_ref step_ml out12 outb12 VDD VSS clsa
-xsense13 ml13 ref sen dis chg park step_ref step_ml out13 outb13 VDD VSS clsa
-xsense14 ml14 ref sen dis chg park step_ref step_ml out14 outb14 VDD VSS clsa
-xsense15 ml15 ref sen dis chg park step_ref step_ml out15 outb15 VDD VSS clsa
+xsense0 ml0 ref sen dis chg park step_ref step_ml pre_b out0 outb0 VDD VSS sense_slice
+xsense1 ml1 ref sen dis chg park step_ref step_ml pre_b out1 outb1 VDD VSS sense_slice
+xsense2 ml2 ref sen dis chg park step_ref step_ml pre_b out2 outb2 VDD VSS sense_slice
+xsense3 ml3 ref sen dis chg park step_ref step_ml pre_b out3 outb3 VDD VSS sense_slice
+xsense4 ml4 ref sen dis chg park step_ref step_ml pre_b out4 outb4 VDD VSS sense_slice
+xsense5 ml5 ref sen dis chg park step_ref step_ml pre_b out5 outb5 VDD VSS sense_slice
+xsense6 ml6 ref sen dis chg park step_ref step_ml pre_b out6 outb6 VDD VSS sense_slice
+xsense7 ml7 ref sen dis chg park step_ref step_ml pre_b out7 outb7 VDD VSS sense_slice
+xsense8 ml8 ref sen dis chg park step_ref step_ml pre_b out8 outb8 VDD VSS sense_slice
+xsense9 ml9 ref sen dis chg park step_ref step_ml pre_b out9 outb9 VDD VSS sense_slice
+xsense10 ml10 ref sen dis chg park step_ref step_ml pre_b out10 outb10 VDD VSS sense_slice
+xsense11 ml11 ref sen dis chg park step_ref step_ml pre_b out11 outb11 VDD VSS sense_slice
+xsense12 ml12 ref sen dis chg park step_ref step_ml pre_b out12 outb12 VDD VSS sense_slice
+xsense13 ml13 ref sen dis chg park step_ref step_ml pre_b out13 outb13 VDD VSS sense_slice
+xsense14 ml14 ref sen dis chg park step_ref step_ml pre_b out14 outb14 VDD VSS sense_slice
+xsense15 ml15 ref sen dis chg park step_ref step_ml pre_b out15 outb15 VDD VSS sense_slice
 xstep sen pha phb step_ref step_ml VDD VSS step_pulse
 cref ref VSS 11.1f ; reference trunk down the sense column, 74 um
 csen sen VSS 11.1f ; sense strobe down the sense column, 74 um

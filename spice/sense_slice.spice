@@ -1,6 +1,12 @@
-* CURRENT-LATCH SENSE AMPLIFIER WITH BODY TRIM
+.subckt sense_slice ML REF SEN DIS CHG PARK STEP_REF STEP_ML PRE_B OUT OUTB VDD VSS
 
-.subckt clsa ML REF SEN DIS CHG PARK STEP_REF STEP_ML OUT OUTB VDD VSS
+* MATCHLINE PRECHARGE
+xml_pre ML PRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ full restore of 40 fF within the low phase at ss_cold
+
+* MATCHLINE KEEPER
+xkeep_sn keep_fb ML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum sense inverter
+xkeep_sp keep_fb ML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum sense inverter
+xkeep_p ML keep_fb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, under 1 uA near VDD and 2% of a miss
 
 * INPUT PAIR
 * Each device sits alone in an isolated p-well over the shared deep n-well, so its p-well is its body node.
@@ -66,4 +72,4 @@ cw_outb OUTB VSS 1.5f $ 10 um of met1
 cw_body_ref body_ref VSS 0.6f $ 4 um of met1 to the capacitor above the pair
 cw_body_ml body_ml VSS 0.6f $ 4 um of met1
 
-.ends clsa
+.ends sense_slice
