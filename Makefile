@@ -6,9 +6,17 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
 
-.PHONY: all rtl bench netlists test search retention clean
+.PHONY: all python rtl bench netlists test search retention clean
 
-all: rtl bench
+all: python rtl bench
+
+# PYTHON PACKAGES
+python: $(BUILD)/python.stamp
+
+$(BUILD)/python.stamp: requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # CONTROLLER
 rtl: $(RTL_IMAGES) $(BUILD)/rtl/sapcam_ctrl.vvp
@@ -29,7 +37,7 @@ $(BUILD)/rtl/sapcam_ctrl.vvp: $(BUILD)/rtl/sapcam_ctrl_p1250.vvp
 # BENCH STIMULI
 bench: $(BUILD)/bench/search_expected.json
 
-$(BUILD)/bench/search_expected.json: $(wildcard sapcam/*.py)
+$(BUILD)/bench/search_expected.json: $(wildcard sapcam/*.py) $(BUILD)/python.stamp
 	python3 -m sapcam.pattern --out $(BUILD)/bench
 
 # GENERATED NETLISTS (committed)

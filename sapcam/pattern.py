@@ -58,7 +58,7 @@ def entries():
 
 
 def operations():
-    """Writes, then full-match keys (each a one-bit miss of its neighbours), one extra miss and wildcards."""
+    """Writes, then full-match keys (each a one-bit miss of its neighbours), one extra miss, wildcards and the extreme keys."""
     table = entries()
     writes = []
     for row, (value, mask) in enumerate(table):
@@ -75,6 +75,10 @@ def operations():
     for first in range(0, ENTRIES, 4):
         wildcard = ((1 << 4) - 1) << first
         searches.append(Operation("search", 0, table[first][0], wildcard, f"wildcard bits {first}..{first + 3}"))
+    searches.append(Operation("search", 0, FULL, 0, "all-ones key"))
+    searches.append(Operation("search", 0, 0, 0, "all-zeros key"))
+    # Every key bit masked raises no search line, and every entry matches.
+    searches.append(Operation("search", 0, 0, FULL, "every key bit masked"))
     return writes, searches
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 from . import rawfile, waves
 
 WIDTH = 16
+FULL = (1 << WIDTH) - 1
 HIGH_SHARE = 0.7
 LOW_SHARE = 0.3
 OUTPUT_RESOLVED_SHARE = 0.1   # a CLSA output at 90% of its fall
@@ -77,7 +78,12 @@ def check(vectors, description, prefix="xmacro."):
         rises = [waves.crossing(time, line, vdd / 2, True, start, high_end) for line in lines]
         rises = [t for t in rises if t is not None]
         delay_text = "no search line rose"
-        if rises:
+        if op["mask"] == FULL:
+            delay_text = "every key bit masked, no search line, no delay"
+            if rises:
+                errors += 1
+                delay_text = "every key bit masked, yet a search line rose"
+        elif rises:
             line_edge = min(rises)
             slowest = 0.0
             for row in range(WIDTH):

@@ -13,13 +13,22 @@ xgd5 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xgd6 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
 
 * REFERENCE DISCHARGE ENABLE
-* The reference misses stop once SEN rises, so REF holds its strobe level. A REF that kept falling starved
-* the losing side of a missing row, whose pull-down runs through the REF input device, at sf_hot and ss_cold.
+* The reference misses stop once SEN rises and stay off until the next precharge, so REF holds its strobe
+* level and the net is not drained to VSS after every search. A REF that kept falling during the strobe
+* starved the losing side of a missing row, whose pull-down runs through the REF input device.
 xgon_test refgo TEST_REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test mode is static
 xgon_sen refgo SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 miss gates and 64 um within 50 ps
-xgop_test refgo_mid TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.13 $ stack of two, releases before the next search
-xgop_sen refgo SEN refgo_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.13 ps=3.94 $ stack of two, releases before the next search
+xgop_test refgo_top TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.13 $ stack of three, sets the enable within the 4 ns precharge
+xgop_pre refgo_mid PRE_B refgo_top VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.13 ps=1.13 $ stack of three
+xgop_sen refgo SEN refgo_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.13 ps=3.94 $ SEN in the stack avoids a fight in TRAIN, where PRE_B stays low
 cw_refgo refgo VSS 9.6f $ 64 um of met1 along the eight lines
+
+* ENABLE HOLD
+* A weak latch holds the enable through the evaluate phase, high until SEN and low after it.
+xhold_n refgo_b refgo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xhold_p refgo_b refgo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xkeep_n refgo refgo_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, loses to the stack
+xkeep_p refgo refgo_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, loses to xgon_sen
 
 * REFERENCE LINES
 xref0 REF slr PRE_B TEST_REF refgo VDD VSS replica_line

@@ -112,3 +112,9 @@ def test_start_levels_follow_a_changed_first_level():
     text = pattern.start_levels(plan)
     assert "v(xmacro.xlogic.train_off_buf)=0" in text
     assert "v(xmacro.xlogic.xin_train_off.mid)={vdd}" in text
+
+
+def test_extreme_keys_are_searched():
+    keys = {(op.value, op.mask) for op in searched(pattern.schedule())}
+    assert {(FULL, 0), (0, 0), (0, FULL)} <= keys
+    assert pattern.expected(pattern.schedule())[-1] == FULL

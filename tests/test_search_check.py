@@ -17,7 +17,7 @@ def step(time, at, rising):
     return VDD * (share if rising else 1 - share)
 
 
-def build(delays, match_after, sl_rise=0.3e-9, change_at=None):
+def build(delays, match_after, sl_rise=0.3e-9, change_at=None, quiet=()):
     """Two searches at edges 2 and 3; delays[search][row] is the CLSA fall after the search-line edge."""
     time = np.arange(0, edge(5), 10e-12)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
@@ -25,6 +25,8 @@ def build(delays, match_after, sl_rise=0.3e-9, change_at=None):
     for bit in range(16):
         line = np.zeros_like(time)
         for cycle in searches:
+            if cycle in quiet:
+                continue
             line += step(time, edge(cycle) + sl_rise, True) - step(time, edge(cycle) + 4e-9, True)
         vectors[f"v(xmacro.sl{bit})"] = line
         vectors[f"v(xmacro.slb{bit})"] = np.zeros_like(time)
@@ -103,3 +105,30 @@ def test_missing_vector_fails():
     del vectors["v(match9)"]
     with pytest.raises(KeyError):
         search_check.check(vectors, description)
+
+
+def masked_second_search(quiet):
+    """The second search masks every key bit, so every row matches."""
+    vectors, description = build([[0.8e-9] * 16, [0.6e-9] * 16], [0x0001, 0xFFFF], quiet=quiet)
+    description["operations"][2]["mask"] = 0xFFFF
+    return vectors, description
+
+
+def test_all_masked_search_has_a_vector_and_no_delay():
+    vectors, description = masked_second_search(quiet=(3,))
+    errors, worst, unresolved, report = search_check.check(vectors, description)
+    assert errors == 0 and unresolved == 0
+    assert worst == pytest.approx(0.8e-9 + 45e-12 - 25e-12, abs=3e-12)
+    assert any("every key bit masked, no search line" in line for line in report)
+
+
+def test_all_masked_search_that_raises_a_line_is_an_error():
+    vectors, description = masked_second_search(quiet=())
+    errors, _, unresolved, _ = search_check.check(vectors, description)
+    assert errors == 1 and unresolved == 0
+
+
+def test_unmasked_search_with_no_line_is_unresolved():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002], quiet=(3,))
+    errors, worst, unresolved, _ = search_check.check(vectors, description)
+    assert unresolved == 1 and errors == 0
