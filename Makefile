@@ -6,7 +6,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
 
-.PHONY: all python rtl bench netlists test search retention clean
+.PHONY: all python rtl bench netlists layout test search retention crossings training clean
 
 all: python rtl bench
 
@@ -31,6 +31,12 @@ $(BUILD)/rtl/sapcam_ctrl_bench.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=35 -P sapcam_ctrl.PHASE_CYCLES=1 $(RTL_SOURCES)
 
+# The training run keeps the product's 20-step phases and shortens the period, so that a periodic training
+# falls inside a run of about a hundred cycles.
+$(BUILD)/rtl/sapcam_ctrl_training.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=50 -P sapcam_ctrl.PHASE_CYCLES=20 $(RTL_SOURCES)
+
 $(BUILD)/rtl/sapcam_ctrl.vvp: $(BUILD)/rtl/sapcam_ctrl_p1250.vvp
 	cp $< $@
 
@@ -44,6 +50,25 @@ $(BUILD)/bench/search_expected.json: $(wildcard sapcam/*.py) $(BUILD)/python.sta
 netlists:
 	python3 spice/gen_array.py
 	python3 spice/gen_top.py
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/sense_slice.gds
+
+$(BUILD)/layout/sense_slice.gds: layout/sense_slice.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sense_slice.tcl > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	@grep -q '^sense_slice: ' $(BUILD)/layout/magic.log || { tail -n 20 $(BUILD)/layout/magic.log; rm -f $@; exit 1; }
+	@grep '^sense_slice: ' $(BUILD)/layout/magic.log
+
+# The runs outside CI take the slice as signoff extracts it for the macro's benches.
+EXTRACTED_SLICE := $(BUILD)/extracted/sense_slice.spice
+
+$(EXTRACTED_SLICE): $(BUILD)/layout/sense_slice.gds spice/sense_slice.spice
+	signoff extract signoff/slice.toml sense_slice
 
 # RUNS
 # The search run at typical, then the match vector of every search beside the behavioural TCAM's.
@@ -63,7 +88,27 @@ retention: rtl
 	  tail -n +2 benches/retention.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(RETENTION)/run.sp
 	cd $(RETENTION) && ngspice -b run.sp | tee run.log | grep -E '^body_(ref|ml)_(start|end)_v'
 
-test: all
+# The whole macro through two trainings with the product's phases at typical, outside CI.
+TRAINING := $(BUILD)/training
+training: all $(BUILD)/rtl/sapcam_ctrl_training.vvp $(EXTRACTED_SLICE)
+	python3 -m sapcam.pattern --out $(TRAINING) --training
+	printf 'set ng_nomodcheck\nset num_threads=1\n' > $(TRAINING)/.spiceinit
+	{ head -n 1 benches/training.sp; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
+	  echo '.temp 27'; echo '.param vdd=1.8'; \
+	  for block in tcam_cell sl_driver replica step_pulse; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
+	  echo '.include $(CURDIR)/$(EXTRACTED_SLICE)'; \
+	  tail -n +2 benches/training.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(TRAINING)/run.sp
+	cd $(TRAINING) && ngspice -b run.sp > run.log 2>&1
+	python3 -m sapcam.training_check --raw $(TRAINING)/search.raw --expected $(TRAINING)/search_expected.json \
+	  | tee $(TRAINING)/check.log
+
+# The crossing runs: each block's shortest bench at the process, supply and passive combinations that the
+# corners leave out, judged against the specification's rows.
+crossings: all $(EXTRACTED_SLICE)
+	python3 -m sapcam.crossings --out $(BUILD)/crossings --slice $(EXTRACTED_SLICE)
+
+test: all layout
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

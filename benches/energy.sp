@@ -41,5 +41,6 @@ rvref_ext vref_ext vdd 1k
 .meas tran search_pj param='-supply_charge*vdd*1e12'
 
 .options klu
-.tran 0.2n {tstop} uic
+* Without its own maximum, ngspice would cap the internal step at the 0.2 ns output step.
+.tran 0.2n {tstop} 0 1n uic
 .end

@@ -37,7 +37,8 @@ rvref_ext vref_ext vdd 1k
 .include $ROOT/benches/pin_loads.spice
 
 .options klu
-.tran 0.2n {tstop} uic
+* Without its own maximum, ngspice would cap the internal step at the 0.2 ns output step.
+.tran 0.2n {tstop} 0 1n uic
 
 .control
 set filetype=binary

@@ -115,3 +115,40 @@ Preloaded benches started with the controller unknown
    as it does after power-up. The sense bench then gave 820 mV, 383 mV and 437 mV at ss_cold and 888 mV,
    446 mV and 442 mV at ff_hot (single ``signoff sim`` runs, schematic). The search bench, which ramps VDD
    with RST_N low, was not affected.
+
+Reference net drained after every search
+   The reference misses were gated by NOR(TEST_REF, SEN), so they turned on again when the SEN pulse ended
+   and pulled the reference net to VSS before CLK fell, which the next precharge had to restore. An enable
+   set only during precharge (TEST_REF, PRE_B and SEN low in series) and held by a weak latch now keeps the
+   misses off from SEN to the next precharge. In the sense run at tt (``signoff sim`` of 2026-12-25 11:00,
+   schematic) REF sat at 1.506 V when CLK fell after the search instead of at VSS, with the margins almost
+   unchanged (398.5 and 455.9 mV), and the all-miss search energy at tt fell from 10.72 pJ to 8.39 pJ.
+
+Search with every key bit masked gave no delay
+   A key that masks every bit is legal and matches every entry, but it raises no search line, and the
+   search measurement then counted it as unresolved and printed no ``delay_ns``, which voided both delay rows.
+   Such a search is now read for its match vector only; a search line that rises anyway is an error, and an
+   unmasked search with no line rising still counts as unresolved. The test pattern now ends with an
+   all-ones key, an all-zeros key and an all-masked key.
+
+Extracted slice decided wrongly
+   The first drawn slice gave 10 wrong decisions of 20 in the decision bench at tt on its extraction and none
+   on its schematic. The track assignment had put OUTB beside SEN (2.35 fF against 0.36 fF on OUT) and ML
+   beside the packet enable (1.6 fF). Training then drove the ML body to 0.69 V and the ML side still lost.
+   The latch outputs and inputs now run in fixed track groups between quiet nets, DIS runs beside them as a
+   shield, and REF's track is as long as ML's; OUT and OUTB then carry 12.33 fF each with 0.57 fF each to SEN,
+   both bodies train to about 36 mV, and the decision row holds at all five corners.
+
+Capacitor top plates open in LVS
+   The third-via cut to each MIM top plate was drawn 0.28 um wide, under Magic's 0.32 um contact size, so the
+   cell passed Magic's DRC but its GDS had no cut and LVS found both top plates open. The cut is now 0.32 um.
+
+Packet switch shorted to its gate net
+   The first LVS found share_ref shorted to nand_ref: trunk columns widened tracks after the tracks had been
+   shared. Trunk positions now count as pins before tracks are given out.
+
+Decision bench margins off by 20 mV
+   With REF fed through 32 kohm in test mode, REF took no kick when the precharge released, so ML sat about
+   20 mV high at the strobe and the bench tested +60 and -20 mV instead of 40 mV either way. REF is now
+   precharged by a copy of ML's precharge device, and a run whose measured input misses the margin by more
+   than 5 mV gives no figure.

@@ -223,6 +223,13 @@ def saves(prefix="xmacro."):
     return "\n".join(lines) + "\n"
 
 
+def body_saves(prefix="xmacro."):
+    """Both trimmed bodies of every sense slice."""
+    nets = [f"{prefix}xsense{row}.{side}" for row in range(ENTRIES) for side in ("body_ref", "body_ml")]
+    lines = [".save " + " ".join(f"v({net})" for net in nets[start:start + 8]) for start in range(0, len(nets), 8)]
+    return "\n".join(lines) + "\n"
+
+
 def preload(table, prefix="xmacro.xarray"):
     """Initial conditions that store each (value, mask) entry in its row without writes."""
     lines = ["* Preloaded entries, written by sapcam/pattern.py"]
@@ -298,6 +305,28 @@ def energy_plan(count=3):
     return plan
 
 
+TRAINING_PHASE_CYCLES = 20
+TRAINING_PERIOD = 50
+
+
+def training_plan(phase_cycles=TRAINING_PHASE_CYCLES, period=TRAINING_PERIOD):
+    """Reset training, two searches, a periodic training with the product's phases, the same searches again."""
+    first = RESET_RELEASE_EDGE + SYNC_EDGES
+    second = first + period
+    cycles = 2 + 2 * phase_cycles
+    plan = Schedule(trainings=[first, second], vdd_ramp=False)
+    keys = [(SENSE_KEY, "eight full matches, eight one-bit misses"),
+            (sense_entries()[12][0], "full match 12, one- and two-bit misses elsewhere")]
+    start = first + cycles + MARGIN_CYCLES + 1
+    if start + len(keys) > second - MARGIN_CYCLES:
+        raise ValueError(f"period {period} leaves no room for the searches before the second training")
+    for training_start in (start, second + cycles + MARGIN_CYCLES + 1):
+        for index, (key, note) in enumerate(keys):
+            plan.edges[training_start + index] = Operation("search", 0, key, 0, note)
+    plan.last_edge = max(plan.edges) + 1
+    return plan
+
+
 def description(plan, preloaded=None):
     vectors = expected(plan, preloaded)
     ops = []
@@ -320,8 +349,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, required=True, help="folder for the stimulus and the expected vectors")
     parser.add_argument("--period", type=int, default=SEARCH_PERIOD)
+    parser.add_argument("--training", action="store_true",
+                        help="only the whole-macro run with the product's 20-step training phases")
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
+    if args.training:
+        plan = training_plan()
+        (args.out / "search_stimulus.spice").write_text(stimulus(plan))
+        (args.out / "search_preload.spice").write_text(preload(sense_entries()) + start_levels(plan))
+        training = description(plan, sense_entries())
+        training["training_cycles"] = 2 + 2 * TRAINING_PHASE_CYCLES
+        (args.out / "search_expected.json").write_text(json.dumps(training, indent=1) + "\n")
+        (args.out / "saves.spice").write_text(saves() + body_saves())
+        return 0
     plan = schedule(args.period)
     (args.out / "search_stimulus.spice").write_text(stimulus(plan))
     (args.out / "search_expected.json").write_text(json.dumps(description(plan), indent=1) + "\n")

@@ -10,17 +10,17 @@ xkeep_p ML keep_fb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1
 
 * INPUT PAIR
 * Each device sits alone in an isolated p-well over the shared deep n-well, so its p-well is its body node.
-xin_ref xref REF tail body_ref sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 mV pair sigma; the trim range covers 3.5 sigma
-xin_ml xml ML tail body_ml sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xin_ref
+xin_ref xref REF tail body_ref sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 mV pair sigma, and gain over the latch's own mismatch
+xin_ml xml ML tail body_ml sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xin_ref
 
 * TAIL
-xtail tail SEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the pair width, so the pair sets the current
+xtail tail SEN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrower than the pair, so SEN drives the same load
 
 * LATCH
-xlatch_nref OUT OUTB xref VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the pair width
-xlatch_nml OUTB OUT xml VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror of xlatch_nref
-xlatch_pref OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the losing side high
-xlatch_pml OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xlatch_pref
+xlatch_nref OUT OUTB xref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide for mismatch; at 1/0.15 this pair of devices set most of the untrained offset
+xlatch_nml OUTB OUT xml VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror of xlatch_nref
+xlatch_pref OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide for mismatch, which rose to 30 mV when only the nfets were lengthened
+xlatch_pml OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of xlatch_pref
 
 * OUTPUT PRECHARGE
 xpre_ref OUT SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores OUT within the 4 ns low phase
@@ -32,7 +32,7 @@ xchg_n chg_b CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 
 * REF SIDE TRIM
 xpkt_ref_chg pkt_ref chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; 1 fF to charge in 4 ns
-xpkt_ref_park pkt_ref PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.8 as=0.1218 pd=3.6 ps=1.42 $ minimum; its drain is drawn as the packet diffusion
+xpkt_ref_park pkt_ref PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.15 as=0.1218 pd=4.73 ps=1.42 $ minimum; its drain stands for the packet node, diffusion and wiring as drawn
 xshare_ref pkt_ref share_ref body_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
 * A single switch gated by STEP AND the side's output. Two switches in series left a node between them
 * that the packet charged on the winning side and the next precharge dumped onto its body.
@@ -43,16 +43,15 @@ xand_ref_nb and_ref OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 
 xand_ref_ip share_ref nand_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xand_ref_in share_ref nand_ref VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdis_ref body_ref DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* With the clock stopped the pair's drain and source junctions leak into its p-well faster than the off
+* switches drain it, and the body rose toward VDD. This n+ diode to VSS, reverse-biased by the body, has
+* the same current densities as those junctions and 3.6 times their leakage, so it wins at every corner.
+xleak_ref VSS body_ref sky130_fd_pr__diode_pw2nd_05v5 area=8.7 perim=60.6 $ three 10 um fingers 0.29 um wide; sidewall leaks most per fF
 xcap_ref body_ref VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 170 packets keep the body below 0.25 V at ff_hot
-* The kit's pw2dn card draws a spurious 1 uA reverse current in ngspice transients above about 1 V of
-* reverse bias, which walked the floating body by tens of mV a microsecond, and its saturation current
-* scales to nothing at this area. The well junction is therefore its capacitance at 1.5 V of reverse
-* bias, taken from an AC run of that card.
-cwell_ref body_ref VDD 7f $ 4.0 x 3.0 um isolated p-well over deep n-well
 
 * ML SIDE TRIM
 xpkt_ml_chg pkt_ml chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; 1 fF to charge in 4 ns
-xpkt_ml_park pkt_ml PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.8 as=0.1218 pd=3.6 ps=1.42 $ minimum; its drain is drawn as the packet diffusion
+xpkt_ml_park pkt_ml PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.15 as=0.1218 pd=4.73 ps=1.42 $ minimum; its drain stands for the packet node, diffusion and wiring as drawn
 xshare_ml pkt_ml share_ml body_ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
 * A single switch gated by STEP AND the side's output. Two switches in series left a node between them
 * that the packet charged on the winning side and the next precharge dumped onto its body.
@@ -63,13 +62,7 @@ xand_ml_nb and_ml OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 a
 xand_ml_ip share_ml nand_ml VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xand_ml_in share_ml nand_ml VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xdis_ml body_ml DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xdis_ref
+xleak_ml VSS body_ml sky130_fd_pr__diode_pw2nd_05v5 area=8.7 perim=60.6 $ mirror of xleak_ref
 xcap_ml body_ml VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-cwell_ml body_ml VDD 7f
-
-* WIRE LOAD
-cw_out OUT VSS 1.5f $ 10 um of met1 to the row latch and the trim gate
-cw_outb OUTB VSS 1.5f $ 10 um of met1
-cw_body_ref body_ref VSS 0.6f $ 4 um of met1 to the capacitor above the pair
-cw_body_ml body_ml VSS 0.6f $ 4 um of met1
 
 .ends sense_slice
