@@ -6,7 +6,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
 
-.PHONY: all python rtl bench netlists layout test search retention crossings training clean
+.PHONY: all python rtl bench netlists layout test search retention stopped crossings training clean
 
 all: python rtl bench
 
@@ -80,7 +80,7 @@ search: all
 RETENTION := $(BUILD)/retention
 retention: rtl
 	@mkdir -p $(RETENTION)
-	printf 'set ng_nomodcheck\nset num_threads=1\n' > $(RETENTION)/.spiceinit
+	printf 'set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n' > $(RETENTION)/.spiceinit
 	{ head -n 1 benches/retention.sp; \
 	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ff'; \
 	  echo '.temp 85'; echo '.param vdd=1.98'; \
@@ -88,11 +88,32 @@ retention: rtl
 	  tail -n +2 benches/retention.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(RETENTION)/run.sp
 	cd $(RETENTION) && ngspice -b run.sp | tee run.log | grep -E '^body_(ref|ml)_(start|end)_v'
 
+# The stopped-slice operating point at the five corners of the specification; the shift is from gmin 1e-21
+# to 1e-24. It loads the kit's process libs itself; res and cap stay nominal, which this DC point does not
+# see (no resistors, capacitors open).
+STOPPED := $(BUILD)/stopped
+STOPPED_CORNERS := tt:tt:1.80:27 ss_cold:ss:1.62:-40 ff_hot:ff:1.98:85 sf_hot:sf:1.98:85 fs_hot:fs:1.62:85
+stopped:
+	@mkdir -p $(STOPPED)
+	printf 'set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n' > $(STOPPED)/.spiceinit
+	@for entry in $(STOPPED_CORNERS); do \
+	  set -- $$(echo $$entry | tr ':' ' '); \
+	  { head -n 1 benches/stopped_op.sp; \
+	    echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $$2"; \
+	    echo ".temp $$4"; echo ".param vdd=$$3"; \
+	    echo ".include $(CURDIR)/spice/sense_slice.spice"; \
+	    tail -n +2 benches/stopped_op.sp; } > $(STOPPED)/$$1.sp; \
+	  (cd $(STOPPED) && ngspice -b $$1.sp > $$1.log 2>&1) || { echo "stopped: ngspice failed at $$1"; exit 1; }; \
+	  figures=$$(grep -E '^body_(ref|ml)_(v_gmin_(15|18|21|24)|shift_mv) += ' $(STOPPED)/$$1.log); \
+	  test $$(echo "$$figures" | grep -c .) -eq 10 || { echo "stopped: no operating point at $$1"; exit 1; }; \
+	  echo "$$figures" | sed "s/^/$$1 /"; \
+	done
+
 # The whole macro through two trainings with the product's phases at typical, outside CI.
 TRAINING := $(BUILD)/training
 training: all $(BUILD)/rtl/sapcam_ctrl_training.vvp $(EXTRACTED_SLICE)
 	python3 -m sapcam.pattern --out $(TRAINING) --training
-	printf 'set ng_nomodcheck\nset num_threads=1\n' > $(TRAINING)/.spiceinit
+	printf 'set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n' > $(TRAINING)/.spiceinit
 	{ head -n 1 benches/training.sp; \
 	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
 	  echo '.temp 27'; echo '.param vdd=1.8'; \

@@ -108,3 +108,78 @@ exist yet, the last column says so.
 The second review's three cases are taken as follows. SR1 is fixed in the controller's input latches and
 exercised by the search bench. SR2 is fixed in the offset bench, with its own row. SR3 is fixed in the
 controller; the test-mode deck that would show it is not built yet.
+
+Third review
+------------
+
+The first whole circuit was read and rerun against the revised plan. Its eight findings, with the fix now in
+the design and the run that shows it, are below. Figures are schematic unless the run is said to use the
+extracted slice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - RV1
+     - ``body_bias_high`` was missed (0.322 V at tt, 9 of 90 trained bodies above 0.3 V). The untrained offset
+       sigma was 30 to 37 mV against the plan's 10 mV, so the largest trims ran past 0.3 V and at ss_cold
+       the range ran out with up to 13.7 mV left.
+     - serious
+     - A deck of 30 slices with mismatch on one device group at a time showed the latch nfets at 1/0.15
+       setting 36.5 of the 36.7 mV (input pair 12.0 mV, latch pfets 2.3 mV). Longer latch devices moved the
+       offset onto the pfets and slowed the decision past the SEN pulse at ss_cold, so the latch is now wide
+       and short (nfets 4/0.15, pfets 2/0.15) and the pair is 4/0.5. The untrained sigma is 6.7 mV in that
+       deck and the decision 0.23 ns at tt.
+     - ``offset`` bench on 30 samples (schematic, ``signoff sim`` of 2026-12-25 12:11 to 12:56): highest
+       body 0.138 / 0.147 / 0.157 V and trained sigma 1.19 / 1.07 / 0.86 mV at tt / ss_cold / ff_hot,
+       untrained sigma 6.3 to 7.1 mV. The CI run repeats it on the extracted slice.
+   * - RV2
+     - With the clock stopped the bodies sat at 1.56 V at fs and 85 C (gmin 1e-18), because the pair's
+       drain and source junctions in the p-well out-leak the off switches; ngspice's default gmin hid it.
+     - serious
+     - Each body has an n+ diode in the grounded substrate (``sky130_fd_pr__diode_pw2nd_05v5``, 8.7 um2,
+       60.6 um), reverse-biased by the body, which leaks 3.5 to 3.6 times the pair's junctions at every
+       corner because both follow the same junction model.
+     - ``make stopped``: the stopped operating point at the five corners holds the bodies 2.6 to 6.3 mV
+       above VSS at gmin 1e-21 and 1e-24 (shift under 0.04 mV). At the hot corners it does not move from
+       gmin 1e-15 down; at tt and ss_cold it moves until gmin is below 1e-18, since the leaks at -40 C
+       are attoamperes. Without the diode the fs_hot body sits at 1.36 V.
+   * - RV4
+     - The reference misses turned on again when SEN fell, and the reference net was drained to VSS before
+       CLK fell in every search (about 2 pJ).
+     - minor
+     - The enable is set only during precharge (TEST_REF, PRE_B and SEN low in series) and held by a weak
+       latch, so the misses stay off from SEN to the next precharge.
+     - ``energy`` at tt 8.39 pJ against 10.72 pJ before, and REF at 1.506 V when CLK fell after the sense
+       run's search (``signoff sim`` of 2026-12-25 11:00, schematic slice).
+   * - RV6
+     - A key that masks every bit raises no search line, so the measurement printed no delay and voided both
+       delay rows.
+     - serious
+     - Such a search is judged on its match vector only; a search line that rises in it is an error. The
+       test pattern ends with an all-ones, an all-zeros and an all-masked key.
+     - ``search`` bench at tt with the extracted slice (``signoff sim`` of 2026-12-25 12:27): all three
+       keys right, 0 errors, delay 0.884 ns. Tests of the measurement in ``tests/test_search_check.py``.
+   * - RV7
+     - The sf and fs corners were swapped against the kit, so neither stressed case was simulated.
+     - minor
+     - The corners are sf_hot at 1.98 V with low res and cap and fs_hot at 1.62 V with high res and cap; the
+       other two combinations are crossing runs.
+     - Every row in the CI run; ``make crossings``.
+   * - RV8
+     - The kit's p-well to deep n-well card pumps charge into a kicked floating node, so the first cut carried
+       only its capacitance, and its leakage was not bounded.
+     - minor
+     - The case deck ``tests/cases/pw2dn_pump.sp`` shows the artifact: a 165 fF node at 85 C kicked through
+       1 fF at 125 MHz moves +1.05 mV in 1.5 us with a 20 ps step ceiling and -7.02 mV with 5 ps, while a
+       linear capacitor of the card's value and the unkicked card move under 0.01 mV. By the card's js
+       (1.47e-17 A/um2) and jsw (7.41e-18 A/um) the drawn 7 x 3 um p-well leaks about 0.43 pA at 85 C
+       (0.52 pA in an ngspice operating point), about 0.025 mV in 10 us on the body, a fiftieth of the
+       leak diode's current. Magic's extraction does not return the well junction, and an ideal capacitor
+       fails LVS, so the junction's capacitance (about 11 fF) is in neither netlist and is listed as open.
+     - The case deck and its note in the failure notes.

@@ -152,3 +152,73 @@ Decision bench margins off by 20 mV
    20 mV high at the strobe and the bench tested +60 and -20 mV instead of 40 mV either way. REF is now
    precharged by a copy of ML's precharge device, and a run whose measured input misses the margin by more
    than 5 mV gives no figure.
+
+Untrained offset of 31 to 37 mV
+   The trim range was sized for a 10 mV pair, but the untrained offset sigma was 31 to 37 mV, so a few
+   trained bodies passed 0.3 V and at ss_cold the range ran out. A deck of 30 slices with mismatch on one
+   device group at a time (schematic, tt) gave 36.5 mV for the latch nfets at 1/0.15, 12.0 mV for the pair
+   and 2.3 mV for the latch pfets. Lengthening the latch nfets to 1/0.5 or 2/1 moved the offset onto the
+   0.84/0.15 pfets (30.5 mV at 2/1) and stretched the decision to 1.0 to 1.77 ns, past the 1.2 ns SEN pulse
+   at ss_cold. The latch is now wide and short (4/0.15 and 2/0.15) and the pair 4/0.5, which gives 6.7 mV
+   and a 0.23 ns decision at tt; the highest trained body is 0.157 V over the 90 offset samples.
+
+Stopped bodies rising toward VDD
+   With the clock stopped the pair's drain and source junctions leak into the p-well faster than the off
+   switches drain it, and the stopped operating point put the bodies at 1.24 V at fs_hot (1.36 V with the
+   larger pair). An n+ diode in the grounded substrate on each body now leaks them toward VSS; it follows
+   the same junction model, so it wins at every corner, and the bodies sit 2.6 to 6.3 mV above VSS.
+
+Stopped operating point moving with gmin
+   At tt and ss_cold the stopped bodies read 521 mV at gmin 1e-15 and 55.9 mV at 1e-18 (ss_cold), because
+   the real leaks at -40 C are attoamperes, below what gmin carries across the reverse-biased junctions.
+   ``make stopped`` therefore also solves at gmin 1e-21 and 1e-24, where every corner has settled.
+
+Retention rise right after the clock stops
+   In ``make retention`` (ff_hot, schematic) both bodies rise by about 4 mV within 3 us of the stop and
+   only then fall. The rise is coupling from the pair's drains, sources and tail settling from about 1.35 V
+   to 1.6 V, not leakage, and it moves the two bodies alike (their difference by -0.34 mV in the first 10 us).
+   It is not fixed.
+
+Well-junction card pumping with the time step
+   The kit's p-well to deep n-well card moved a kicked floating node by +1.05 mV in 1.5 us with a 20 ps step
+   ceiling, by -7.02 mV with 5 ps and by +4.9 mV with Gear integration, while a linear capacitor of the same
+   value moved under 0.01 mV. The result follows the time step, so it is numerical; the real leakage by the
+   card's js and jsw is about 0.5 pA at 85 C. The slice does not use the card (``tests/cases/pw2dn_pump.sp``).
+
+Packet twice as large once drawn
+   The first drawn slice moved a body by 36 mV a training step at tt against 17.2 mV on the schematic: the
+   packet node's wiring added about 2.2 fF to the drawn diffusion. The charge, park and share switches now
+   sit together at the channel edges with a short strap between their drains and the park drain is drawn at
+   its minimum, which leaves 1.49 fF of wiring and a 22.1 to 22.9 mV step. The schematic's park drain
+   (1.15 um2, 4.73 um) now stands for the packet node as drawn, which gives the same step on the schematic.
+
+Offset bench on the product's strobe path too slow
+   A version of the offset bench that drove the slice through the product's replica, key gate, clock buffer,
+   test gate, step pulse and logic buffers, with the other 15 slices as current mirrors of this one on each
+   column line and a successive-approximation trip search of 0.25 mV, took 173 to 184 s of CPU a run at tt,
+   ff_hot and ss_cold, against 62 to 74 s for the bench with the digital stand-ins. About 80% of the run is
+   the 10 us of searches between the training and the trip search (about 59 time points a cycle even with a
+   loose time-step tolerance and device bypass), and the product blocks bring the slice from about 75 to
+   290 transistors. It also voided 3 of 15 samples, in which two strobes at the same tester level decided
+   differently by 3.75 to 7.75 mV; the cause was not found. Two smaller findings on the way: capacitors in
+   place of the other 15 slices left REF a sixteenth of its kick, which training trimmed into the bodies
+   (0.321 V on one tt sample), and a tester behind 1 kohm let REF carry part of each kick into the next
+   strobe, so the trip followed the previous decision by up to 17 mV at ss_cold. The CI bench keeps the
+   stand-ins, and this item stays open.
+
+Offset bench with the XSPICE time-step tolerance restored
+   ngspice cuts the truncation-error tolerance to 1 when a deck has XSPICE devices, which roughly doubles the
+   time points. Restoring the analog default of 7 (``set xtrtol=7``) cut an offset run at tt from 74 s to 51 s
+   of CPU, but moved the trained offset of sample 1 from -2.08 mV to +2.42 mV and its highest body from
+   0.071 V to 0.094 V (``signoff sim`` of the offset bench on samples 1 to 3 at tt, 2026-12-25 13:10,
+   extracted slice), a different end point of the training. The offset bench keeps the tolerance of 1.
+
+Hand-run decks slower and drawn differently from signoff's
+   Decks run outside signoff (the crossing, training, retention and stopped runs) first ran without
+   ``set ngbehavior=hsa``. A whole-macro sense run then took several times as long and held 7 GB instead of
+   5.5 GB, and the mismatch draws differed from signoff's on the same seed. These runs now set HSPICE
+   compatibility as signoff does.
+   Restoring the tolerance only between the training and the first ramp left the trained and untrained
+   offsets of samples 1 to 3 within 0.03 mV, but lowered their highest body by 4 to 9 mV (the common-mode
+   creep of the floating bodies over the 10 us depends on the tolerance) and saved only 17% (61 s against
+   74 s a run, ``signoff sim`` of 2026-12-25 13:21, extracted slice). It was not taken either.

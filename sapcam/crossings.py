@@ -13,6 +13,7 @@ from pathlib import Path
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 LEAF_CELLS = ["tcam_cell", "sl_driver", "replica", "step_pulse"]
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|simulation\(s\) aborted", re.M)
 
 
 @dataclass
@@ -34,9 +35,11 @@ CROSSINGS = [
 ]
 
 # BENCHES
-# Each bench: its deck and the measurement that reads its run folder, as in signoff/sapcam.toml.
+# Each bench: its deck, the measurement that reads its run folder (as in the signoff configurations) and
+# whether it needs the macro's leaf cells beside the slice.
 BENCHES = {
-    "sense": ("benches/sense.sp", "python3 -m sapcam.sense_check --expected build/bench/sense_expected.json"),
+    "sense": ("benches/sense.sp", "python3 -m sapcam.sense_check --expected build/bench/sense_expected.json", True),
+    "decision": ("benches/decision.sp", None, False),
 }
 
 
@@ -68,34 +71,47 @@ def header(crossing):
 def deck(root, crossing, bench, slice_netlist):
     source = (root / BENCHES[bench][0]).read_text().splitlines()
     lines = [source[0]] + header(crossing)
-    lines += [f".include {root}/spice/{cell}.spice" for cell in LEAF_CELLS]
+    if BENCHES[bench][2]:
+        lines += [f".include {root}/spice/{cell}.spice" for cell in LEAF_CELLS]
     lines.append(f".include {slice_netlist}")
     lines += [line.replace("$ROOT", str(root)) for line in source[1:]]
     return "\n".join(lines) + "\n"
 
 
+def simulation_failed(log):
+    return FAILURE.search(log) is not None
+
+
 def limits(root):
-    rows = tomllib.loads((root / "signoff" / "sapcam.limits.toml").read_text()).get("spec", [])
+    rows = []
+    for name in ("sapcam", "slice"):
+        rows += tomllib.loads((root / "signoff" / f"{name}.limits.toml").read_text()).get("spec", [])
     return {row["figure"]: row for row in rows if "samples" not in row and not row.get("stretch")}
 
 
 def run(root, folder, crossing, bench, slice_netlist):
     work = folder / f"{bench}_{crossing.name}"
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\n")
+    # The kit's cards need HSPICE compatibility; without it a whole-macro run took several times as long.
+    (work / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
     (work / "run.sp").write_text(deck(root, crossing, bench, slice_netlist))
     with open(work / "run.log", "w") as log:
         simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     text = (work / "run.log").read_text()
     if simulation.returncode != 0:
         return crossing, bench, None, f"ngspice exited with {simulation.returncode}"
-    env = dict(os.environ, SIGNOFF_DIR=str(work))
-    post = subprocess.run(BENCHES[bench][1].split(), cwd=root, env=env, capture_output=True, text=True)
-    (work / "post.log").write_text(post.stdout + post.stderr)
-    if post.returncode != 0:
-        return crossing, bench, None, "the measurement failed"
+    if simulation_failed(text):
+        return crossing, bench, None, "ngspice reported an error"
+    printed = text
+    if BENCHES[bench][1]:
+        env = dict(os.environ, SIGNOFF_DIR=str(work))
+        post = subprocess.run(BENCHES[bench][1].split(), cwd=root, env=env, capture_output=True, text=True)
+        (work / "post.log").write_text(post.stdout + post.stderr)
+        if post.returncode != 0:
+            return crossing, bench, None, "the measurement failed"
+        printed += post.stdout
     figures = {}
-    for line in (text + post.stdout).splitlines():
+    for line in printed.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[f"{bench}.{match.group(1)}"] = float(match.group(2))
@@ -121,6 +137,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/crossings"))
     parser.add_argument("--jobs", type=int, default=3, help="parallel runs; a whole-macro run holds about 5.5 GB")
     parser.add_argument("--only", nargs="*", help="crossing names")
+    parser.add_argument("--benches", nargs="*", choices=sorted(BENCHES), default=sorted(BENCHES))
     parser.add_argument("--slice", type=Path, required=True, help="netlist of the sense slice, extracted or schematic")
     args = parser.parse_args(argv)
     root = Path.cwd().resolve()
@@ -130,7 +147,7 @@ def main(argv=None):
     chosen = [crossing for crossing in CROSSINGS if not args.only or crossing.name in args.only]
     if args.only and len(chosen) != len(args.only):
         parser.error("unknown crossing name")
-    jobs = [(crossing, bench) for crossing in chosen for bench in BENCHES]
+    jobs = [(crossing, bench) for crossing in chosen for bench in args.benches]
     failures = 0
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run(root, args.out.resolve(), *job, args.slice.resolve()), jobs))

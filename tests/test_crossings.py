@@ -43,3 +43,9 @@ def test_unknown_crossing_is_refused():
 def test_missing_slice_netlist_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         crossings.main(["--slice", str(tmp_path / "none.spice")])
+
+
+def test_simulation_errors_are_caught():
+    assert crossings.simulation_failed("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert crossings.simulation_failed("Error: no such vector v(xslice.body_ref)")
+    assert not crossings.simulation_failed("errors = 0\nNote: Simulation executed from .control section")
