@@ -42,6 +42,8 @@ rvref_ext vref_ext vdd 1k
 
 .control
 set filetype=binary
+* XSPICE devices cut trtol to 1, which doubles the time points; the analog default of 7 is kept.
+set xtrtol=7
 run
 write search.raw
 .endc

@@ -222,3 +222,12 @@ Hand-run decks slower and drawn differently from signoff's
    offsets of samples 1 to 3 within 0.03 mV, but lowered their highest body by 4 to 9 mV (the common-mode
    creep of the floating bodies over the 10 us depends on the tolerance) and saved only 17% (61 s against
    74 s a run, ``signoff sim`` of 2026-12-25 13:21, extracted slice). It was not taken either.
+
+Whole-macro benches at twice the time points
+   Every whole-macro bench ran with the time-step tolerance that ngspice cuts to 1 for decks with XSPICE
+   devices. With the analog default of 7 (``set xtrtol=7``) the search run at tt took 12 minutes of CPU
+   instead of 21 with the same match vectors and a delay of 0.907 ns against 0.884 ns, and the sense run at
+   tt moved its margins by under 5 mV (``signoff sim`` of 2026-12-25 13:18, extracted slice). The first
+   such search run gave no figure: the check that MATCH holds between two back-to-back searches reads a
+   0.3 ns window, which then held no time point. The window's ends are now interpolated. The offset bench
+   keeps the tolerance of 1, since there it moved the end point of a training.

@@ -33,9 +33,14 @@ def crossing(time, signal, level, rising, start, stop):
 
 
 def crosses(time, signal, level, start, stop):
-    """True if the signal lies on both sides of the level within [start, stop]."""
-    inside = (time >= start) & (time <= stop)
-    if not np.any(inside):
-        raise ValueError("window holds no points")
-    window = signal[inside]
+    """True if the signal lies on both sides of the level within [start, stop].
+
+    The window's ends are interpolated, so a window shorter than the time step is still read.
+    """
+    if stop <= start:
+        raise ValueError("empty window")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    window = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
     return bool(window.min() < level < window.max())

@@ -31,3 +31,19 @@ def test_crosses_and_sample():
     assert waves.sample(time, signal, 3e-9) == pytest.approx(0.5)
     with pytest.raises(ValueError):
         waves.sample(time, signal, 11e-9)
+
+
+def test_crosses_reads_a_window_between_two_points():
+    time = np.array([0.0, 1e-9, 2e-9])
+    signal = np.array([0.0, 0.0, 1.0])
+    assert waves.crosses(time, signal, 0.5, 1.4e-9, 1.8e-9)
+    assert not waves.crosses(time, signal, 0.5, 1.1e-9, 1.4e-9)
+    assert not waves.crosses(time, signal[::-1] * 0 + 0.2, 0.5, 1.1e-9, 1.4e-9)
+
+
+def test_crosses_refuses_a_window_outside_the_run():
+    time, signal = ramp()
+    with pytest.raises(ValueError):
+        waves.crosses(time, signal, 0.5, 9e-9, 11e-9)
+    with pytest.raises(ValueError):
+        waves.crosses(time, signal, 0.5, 5e-9, 5e-9)
