@@ -52,7 +52,7 @@ def check(vectors, description, prefix="xmacro."):
     window_start = edge(operations[0]["edge"])
     for op in searches:
         window_stop = edge(op["edge"])
-        for bit in range(WIDTH):
+        for bit in range(WIDTH if window_stop > window_start else 0):
             if waves.crosses(time, match[bit], vdd / 2, window_start, window_stop):
                 errors += 1
                 report.append(f"MATCH[{bit}] changed between {window_start * 1e9:.1f} and {window_stop * 1e9:.1f} ns")

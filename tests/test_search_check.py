@@ -132,3 +132,10 @@ def test_unmasked_search_with_no_line_is_unresolved():
     vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002], quiet=(3,))
     errors, worst, unresolved, _ = search_check.check(vectors, description)
     assert unresolved == 1 and errors == 0
+
+
+def test_pattern_that_starts_with_a_search():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002])
+    description["operations"] = description["operations"][1:]
+    errors, _, unresolved, _ = search_check.check(vectors, description)
+    assert errors == 0 and unresolved == 0
