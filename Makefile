@@ -72,7 +72,7 @@ $(EXTRACTED_SLICE): $(BUILD)/layout/sense_slice.gds spice/sense_slice.spice
 
 # RUNS
 # The search run at typical, then the match vector of every search beside the behavioural TCAM's.
-search: all
+search: all layout
 	signoff sim signoff/sapcam.toml search --corner tt
 	cat $(BUILD)/signoff/sapcam.sim.search/spec/search/tt/post.log
 
@@ -86,7 +86,7 @@ retention: rtl
 	  echo '.temp 85'; echo '.param vdd=1.98'; \
 	  for block in sense_slice step_pulse; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
 	  tail -n +2 benches/retention.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(RETENTION)/run.sp
-	cd $(RETENTION) && ngspice -b run.sp | tee run.log | grep -E '^body_(ref|ml)_(start|end)_v'
+	cd $(RETENTION) && ngspice -b run.sp | tee run.log | grep -E '^body_(ref|ml)_(start|10us|end)_v'
 
 # The stopped-slice operating point at the five corners of the specification; the shift is from gmin 1e-21
 # to 1e-24. It loads the kit's process libs itself; res and cap stay nominal, which this DC point does not

@@ -94,14 +94,17 @@ run
 
 * Keep in step with the .param lines at the top.
 let stop_time = 60 * 8e-9
+let period_time = stop_time + 10u
 let end_time = stop_time + 100u
 let vh = v(vdd)[0]
 meas tran trainings integ v(tstrobe) from=0 to=$&stop_time
 let strobes = trainings / (vh * 4n)
 if abs(strobes - 40) lt 0.5
   meas tran body_ref_start_v find v(xslice.body_ref) at=$&stop_time
+  meas tran body_ref_10us_v find v(xslice.body_ref) at=$&period_time
   meas tran body_ref_end_v find v(xslice.body_ref) at=$&end_time
   meas tran body_ml_start_v find v(xslice.body_ml) at=$&stop_time
+  meas tran body_ml_10us_v find v(xslice.body_ml) at=$&period_time
   meas tran body_ml_end_v find v(xslice.body_ml) at=$&end_time
 else
   echo "retention bench: training gave $&strobes strobes, expected 40"

@@ -137,7 +137,8 @@ extracted slice.
        deck and the decision 0.23 ns at tt.
      - ``offset`` bench on 30 samples (schematic, ``signoff sim`` of 2026-12-25 12:11 to 12:56): highest
        body 0.138 / 0.147 / 0.157 V and trained sigma 1.19 / 1.07 / 0.86 mV at tt / ss_cold / ff_hot,
-       untrained sigma 6.3 to 7.1 mV. The CI run repeats it on the extracted slice.
+       untrained sigma 6.3 to 7.1 mV. In the CI run of 2026-12-25 13:46 on the extracted slice: highest body
+       0.190 / 0.198 / 0.200 V, trained sigma 1.28 / 0.98 / 1.39 mV, untrained sigma 8.8 / 10.3 / 8.3 mV.
    * - RV2
      - With the clock stopped the bodies sat at 1.56 V at fs and 85 C (gmin 1e-18), because the pair's
        drain and source junctions in the p-well out-leak the off switches; ngspice's default gmin hid it.
@@ -149,6 +150,19 @@ extracted slice.
        above VSS at gmin 1e-21 and 1e-24 (shift under 0.04 mV). At the hot corners it does not move from
        gmin 1e-15 down; at tt and ss_cold it moves until gmin is below 1e-18, since the leaks at -40 C
        are attoamperes. Without the diode the fs_hot body sits at 1.36 V.
+   * - RV3
+     - CI spent 243 CPU-minutes (63 minutes with four workers, memory-bound); a two-core machine would need
+       more than CI's 120 minutes.
+     - serious
+     - The whole-macro benches cap the internal step at 1 ns instead of the 0.2 ns output step (the sense run at
+       tt went from 153 s to 124 s of CPU with its margins within 0.2 mV). Three ways to cut the offset bench were
+       tried and not taken (failure notes): a successive-approximation trip search on the product's strobe path
+       (173 to 184 s a run), the XSPICE time-step tolerance restored over the whole run (51 s against 74 s, but the
+       training of one sample ended a step away) and over the 10 us hold only (17% saved, the highest body moved).
+       The search and sense benches do run at the analog tolerance, which took the search run at tt from 21 to 12
+       minutes with the same match vectors. CI now prints its CPU total.
+     - The CI run of 2026-12-25 13:46 on a clean clone: 191.0 CPU-minutes in all, as printed at the end of
+       ``.ci/run`` (49 minutes on four workers), with the per-bench times in the README.
    * - RV4
      - The reference misses turned on again when SEN fell, and the reference net was drained to VSS before
        CLK fell in every search (about 2 pJ).
@@ -157,6 +171,14 @@ extracted slice.
        latch, so the misses stay off from SEN to the next precharge.
      - ``energy`` at tt 8.39 pJ against 10.72 pJ before, and REF at 1.506 V when CLK fell after the sense
        run's search (``signoff sim`` of 2026-12-25 11:00, schematic slice).
+   * - RV5
+     - The offset bench made SEN and the reference precharge from XSPICE gates with ideal delays.
+     - serious
+     - A bench on the product's replica, key gate, clock buffer, test gate, step pulse and logic buffers, with the
+       other 15 slices as current mirrors on each column line, was built and run at tt, ss_cold and ff_hot on five
+       samples each. It cost 173 to 184 s a run and voided 3 of 15 samples, where two strobes at one tester level
+       decided 3.75 to 7.75 mV apart; the cause was not found. The CI bench keeps the stand-ins, listed as open.
+     - Not shown; listed as open.
    * - RV6
      - A key that masks every bit raises no search line, so the measurement printed no delay and voided both
        delay rows.

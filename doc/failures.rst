@@ -100,7 +100,8 @@ Offset runs too slow for their sample count
    One offset run takes about 100 s of CPU (about 98 accepted points in each 8 ns cycle, 74 s of it device
    evaluation), so the 90 runs of the three offset corners take about 150 CPU-minutes. Tighter and looser
    tolerances, slower edges and Gear integration gained little; ``bypass=1`` saved 14% but moved the trained
-   offset by 1.5 to 3 mV on two samples, so it was not taken. The cost stays, and CI is over its CPU plan.
+   offset by 1.5 to 3 mV on two samples, so it was not taken. The cost stays (63 to 84 s a run with the resized
+   slice); CI came under its budget through the whole-macro benches instead.
 
 Preloaded benches started with the controller unknown
    The sense bench, which starts with VDD up and the array preloaded by initial conditions, gave no figure at

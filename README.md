@@ -1,13 +1,15 @@
 # Sapcam
 
 Sapcam is a 16-entry by 16-bit ternary CAM hard macro for a sky130 microcontroller. Each entry holds a
-protection region as a value and a don't-care mask, and every bus address is compared with all 16 entries in
-one clock cycle. The matchlines are precharged high and sensed at small swing by current-latch sense amplifiers
+protection region as a value and a don't-care mask, and every bus address is compared with all 16 entries in one
+clock cycle. The matchlines are precharged high and sensed at small swing by current-latch sense amplifiers
 (CLSA). Each CLSA input pair sits in two isolated p-wells over deep n-well, and a body bias stored on MIM
 capacitors cancels its offset. The bias is trained at power-up and every 10 us while searches are held off.
 
 The circuits are hand-written SPICE on sky130A, the controller is SystemVerilog run in ngspice through d_cosim
-and Icarus Verilog, and the measurements are Python.
+and Icarus Verilog, and the measurements are Python. The sense slice (CLSA, body trim, matchline precharge and
+keeper) is drawn in Magic, and every bench runs its extraction on each matchline; the array, the drivers and the
+replica are still schematics.
 
 ## Block diagram
 
@@ -38,9 +40,9 @@ and Icarus Verilog, and the measurements are Python.
 | TRAIN_OFF | in | skips TRAIN after DISCHARGE, for offset measurement |
 | BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test; not built yet, outputs tied low |
 
-Every input is held by a latch that is transparent while CLK is low, so inputs must be set up before the
-rising edge and may change right after it. A request is taken at a rising edge only if READY was high in the
-cycle before that edge. SEARCH with WRITE performs the write and leaves MATCH unchanged.
+Every input is held by a latch that is transparent while CLK is low, so inputs must be set up before the rising
+edge and may change right after it. A request is taken at a rising edge only if READY was high in the cycle
+before that edge. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 
 ## Operation
 
@@ -49,104 +51,168 @@ rising edge releases the precharge and each unmasked key bit raises SL (key 1) o
 stores the opposite value pulls its matchline down through a two-transistor stack (data device next to the
 matchline). The reference net, eight replica lines of twice a matchline's capacitance with one miss each, falls
 at half the rate of a one-bit miss. A timing line with one miss starts SEN, a self-timed pulse of about 1.2 ns,
-and each CLSA compares its matchline with REF. A latch per row, enabled only in search cycles, holds MATCH.
+and each CLSA compares its matchline with REF. The reference misses then stay off until the next precharge, so REF
+holds its strobe level. A latch per row, enabled only in search cycles, holds MATCH.
 
 At reset and every 1250 cycles the controller runs a training: two DISCHARGE cycles reset both body nodes of
 every CLSA to VSS, then 40 TRAIN cycles strobe the CLSAs with both inputs at VDD. In each TRAIN cycle a charge
-packet of about 1 fF is shared onto the body of the losing side, REF side for the first 20 cycles and ML side
-for the next 20.
+packet of about 2 fF (a body step of about 22 mV at tt) is shared onto the body of the losing side, REF side for
+the first 20 cycles and ML side for the next 20. Each body also has a reverse-biased n+ diode to VSS, so with
+the clock stopped the bodies rest a few millivolts above VSS.
 
 ## Results
 
-All figures are from schematic simulations on sky130A; no layout is drawn yet. "CI" means the `.ci/run` that
-started at 04:51 on 2026-12-25 in a clean clone of this design (the figures are read from its
-`build/signoff/sapcam/` folder). signoff prints the offset sigma of the worst corner and the two typical ones;
-the training-on sigma at ff_hot and the training-off sigmas at ss_cold and ff_hot were computed here from the
-`vos_on_mv` and `vos_off_mv` that each of the 30 sample runs printed (sample standard deviation).
+"CI" is the `.ci/run` that started at 13:46 on 2026-12-25 in a clean clone of this design (49 minutes on four
+workers); the figures are read from its `build/signoff/` folders. Every whole-macro bench ran the extracted
+sense slice on each of the 16 matchlines, with the array, the drivers, the replica and the step pulse generator
+as schematics with estimated wire loads; signoff therefore labels these rows "met on the schematic". The offset
+and decision benches run the extracted slice alone. The trained and untrained offset sigmas and means at each
+corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of each corner printed.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-| Wrong match bits over the test pattern | 0 | 0 at every corner | tt, ff_hot, fs_hot, sf_hot, ss_cold | CI, `search` |
-| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.597 / 0.485 / 0.560 / 0.795 / 0.849 ns | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `search` |
-| Energy per all-miss search | 15 pJ max | 10.72 pJ | tt | CI, `energy` |
-| Full match minus one-bit miss at the strobe | 120 mV min | 857 / 888 / 726 / 832 / 820 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
-| Full match above REF at the strobe | 40 mV min | 405 / 446 / 346 / 429 / 383 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
-| REF above a one-bit miss at the strobe | 40 mV min | 452 / 442 / 379 / 402 / 437 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
-| REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | -37 / -41 / -35 / -53 / -39 mV | tt / ff_hot / fs_hot / sf_hot / ss_cold | CI, `sense` |
-| Offset sigma, training on | 5 mV max | 1.29 / 3.47 / 1.75 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
-| Offset sigma, training off | printed | 30.2 / 33.3 / 29.7 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
-| Highest stored body bias | 0.3 V max | 0.322 V, 9 of 90 samples above 0.3 V | tt sample 6 | CI, `offset` (missed) |
-| Lowest stored body bias | -0.5 V min | -0.019 V | ff_hot sample 12 | CI, `offset` |
+| Wrong match bits over the test pattern | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `search` |
+| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.907 / 1.368 / 0.718 / 0.776 / 1.143 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Energy per all-miss search | 15 pJ max | 11.99 pJ | tt | CI, `energy` |
+| Full match minus one-bit miss at the strobe | 120 mV min | 798 / 804 / 848 / 889 / 547 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Full match above REF at the strobe | 40 mV min | 418 / 421 / 472 / 503 / 290 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF above a one-bit miss at the strobe | 40 mV min | 379 / 383 / 376 / 386 / 257 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | -34 / -39 / -5 / +2 / -35 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Offset sigma, training on | 5 mV max (3 mV stretch) | 1.28 / 0.98 / 1.39 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
+| Offset mean, training on | printed | -1.69 / -1.18 / -0.26 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset sigma, training off | printed | 8.83 / 10.28 / 8.32 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset mean, training off | printed | +10.6 / +8.7 / +15.3 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Untrained over trained sigma | 2 min | 6.88 | tt | CI, `offset` |
+| Highest stored body bias | 0.3 V max | 0.190 / 0.198 / 0.200 V | tt / ss_cold / ff_hot | CI, `offset` |
+| Lowest stored body bias | -0.5 V min | -0.071 / -0.053 / -0.090 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Trainings between the first one and the end of the ramp | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
+| Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `decision` (slice configuration) |
 
-Every match bit is right at every corner, and the sense margins hold with about 300 mV to spare at the worst
-corner (fs_hot). The highest trained body bias is over its limit on a few samples, and the parts not built yet
-(model, logic bench and flow, slice layout, self-test, tester procedure, datasheet) are listed with their
-reasons in `signoff/pending`, which CI prints.
+Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
+corner (fs_hot). The drawn slice has a systematic untrained offset of about +9 to +15 mV on top of its 8 to 10
+mV sigma, which the training removes; the trained offset keeps a mean of -0.3 to -1.7 mV, which the offset rows
+(a sigma) do not judge. The parts not built yet (model, logic bench and flow, self-test, tester procedure,
+datasheet) and the open items are listed with their reasons in `signoff/pending`, which CI prints.
 
-Two circuit faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design. With
-two reference misses on each reference line (one per CLSA instead of one per two), the CI run found the miss
-margin down from 379-452 mV to 62-103 mV over the five corners, still above its 40 mV limit, so the sense rows
-do not catch that fault; it is listed as not caught. With the reference misses enabled by the inverted strobe,
-a `signoff run --only faults` started at 06:06 on 2026-12-25 in a clean clone found the full match level at or
-just below REF at the strobe (-0.1 to -2.1 mV against the 40 mV limit) at all five corners; that partial run
-was stopped while it re-ran the clean design for comparison, so its verdict was not reached.
+Three faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
+caught in the CI run. With two reference misses on each reference line (one per CLSA instead of one per two) the
+REF-above-miss margin fell to 29.4 mV at fs_hot (50 to 58 mV at the other corners). With the reference misses
+enabled by the inverted strobe the full match level sat only 5.5 to 15.4 mV above REF. With the two p-wells of
+the drawn slice merged, LVS found the two bodies joined.
 
 ## CPU time
 
-One thread a run. The whole-macro benches hold about 5.5 GB each, so CI runs signoff on as many CPUs as
-memory allows (four on a 24 GB machine).
+One thread a run. A whole-macro run holds about 5.5 GB, so CI runs signoff on as many CPUs as memory allows
+(four on a 24 GB machine). The CI run above took 191.0 CPU-minutes in all (user and system time, printed at the
+end of `.ci/run`); the table gives each run's wall time in that run, which is close to its CPU time.
 
-| Bench | Content | CPU a run |
-|---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 21 searches, a periodic training (59 cycles) | 22 to 24 min a corner |
-| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 3 min at tt |
-| `energy` | preloaded macro, training, three all-miss searches | 6 min at tt |
-| `offset` | one sense slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 100 to 125 s a sample |
+| Bench | Content | Runs in CI | Time a run | Total |
+|---|---|---|---|---|
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 651 to 719 s | 57.5 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 5, and 10 for the two circuit faults | 80 to 106 s | 23.8 min |
+| `energy` | preloaded macro, training, three all-miss searches | 1 | 228 s | 3.8 min |
+| `offset` | one extracted slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 90 | 63 to 84 s | 105.4 min |
+| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 8 s | 0.5 min |
 
-The times are wall-clock minutes of single `signoff sim` runs made on 2026-12-25, three at a time on this
-machine (search at ss_cold, sf_hot and tt; sense and energy at tt), and of the offset samples in the CI attempt
-of 2026-12-24; each run is one thread, so its CPU time is about the same. In the CI run of 2026-12-25 the
-search runs took 20 to 22 minutes each, four at a time. Before the pattern was written, one
-cycle of the whole macro was timed at about 12 s of CPU (15 cycles of reset and training at tt in 182 s). The
-first whole search bench, with the product's 42-cycle trainings, took 54 minutes, so the benches' controller
-build takes one step a phase (4-cycle trainings) and a 35-cycle period. The offset bench runs the product's
-full 20-step phases. In every bench the controller's outputs follow its inputs by 100 ps.
+The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
+takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
+controller's outputs follow its inputs by 100 ps. The search and sense benches run at ngspice's analog time-step
+tolerance (7) instead of the 1 it sets for decks with XSPICE devices, which halved the search run; the energy
+and offset benches keep 1.
+
+## Sense slice layout
+
+`make layout` draws `sense_slice` with Magic from the kit's device generators (`layout/sense_slice.tcl`): the
+input pair mirrored about the slice's axis with two dummies each, each input device in its own p-well in one
+deep n-well, the two MIM capacitors alike over the pair, the leak diodes in the substrate beside it, and the
+matchline precharge and keeper. The cell is 43.55 x 24.00 um (six 4.0 um rows of the array's estimated cell).
+signoff checks it in `signoff/slice.toml`: Magic's and the kit's KLayout DRC, LVS with Magic and netgen, and a
+capacitance-only extraction (207 fF of wiring, about 25 fF of it on each body, in the run of 2026-12-25 12:20).
+
+![Sense slice layout](doc/sense_slice.png)
+
+The decision bench (`benches/decision.sp`) trains the extracted slice with the controller through d_cosim and
+then strobes it 24 times with its matchline 40 mV above and 40 mV below REF. The layout fault
+(`tests/faults/merged_body_wells.patch`) merges the two p-wells, so the two bodies become one node; LVS catches
+it.
 
 ## Getting started
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog, the sky130A kit under `$PDK_ROOT`, Python 3 with
-numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout, the sky130A kit under
+`$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
 `signoff` is a sign-off; SIGNOFF OPEN means every failing item is on the pending list in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make search` | builds the controller and the stimuli, then runs the whole macro searching its test pattern at typical and prints the match vectors |
+| `make search` | installs the Python packages (numpy, scipy, pytest), builds the controller, the stimuli and the slice's layout, then runs the whole macro searching its test pattern at typical and prints the match vectors |
 | `make test` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
 
-`.ci/run` installs the Debian packages it is missing and the Python packages, checks for ngspice 45 or newer, and
-runs `make test`.
+`.ci/run` installs the Debian packages it is missing and the Python packages, checks for ngspice 45 or newer and
+the kit, runs `make test`, and prints the CPU time of the whole run.
 
 ## Outside CI
 
-`make retention` runs the retention deck at ff_hot with the kit's ff models and nominal passives: one slice is
-trained, then the clock stops for 100 us. In the run of 2026-12-25 at 04:52 (schematic, the 100 ps controller
-output delay of every bench) body_ref went from 34.1 mV to 36.8 mV and body_ml from 15.4 mV to 18.5 mV. Both
-bodies rose by about 3 mV instead of falling toward VSS, so retention is listed as open. An earlier run, made
-while the slice was designed and with a 10 ps controller output delay, trained body_ml to 0.2595 V and saw it
-rise to 0.2610 V. The crossing runs (slow and cold, fast and hot at low supply, passives against transistors)
-have not been made.
+These runs load the kit's corner models themselves, with the same simulator settings as signoff, and are
+recorded here from their last run.
+
+**Stopped clock.** `make stopped` solves the operating point of one slice with the clock stopped (SEN, DIS, CHG
+and STEP low, PARK high, ML and REF at VDD) at the five corners, at gmin 1e-15, 1e-18, 1e-21 and 1e-24. The
+bodies rest where the leak diodes to VSS balance the pair's drain and source junctions in the p-wells. In the
+run of 2026-12-25 12:57 (schematic slice) both bodies agree within 0.01 mV:
+
+| Corner | gmin 1e-15 | 1e-18 | 1e-21 | 1e-24 |
+|---|---|---|---|---|
+| tt | 8.87 mV | 6.28 mV | 6.28 mV | 6.28 mV |
+| ss_cold | 521 mV | 79.8 mV | 2.60 mV | 2.56 mV |
+| ff_hot | 5.04 mV | 5.04 mV | 5.04 mV | 5.04 mV |
+| sf_hot | 4.59 mV | 4.59 mV | 4.59 mV | 4.59 mV |
+| fs_hot | 5.40 mV | 5.39 mV | 5.39 mV | 5.39 mV |
+
+At -40 C the real leaks are attoamperes, below what gmin 1e-15 carries across the reverse-biased junctions, so
+the cold point settles only at 1e-21 and below (0.03 mV between 1e-21 and 1e-24). Without the diodes the fs_hot
+bodies rest at 1.36 V.
+
+**Retention.** `make retention` trains one slice at ff_hot (kit ff models, nominal passives, schematic slice)
+and stops the clock for 100 us. In the run of 2026-12-25 13:47 body_ref went from 58.9 mV to 62.7 mV after 10 us
+and 54.5 mV after 100 us, and body_ml from 15.6 mV to 19.7 mV and 17.6 mV. Both rise by about 4 mV within 3 us
+of the stop, which is coupling from the pair's drains and tail settling, not leakage, and moves their difference
+by only 0.36 mV over the 10 us of a training period.
+
+**Crossings.** `make crossings` runs the shortest bench of each block, `sense` for the macro and `decision` for
+the slice, on the extracted slice at the combinations the corners leave out, and compares each figure with its
+row. In the runs of 2026-12-25 13:08 to 13:19 every figure met its row:
+
+| Crossing | Match minus miss | Match above REF | REF above miss | Kick | Slice decision errors |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V, high res and cap | 870 mV | 457 mV | 413 mV | -15 mV | 0 |
+| ff, 85 C, 1.62 V, low res and cap | 747 mV | 403 mV | 344 mV | -34 mV | 0 |
+| sf, 85 C, 1.62 V, low res and cap | 809 mV | 453 mV | 356 mV | -30 mV | 0 |
+| fs, 85 C, 1.98 V, high res and cap | 667 mV | 356 mV | 311 mV | -38 mV | 0 |
+| ff, 85 C, 1.98 V, high res and cap | 850 mV | 467 mV | 383 mV | -3 mV | 0 |
+| ss, -40 C, 1.62 V, low res and cap | 775 mV | 407 mV | 368 mV | -43 mV | 0 |
+
+The sense crossings ran at the time-step tolerance of 1 that ngspice sets for XSPICE decks; the CI benches now
+run at 7.
+
+**Training with the product's phases.** The whole-macro benches use a controller build with one step a phase.
+`make training` runs the whole macro at tt with the product's 20-step phases and a period shortened to 50
+cycles, so that a periodic training falls inside a run of 102 cycles: reset training, two searches, the periodic
+training, and the same two searches. In the run of 2026-12-25 13:08 to 13:43 (extracted slice, 32 min of CPU)
+all four match vectors were right, MATCH held through the training, and every slice's bodies ended the second
+training within 0.67 mV of where the first left them (body_ref about -12 mV and body_ml about -42 mV, read when
+CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no mismatch).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file; `tcam_array.spice` and `sapcam.spice` are written by `gen_array.py` and `gen_top.py` |
+| `layout/` | the Magic script that draws the sense slice |
 | `rtl/` | the controller, run in ngspice through d_cosim |
 | `benches/` | plain ngspice decks, one per bench |
-| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader and the bench measurements |
-| `tests/` | pytest tests, own cases in `tests/cases/`, the planted fault in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the bench measurements and the crossing runner |
+| `tests/` | pytest tests, own cases in `tests/cases/`, the planted faults in `tests/faults/` |
+| `signoff/` | the two configurations, the locked limits and the pending list |
+| `doc/` | design review, design failures, and the layout picture with the script that draws it |
