@@ -170,9 +170,10 @@ Stopped bodies rising toward VDD
    the same junction model, so it wins at every corner, and the bodies sit 2.6 to 6.3 mV above VSS.
 
 Stopped operating point moving with gmin
-   At tt and ss_cold the stopped bodies read 521 mV at gmin 1e-15 and 55.9 mV at 1e-18 (ss_cold), because
-   the real leaks at -40 C are attoamperes, below what gmin carries across the reverse-biased junctions.
-   ``make stopped`` therefore also solves at gmin 1e-21 and 1e-24, where every corner has settled.
+   At ss_cold the stopped bodies read 521 mV at gmin 1e-15 and 79.7 mV at 1e-18 (``make stopped`` of
+   2026-12-25 14:37), and at tt they still moved by 2.6 mV between those two, because the real leaks at
+   -40 C are attoamperes, below what gmin carries across the reverse-biased junctions. ``make stopped``
+   therefore also solves at gmin 1e-21 and 1e-24, where every corner has settled.
 
 Retention rise right after the clock stops
    In ``make retention`` (ff_hot, schematic) both bodies rise by about 4 mV within 3 us of the stop and

@@ -31,7 +31,7 @@ xchg_p chg_b CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 xchg_n chg_b CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; drives two packet pfet gates
 
 * REF SIDE TRIM
-xpkt_ref_chg pkt_ref chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; 1 fF to charge in 4 ns
+xpkt_ref_chg pkt_ref chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; charges the packet within the 4 ns low phase
 xpkt_ref_park pkt_ref PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.15 as=0.1218 pd=4.73 ps=1.42 $ minimum; its drain stands for the packet node, diffusion and wiring as drawn
 xshare_ref pkt_ref share_ref body_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
 * A single switch gated by STEP AND the side's output. Two switches in series left a node between them
@@ -47,10 +47,12 @@ xdis_ref body_ref DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * switches drain it, and the body rose toward VDD. This n+ diode to VSS, reverse-biased by the body, has
 * the same current densities as those junctions and 3.6 times their leakage, so it wins at every corner.
 xleak_ref VSS body_ref sky130_fd_pr__diode_pw2nd_05v5 area=8.7 perim=60.6 $ three 10 um fingers 0.29 um wide; sidewall leaks most per fF
-xcap_ref body_ref VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 170 packets keep the body below 0.25 V at ff_hot
+xcap_ref body_ref VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ drawn over the pair; a packet moves the body about 22 mV at tt
+* The p-well's junction to the deep n-well (about 11 fF) is not in this netlist: the kit's card pumps charge
+* into a kicked floating node, and Magic's extraction does not return it.
 
 * ML SIDE TRIM
-xpkt_ml_chg pkt_ml chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; 1 fF to charge in 4 ns
+xpkt_ml_chg pkt_ml chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; charges the packet within the 4 ns low phase
 xpkt_ml_park pkt_ml PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.15 as=0.1218 pd=4.73 ps=1.42 $ minimum; its drain stands for the packet node, diffusion and wiring as drawn
 xshare_ml pkt_ml share_ml body_ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
 * A single switch gated by STEP AND the side's output. Two switches in series left a node between them

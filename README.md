@@ -160,12 +160,12 @@ recorded here from their last run.
 **Stopped clock.** `make stopped` solves the operating point of one slice with the clock stopped (SEN, DIS, CHG
 and STEP low, PARK high, ML and REF at VDD) at the five corners, at gmin 1e-15, 1e-18, 1e-21 and 1e-24. The
 bodies rest where the leak diodes to VSS balance the pair's drain and source junctions in the p-wells. In the
-run of 2026-12-25 12:57 (schematic slice) both bodies agree within 0.01 mV:
+run of 2026-12-25 14:37 (schematic slice) both bodies agree within 0.01 mV:
 
 | Corner | gmin 1e-15 | 1e-18 | 1e-21 | 1e-24 |
 |---|---|---|---|---|
 | tt | 8.87 mV | 6.28 mV | 6.28 mV | 6.28 mV |
-| ss_cold | 521 mV | 79.8 mV | 2.60 mV | 2.56 mV |
+| ss_cold | 521 mV | 79.7 mV | 2.60 mV | 2.56 mV |
 | ff_hot | 5.04 mV | 5.04 mV | 5.04 mV | 5.04 mV |
 | sf_hot | 4.59 mV | 4.59 mV | 4.59 mV | 4.59 mV |
 | fs_hot | 5.40 mV | 5.39 mV | 5.39 mV | 5.39 mV |
