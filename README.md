@@ -79,9 +79,9 @@ corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 samp
 | REF above a one-bit miss at the strobe | 40 mV min | 379 / 383 / 376 / 386 / 257 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | -34 / -39 / -5 / +2 / -35 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Offset sigma, training on | 5 mV max (3 mV stretch) | 1.28 / 0.98 / 1.39 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
-| Offset mean, training on | printed | -1.69 / -1.18 / -0.26 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset sigma, training off | printed | 8.83 / 10.28 / 8.32 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset mean, training off | printed | +10.6 / +8.7 / +15.3 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset mean, training on | no limit | -1.69 / -1.18 / -0.26 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset sigma, training off | no limit | 8.83 / 10.28 / 8.32 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset mean, training off | no limit | +10.6 / +8.7 / +15.3 mV | tt / ss_cold / ff_hot | CI, `offset` |
 | Untrained over trained sigma | 2 min | 6.88 | tt | CI, `offset` |
 | Highest stored body bias | 0.3 V max | 0.190 / 0.198 / 0.200 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Lowest stored body bias | -0.5 V min | -0.071 / -0.053 / -0.090 V | tt / ss_cold / ff_hot | CI, `offset` |
