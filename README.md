@@ -104,7 +104,9 @@ the drawn slice merged, LVS found the two bodies joined.
 
 One thread a run. A whole-macro run holds about 5.5 GB, so CI runs signoff on as many CPUs as memory allows
 (four on a 24 GB machine). The CI run above took 191.0 CPU-minutes in all (user and system time, printed at the
-end of `.ci/run`); the table gives each run's wall time in that run, which is close to its CPU time.
+end of `.ci/run`); the table gives each run's wall time in that run, which is close to its CPU time. A second
+`.ci/run` of the same design, started at 14:37 on a clean clone of the commit with this README's first version,
+passed in 52 minutes with 198.8 CPU-minutes, so the whole run sits only just under its budget of 200.
 
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
