@@ -233,3 +233,34 @@ Whole-macro benches at twice the time points
    such search run gave no figure: the check that MATCH holds between two back-to-back searches reads a
    0.3 ns window, which then held no time point. The window's ends are now interpolated. The offset bench
    keeps the tolerance of 1, since there it moved the end point of a training.
+
+First drawn slice failing DRC
+   The first cut broke three rules. The capacitor strap islands sat too close to the bottom plates
+   (capm.2b, capm.11), so they moved beside the axis and the capacitors 1.25 um outward. The p-well taps were
+   painted before the holes were cut and turned into n-taps (nsd.10b), so the taps are now painted last. The
+   packet diffusion touched a gate's end cap (poly.4), so it keeps 0.08 um clear. After the resize, a 0.26 um
+   riser between contacts 0.56 um apart left notches (m1.2), and a packet extension computed as about
+   1e-17 um long drew a diffusion sliver (difftap.1, difftap.3). The riser now fills the gap, and an extension
+   under 0.01 um is not drawn.
+
+Leak diodes drawn past the cell edge
+   The resized slice folded each leak diode into two 14.9 um lanes, which ran 0.8 um past the REF-side edge
+   of the cell. DRC does not flag this, and it was seen in the layout picture and the bounding box. Three
+   lanes of 9.82 um now fit inside the cell.
+
+Decision bench voided at tt after the resize
+   On the resized extraction, 12 of the 24 strobes at tt got an input of -34.1 mV, under the bench's 35 mV
+   floor, so the run gave no figure. The taller rows had lengthened the gate stub of the matchline precharge,
+   which ran 5 um beside the ML trunk, and its 0.34 fF to PRE_B lifted ML about 5 mV against REF when the
+   precharge let go. The precharge now sits at the channel edge, where the coupling is 0.17 fF, and the inputs
+   are +41.5 and -39.0 mV.
+
+Decision bench blocks a cycle late
+   The first decision deck chose ML above or below REF with a B-source test on the cycle count inside each
+   12-cycle block, and in ngspice 45 that test switched one cycle late. The deck now takes the parity of whole
+   blocks.
+
+Training check refused a pattern that starts with a search
+   The first check of ``make training`` stopped with "empty window". Its first operation is a search, so the
+   window in which MATCH must hold before that search has no length. A window of no length is now skipped, and
+   a test covers a pattern that starts with a search.
