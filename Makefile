@@ -4,9 +4,9 @@ BUILD    := build
 RTL_SOURCES  := rtl/sapcam_ctrl.sv
 RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
-RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
+RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout test search retention stopped crossings training clean
+.PHONY: all python rtl bench netlists layout test search retention stopped crossings training strobe-path clean
 
 all: python rtl bench
 
@@ -36,6 +36,11 @@ $(BUILD)/rtl/sapcam_ctrl_bench.vvp: $(RTL_SOURCES)
 $(BUILD)/rtl/sapcam_ctrl_training.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=50 -P sapcam_ctrl.PHASE_CYCLES=20 $(RTL_SOURCES)
+
+# The offset bench's host: the controller in test mode and the tester's trip search.
+$(BUILD)/rtl/offset_host.vvp: $(RTL_SOURCES) benches/offset_host.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s offset_host $(RTL_SOURCES) benches/offset_host.sv
 
 $(BUILD)/rtl/sapcam_ctrl.vvp: $(BUILD)/rtl/sapcam_ctrl_p1250.vvp
 	cp $< $@
@@ -128,6 +133,11 @@ training: all $(BUILD)/rtl/sapcam_ctrl_training.vvp $(EXTRACTED_SLICE)
 # corners leave out, judged against the specification's rows.
 crossings: all $(EXTRACTED_SLICE)
 	python3 -m sapcam.crossings --out $(BUILD)/crossings --slice $(EXTRACTED_SLICE)
+
+# The offset bench against the same bench on the product's replica, key gate, clock buffer, test gate and
+# output buffers, without mismatch at the three offset corners.
+strobe-path: all $(EXTRACTED_SLICE)
+	python3 -m sapcam.strobe_path --out $(BUILD)/strobe_path --slice $(EXTRACTED_SLICE)
 
 test: all layout
 	python3 -m pytest -q tests

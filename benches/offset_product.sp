@@ -1,0 +1,267 @@
+Sapcam offset bench: one sense slice on the product's strobe path, trained, then trip-point searches with training on and off
+
+* PRODUCT BLOCKS
+.include $ROOT/spice/gates.spice
+.include $ROOT/spice/periphery.spice
+.include $ROOT/spice/logic.spice
+
+.param tcycle=8n
+.param trip_off_start=1326
+.param rst_pulse_start=1312
+.param train_off_start=1311
+
+* HOST AND CONTROLLER
+* The controller sits in a host that holds TEST_REF high and requests an all-masked search every cycle, and
+* that searches VREF_EXT for the trip point as a tester would, one bit a strobe. The controller's outputs
+* follow its inputs by 100 ps, a short clock-to-output delay for synthesised logic.
+.model offset_host_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/offset_host.vvp"] delay=100p
+.model host_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+* A side of the latch counts as fallen below VDD/4, since near the trip the losing side dips to about VDD/2.
+.model decision_in adc_bridge(in_low={vdd/4} in_high={vdd/4} rise_delay=10p fall_delay=10p)
+.model host_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+
+ahost_in [clk rst_n train_off] [clk_d rst_n_d train_off_d] host_in
+adecision_in [out outb] [out_d outb_d] decision_in
+ahost [clk_d rst_n_d train_off_d out_d outb_d]
++ [sclk_d tstrobe_d chg_d park_d dis_d pha_d phb_d test_en_d measuring_d
++ code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d] offset_host_cosim
+ahost_out [sclk_d tstrobe_d chg_d park_d dis_d pha_d phb_d test_en_d measuring_d
++ code8_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d]
++ [sclk_dac tstrobe_dac chg_dac park_dac dis_dac pha_dac phb_dac test_en_dac measuring
++ code8 code7 code6 code5 code4 code3 code2 code1 code0] host_out
+
+* CONTROLLER OUTPUT BUFFERS
+xout_sclk sclk_dac sclk vdd 0 output_buffer_x16
+xout_tstrobe tstrobe_dac tstrobe vdd 0 output_buffer_x4
+xout_chg chg_dac chg vdd 0 output_buffer_x8
+xout_park park_dac park vdd 0 output_buffer_x8
+xout_dis dis_dac dis vdd 0 output_buffer_x8
+xout_pha pha_dac pha vdd 0 output_buffer_x4
+xout_phb phb_dac phb vdd 0 output_buffer_x4
+xout_test_en test_en_dac test_en vdd 0 output_buffer_x4
+
+* SEARCH CLOCK, REPLICA AND STROBE
+xprecharge sclk pre_b vdd 0 clock_buffer
+xkey_replica sclk vdd 0 slr_in slr_unused vdd 0 key_gate
+xreplica slr_in test_en pre_b ref sen tstrobe vdd 0 replica
+xstep sen pha phb step_ref step_ml vdd 0 step_pulse
+xtest vref_ext ref test_en vdd 0 test_gate
+
+* WIRES AND LOADS OF THE MACRO
+* The column wires are the macro's. The search clock also drives the 16 key gates and 16 match latches
+* that this bench leaves out: 32 three-input and 32 two-input NAND gates, about 3.0 and 2.5 fF each.
+cpre_b pre_b 0 11.1f $ precharge gates down the sense column, 74 um
+csclk sclk 0 27.6f $ search clock to key gates and latches, 184 um
+csclk_gates sclk 0 176f $ 32 x 3.0 fF and 32 x 2.5 fF of gates
+cref ref 0 11.1f $ reference trunk down the sense column, 74 um
+csen sen 0 11.1f $ sense strobe down the sense column, 74 um
+cdis dis 0 11.1f $ body discharge down the sense column, 74 um
+cchg chg 0 11.1f $ packet charge down the sense column, 74 um
+cpark park 0 11.1f $ packet park down the sense column, 74 um
+
+* SENSE SLICE
+* One slice is simulated. On each column line a probe reads its current and a mirror draws 15 times as
+* much, so the line carries the load and the kicks of all 16 slices; the other 15 decide as this one does.
+xslice ml ref_s sen_s dis_s chg_s park_s step_ref_s step_ml_s pre_b_s out outb vdd 0 sense_slice
+cml ml 0 33f $ 16 cells and 120 um of met1, without the sense gate
+cload_out out 0 2f $ gate of the row latch's input inverter
+cload_outb outb 0 2f
+vprobe_ref ref ref_s 0
+vprobe_sen sen sen_s 0
+vprobe_dis dis dis_s 0
+vprobe_chg chg chg_s 0
+vprobe_park park park_s 0
+vprobe_step_ref step_ref step_ref_s 0
+vprobe_step_ml step_ml step_ml_s 0
+vprobe_pre_b pre_b pre_b_s 0
+bmirror_ref ref 0 i = 15 * i(vprobe_ref)
+bmirror_sen sen 0 i = 15 * i(vprobe_sen)
+bmirror_dis dis 0 i = 15 * i(vprobe_dis)
+bmirror_chg chg 0 i = 15 * i(vprobe_chg)
+bmirror_park park 0 i = 15 * i(vprobe_park)
+bmirror_step_ref step_ref 0 i = 15 * i(vprobe_step_ref)
+bmirror_step_ml step_ml 0 i = 15 * i(vprobe_step_ml)
+bmirror_pre_b pre_b 0 i = 15 * i(vprobe_pre_b)
+
+* TESTER
+* The tester forces VREF_EXT through 50 ohm onto the pad and its 2 pF line; the code steps by 0.5 mV.
+bvref_tester vref_force 0 v = {vdd} + 0.5m * (256 * v(code8) + 128 * v(code7) + 64 * v(code6) + 32 * v(code5)
++ + 16 * v(code4) + 8 * v(code3) + 4 * v(code2) + 2 * v(code1) + v(code0)) / {vdd} - 0.128
+rvref_tester vref_force vref_ext 50
+cvref_line vref_ext 0 2p
+
+* HOST PINS
+vsupply vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} {tcycle/2} 100p 100p {tcycle/2 - 100p} {tcycle})
+rclk clk_src clk 100
+vrst rst_n_src 0 pwl(0 0 18n 0 18.1n {vdd} {rst_pulse_start*tcycle + 1n} {vdd}
++ {rst_pulse_start*tcycle + 1.1n} 0 {(rst_pulse_start + 2)*tcycle + 2n} 0 {(rst_pulse_start + 2)*tcycle + 2.1n} {vdd})
+rrst rst_n_src rst_n 100
+vtrain_off train_off_src 0 pwl(0 0 {train_off_start*tcycle} 0 {train_off_start*tcycle + 0.1n} {vdd})
+rtrain_off train_off_src train_off 100
+
+.save v(ml) v(ref) v(out) v(outb) v(dis) v(tstrobe) v(sclk) v(measuring) v(xslice.body_ref) v(xslice.body_ml) v(vdd)
+.options method=trap
+.tran 0.25n {(trip_off_start + 10)*tcycle} 0 1n
+
+.control
+run
+linearize v(vdd) v(ml) v(ref) v(out) v(outb) v(dis) v(tstrobe) v(sclk) v(measuring) v(xslice.body_ref) v(xslice.body_ml)
+
+* RUN TIMING
+* Waves are resampled on the 0.25 ns grid of .tran; cycle k has CLK high from k*8 + 4 ns to k*8 + 8 ns.
+let cycle = 8e-9
+let grid = 0.25e-9
+let per_cycle = cycle / grid
+let vh = v(vdd)[0]
+let points = length(time)
+let valid = 1
+
+* EDGE COUNTS
+let strobe_high = v(tstrobe) gt vh / 2
+let strobe_rise = strobe_high[1,points - 1] - strobe_high[0,points - 2] gt 0.5
+let dis_high = v(dis) gt vh / 2
+let dis_change = dis_high[1,points - 1] - dis_high[0,points - 2]
+let dis_rise = dis_change gt 0.5
+let dis_fall = dis_change lt -0.5
+
+* TRIP SEARCHES
+* The host raises MEASURING over the cycles of each search; the first search is the trained one.
+let search_cycles = vector(20)
+let searched = 0
+let index = 0
+while index lt points / per_cycle - 1
+  let rise = index * per_cycle + per_cycle / 2 + 2
+  if v(measuring)[rise] gt vh / 2
+    if searched lt 20
+      let search_cycles[searched] = index
+    end
+    let searched = searched + 1
+  end
+  let index = index + 1
+end
+if searched ne 18
+  echo "offset bench: $&searched search strobes, expected 2 x 9"
+  let valid = 0
+  let searched = 18
+end
+let search_starts = vector(2)
+let search_starts[0] = search_cycles[0]
+let search_starts[1] = search_cycles[9]
+
+* TRAINING
+let first_window = floor(60 * per_cycle)
+let trainings = mean(strobe_rise[0,first_window - 1]) * first_window
+if trainings ne 40
+  echo "offset bench: the first training gave $&trainings strobes, expected 40"
+  let valid = 0
+end
+
+* DISCHARGE ends where DIS first falls, two cycles after it began.
+let index = 0
+while dis_fall[index] lt 0.5
+  let index = index + 1
+  if index ge first_window
+    break
+  end
+end
+if index ge first_window
+  echo "offset bench: no DISCHARGE in the first training"
+  let valid = 0
+end
+let discharge_start = index + 1 - 2 * per_cycle
+
+* STRAY TRAININGS
+* Any DIS rise from the end of the first training to the end of the trained search starts a training.
+let stray_end = floor((search_starts[0] + 9) * per_cycle)
+let stray_trainings = mean(dis_rise[first_window,stray_end - 1]) * (stray_end - first_window)
+
+* TRAIN_OFF RUN
+let off_start = floor((search_starts[0] + 9) * per_cycle)
+let off_strobes = mean(strobe_rise[off_start,points - 2]) * (points - 1 - off_start)
+if off_strobes ne 0
+  echo "offset bench: $&off_strobes train strobes after TRAIN_OFF"
+  let valid = 0
+end
+
+* TRIP POINTS
+* The input of a strobe is REF minus ML 0.5 ns after the CLK rise, as SEN begins. A match lies below the trip
+* and a miss above it, so the trip is midway between the highest match and the lowest miss. A side counts as
+* fallen below VDD/4; a strobe with neither or both sides fallen is skipped, and more than two void the search.
+let offsets = vector(2)
+let difference = v(ref) - v(ml)
+let side = 0
+while side lt 2
+  let highest_match = -1
+  let lowest_miss = 1
+  let matches = 0
+  let misses = 0
+  let unresolved = 0
+  let strobe = 0
+  while strobe lt 9
+    let rise = (search_starts[side] + strobe) * per_cycle + per_cycle / 2
+    let level = difference[rise + 2]
+    let out_low = vecmin(v(out)[rise,rise + per_cycle / 2 - 1]) lt vh / 4
+    let outb_low = vecmin(v(outb)[rise,rise + per_cycle / 2 - 1]) lt vh / 4
+    if out_low eq outb_low
+      let unresolved = unresolved + 1
+    else
+      if outb_low
+        let matches = matches + 1
+        if level gt highest_match
+          let highest_match = level
+        end
+      else
+        let misses = misses + 1
+        if level lt lowest_miss
+          let lowest_miss = level
+        end
+      end
+    end
+    let strobe = strobe + 1
+  end
+  if matches eq 0
+    echo "offset bench: search $&side found no match inside the tester's range"
+    let valid = 0
+  end
+  if misses eq 0
+    echo "offset bench: search $&side found no miss inside the tester's range"
+    let valid = 0
+  end
+  if highest_match gt lowest_miss
+    echo "offset bench: search $&side has a match above a miss"
+    let valid = 0
+  end
+  if unresolved gt 2
+    echo "offset bench: search $&side has $&unresolved unresolved strobes"
+    let valid = 0
+  end
+  let offsets[side] = 1000 * (highest_match + lowest_miss) / 2
+  let side = side + 1
+end
+
+* BODY RANGE
+* Both bodies, over the whole run from the start of the first DISCHARGE.
+let body_ref = v(xslice.body_ref)[discharge_start,points - 1]
+let body_ml = v(xslice.body_ml)[discharge_start,points - 1]
+let vbs_max_v = vecmax(body_ref)
+if vecmax(body_ml) gt vbs_max_v
+  let vbs_max_v = vecmax(body_ml)
+end
+let vbs_min_v = vecmin(body_ref)
+if vecmin(body_ml) lt vbs_min_v
+  let vbs_min_v = vecmin(body_ml)
+end
+
+* FIGURES
+if valid
+  let vos_on_mv = offsets[0]
+  let vos_off_mv = offsets[1]
+  print vos_on_mv
+  print vos_off_mv
+  print stray_trainings
+  print vbs_min_v
+  print vbs_max_v
+end
+.endc
+.end
