@@ -6,7 +6,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
 
-.PHONY: all python rtl bench netlists layout test search retention stopped crossings training clean
+.PHONY: all python rtl bench netlists layout extracted test search retention stopped crossings training clean
 
 all: python rtl bench
 
@@ -64,15 +64,30 @@ $(BUILD)/layout/sense_slice.gds: layout/sense_slice.tcl
 	@grep -q '^sense_slice: ' $(BUILD)/layout/magic.log || { tail -n 20 $(BUILD)/layout/magic.log; rm -f $@; exit 1; }
 	@grep '^sense_slice: ' $(BUILD)/layout/magic.log
 
-# The runs outside CI take the slice as signoff extracts it for the macro's benches.
-EXTRACTED_SLICE := $(BUILD)/extracted/sense_slice.spice
+# EXTRACTION
+# Magic's capacitance extraction of the flat slice, and the same netlist with each body's p-well junction,
+# which signoff and the runs outside CI simulate. `make layout` alone stays the build of the layout faults,
+# so that LVS judges the faulty layout against a netlist of the sound one.
+EXTRACTED_SLICE := $(BUILD)/extracted/sense_slice_wells.spice
+MAGIC_SLICE := $(BUILD)/extracted/magic/sense_slice.spice
 
-$(EXTRACTED_SLICE): $(BUILD)/layout/sense_slice.gds spice/sense_slice.spice
-	signoff extract signoff/slice.toml sense_slice
+extracted: $(EXTRACTED_SLICE)
+
+$(MAGIC_SLICE): $(BUILD)/layout/sense_slice.gds layout/extract.tcl spice/sense_slice.spice
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/extracted/magic.log 2>&1 \
+	  || { tail -n 20 $(BUILD)/extracted/magic.log; exit 1; }
+	@grep -q '^sense_slice extracted: ' $(BUILD)/extracted/magic.log && test -s $@ \
+	  || { tail -n 20 $(BUILD)/extracted/magic.log; rm -f $@; exit 1; }
+
+$(EXTRACTED_SLICE): $(MAGIC_SLICE) $(BUILD)/layout/sense_slice.gds spice/sense_slice.spice sapcam/well_junction.py
+	python3 -m sapcam.well_junction --extraction $(MAGIC_SLICE) --gds $(BUILD)/layout/sense_slice.gds \
+	  --schematic spice/sense_slice.spice --out $@
 
 # RUNS
 # The search run at typical, then the match vector of every search beside the behavioural TCAM's.
-search: all layout
+search: all layout extracted
 	signoff sim signoff/sapcam.toml search --corner tt
 	cat $(BUILD)/signoff/sapcam.sim.search/spec/search/tt/post.log
 
@@ -129,7 +144,7 @@ training: all $(BUILD)/rtl/sapcam_ctrl_training.vvp $(EXTRACTED_SLICE)
 crossings: all $(EXTRACTED_SLICE)
 	python3 -m sapcam.crossings --out $(BUILD)/crossings --slice $(EXTRACTED_SLICE)
 
-test: all layout
+test: all layout extracted
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -48,8 +48,9 @@ xdis_ref body_ref DIS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 * the same current densities as those junctions and 3.6 times their leakage, so it wins at every corner.
 xleak_ref VSS body_ref sky130_fd_pr__diode_pw2nd_05v5 area=8.7 perim=60.6 $ three 10 um fingers 0.29 um wide; sidewall leaks most per fF
 xcap_ref body_ref VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ drawn over the pair; a packet moves the body about 22 mV at tt
-* The p-well's junction to the deep n-well (about 11 fF) is not in this netlist: the kit's card pumps charge
-* into a kicked floating node, and Magic's extraction does not return it.
+* The p-well's junction to the deep n-well is not in this netlist, since an ideal capacitor fails LVS and the
+* kit's card pumps charge into a kicked floating node. The extraction that the benches simulate carries it
+* as cwell_ref and cwell_ml, linear at 1.8 V of reverse bias (11.4 fF each).
 
 * ML SIDE TRIM
 xpkt_ml_chg pkt_ml chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; charges the packet within the 4 ns low phase
