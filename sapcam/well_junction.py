@@ -153,8 +153,9 @@ def wells(gds_path, nets=tuple(BODIES)):
             raise WellError(f"{name} is on more than one isolated p-well")
         found[name] = (shapes.area() * scale ** 2, shapes.perimeter() * scale)
     if missing := [net for net in nets if net not in found]:
+        others = [f"one on {name}" for name in found if name not in nets] + [f"{unnamed} without a label"] * bool(unnamed)
         raise WellError(f"no isolated p-well is on {', '.join(missing)} in {gds_path}"
-                        + (f" ({unnamed} p-wells carry no label)" if unnamed else ""))
+                        + (f" (there is {' and '.join(others)})" if others else ""))
     if strangers := sorted(set(found) - set(nets)):
         raise WellError(f"isolated p-wells on {', '.join(strangers)} are not bodies of this cell")
     return found
