@@ -173,7 +173,7 @@ def subckt_ports(text, name=CELL):
 def in_kit_units(statement):
     """Magic writes a diode's area in pm2 and its perimeter in pm; the kit's cards take um2 and um."""
     words = statement.split()
-    if len(words) < 4 or not words[0][0] in "Xx" or "__diode_" not in statement:
+    if len(words) < 4 or words[0][0] not in "Xx" or "__diode_" not in statement:
         return statement
     scales = {"area": 1e12, "perim": 1e6}
 
