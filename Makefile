@@ -71,8 +71,8 @@ $(BUILD)/layout/sense_slice.gds: layout/sense_slice.tcl
 
 # EXTRACTION
 # Magic's capacitance extraction of the flat slice, and the same netlist with each body's p-well junction,
-# which signoff and the runs outside CI simulate. `make layout` alone stays the build of the layout faults,
-# so that LVS judges the faulty layout against a netlist of the sound one.
+# which signoff and the runs outside CI simulate. `make layout` alone stays the build step of the layout fault,
+# so LVS reads the faulty drawing while this netlist is not rebuilt from it.
 EXTRACTED_SLICE := $(BUILD)/extracted/sense_slice_wells.spice
 MAGIC_SLICE := $(BUILD)/extracted/magic/sense_slice.spice
 
