@@ -42,8 +42,10 @@ Array storage cells without a supply
 Bodies drifting during search strobes
    With the kit's p-well to deep n-well diode on a body, the body fell from 0.27 V to 0.12 V in 800 ns with no
    signal at all: in a transient the diode drew a reverse current near 1 uA above about 1 V of reverse bias,
-   while the operating point showed none. The body nodes now carry the junction's capacitance (7 fF, from an AC
-   run of the diode) as a capacitor, and the missing leakage is listed as open.
+   while the operating point showed none. The first cut carried the junction's capacitance (7 fF, from an AC
+   run of the diode) as a capacitor on the schematic. Since the slice is drawn, the simulated netlist is
+   Magic's extraction with each body's p-well junction added as a linear capacitor (11.38 fF at 1.8 V of
+   reverse bias), and the leakage is bounded by hand.
 
 Preloaded benches stuck at the operating point
    The sense and energy benches preload the array with .ic. The operating point through 2,000 latched storage
@@ -264,3 +266,26 @@ Training check refused a pattern that starts with a search
    The first check of ``make training`` stopped with "empty window". Its first operation is a search, so the
    window in which MATCH must hold before that search has no length. A window of no length is now skipped, and
    a test covers a pattern that starts with a search.
+
+Well-junction extraction of the flattened cell 178 times too large
+   The first extraction for the well-junction netlist flattened the slice read from its .mag files and gave
+   36,815 fF of wiring against 207 fF, with the device sizes right. The layout is drawn on Magic's half grid,
+   and the flat copy lost that scale for capacitance. The script now reads and flattens the GDS, which gives
+   207.03 fF, the same as signoff's own extraction.
+
+Hierarchical extraction losing the pair's bodies
+   Extracting without flattening put the input devices and dummies on each device cell's own substrate
+   instead of ``body_ref`` and ``body_ml``, since a device cell does not see the p-well drawn around it in the
+   parent, and it scattered the junction areas. The script extracts the flattened cell.
+
+Offset bench on the product's strobe path far over the CPU budget
+   The offset bench was rebuilt on the product's replica, key gate, clock buffer, test gate, step pulse
+   generator and output buffers, with the controller and a tester in one host through d_cosim and the other
+   15 slices as current mirrors on each column line (``benches/offset_product.sp``). At tt it took 41 s of CPU
+   for the first 100 cycles and 41 s more for the next 100 (about 160 accepted and 55 rejected time points a
+   cycle, against about 98 for the bench with stand-ins), so a run of 1,336 cycles takes about 550 s. With the
+   analog time-step tolerance (``set xtrtol=7``) 200 cycles took 46 s, and with Gear integration 102 s.
+   Removing the current mirrors changed nothing (83 s for 200 cycles), so the cost is the product blocks'
+   edges and their 300 transistors (hand runs of 2026-12-25 16:55 to 17:05, extracted slice, tt, sample 1).
+   The 90 runs of the offset rows would take 360 to 800 CPU-minutes against 200 for all of CI, so the CI bench
+   keeps the stand-ins, and ``make strobe-path`` compares the two benches outside CI.

@@ -24,9 +24,12 @@ CORNERS = [
 BENCHES = {"stand_in": "benches/offset.sp", "product": "benches/offset_product.sp"}
 
 
-def deck(root, corner, bench, slice_netlist):
+def deck(root, corner, bench, slice_netlist, seed=None):
     source = (root / BENCHES[bench]).read_text().splitlines()
     lines = [source[0]] + header(corner)
+    if seed is not None:
+        lines = [".param MC_MM_SWITCH=1" if line == ".param MC_MM_SWITCH=0" else line for line in lines]
+        lines.append(f".option seed={seed}")
     lines += [f".include {root}/spice/{cell}.spice" for cell in LEAF_CELLS]
     lines.append(f".include {slice_netlist}")
     lines += [line.replace("$ROOT", str(root)) for line in source[1:]]
@@ -43,11 +46,11 @@ def figures_of(text):
     return found if set(found) == set(FIGURES) else None
 
 
-def run(root, folder, corner, bench, slice_netlist):
-    work = folder / f"{bench}_{corner.name}"
+def run(root, folder, corner, bench, slice_netlist, seed=None):
+    work = folder / (f"{bench}_{corner.name}" if seed is None else f"{bench}_{corner.name}_sample_{seed}")
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
-    (work / "run.sp").write_text(deck(root, corner, bench, slice_netlist))
+    (work / "run.sp").write_text(deck(root, corner, bench, slice_netlist, seed))
     with open(work / "run.log", "w") as log:
         simulation = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
     text = (work / "run.log").read_text()
@@ -61,10 +64,14 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=Path("build/strobe_path"))
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--slice", type=Path, required=True, help="netlist of the sense slice")
+    parser.add_argument("--samples", type=int, default=0,
+                        help="mismatch samples of the product's bench at tt, in place of the comparison")
     args = parser.parse_args(argv)
     root = Path.cwd().resolve()
     if not args.slice.is_file():
         parser.error(f"no slice netlist at {args.slice}")
+    if args.samples:
+        return mismatch(root, args)
     jobs = [(corner, bench) for corner in CORNERS for bench in BENCHES]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: run(root, args.out.resolve(), *job, args.slice.resolve()), jobs))
@@ -81,6 +88,23 @@ def main(argv=None):
         for bench in BENCHES:
             if table[corner.name, bench] is None:
                 print(f"{corner.name} {bench}: FAILED, no figures; see {args.out / f'{bench}_{corner.name}'}")
+    print(f"strobe path failures = {failures}")
+    return 1 if failures else 0
+
+
+def mismatch(root, args):
+    """Trained and untrained offsets of mismatch samples on the product's strobe path, with signoff's seeds."""
+    seeds = range(1, args.samples + 1)
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda seed: run(root, args.out.resolve(), CORNERS[0], "product",
+                                                 args.slice.resolve(), seed), seeds))
+    failures = 0
+    for seed, (_, _, figures) in zip(seeds, results):
+        if figures is None:
+            failures += 1
+            print(f"tt sample {seed}: FAILED, no figures")
+            continue
+        print(f"tt sample {seed} " + " ".join(f"{name} = {figures[name]:g}" for name in FIGURES))
     print(f"strobe path failures = {failures}")
     return 1 if failures else 0
 
