@@ -6,7 +6,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted test search retention stopped crossings training strobe-path clean
+.PHONY: all python rtl bench netlists layout extracted test search retention stopped crossings training tester strobe-path clean
 
 all: python rtl bench
 
@@ -41,6 +41,11 @@ $(BUILD)/rtl/sapcam_ctrl_training.vvp: $(RTL_SOURCES)
 $(BUILD)/rtl/offset_host.vvp: $(RTL_SOURCES) benches/offset_host.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s offset_host $(RTL_SOURCES) benches/offset_host.sv
+
+# The tester procedure's build: the product's phases, and a period that puts a training inside a sweep.
+$(BUILD)/rtl/sapcam_ctrl_tester.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=108 -P sapcam_ctrl.PHASE_CYCLES=20 $(RTL_SOURCES)
 
 $(BUILD)/rtl/sapcam_ctrl.vvp: $(BUILD)/rtl/sapcam_ctrl_p1250.vvp
 	cp $< $@
@@ -148,6 +153,21 @@ training: all $(BUILD)/rtl/sapcam_ctrl_training.vvp $(EXTRACTED_SLICE)
 # corners leave out, judged against the specification's rows.
 crossings: all $(EXTRACTED_SLICE)
 	python3 -m sapcam.crossings --out $(BUILD)/crossings --slice $(EXTRACTED_SLICE)
+
+# The tester procedure on the whole macro at typical: trip sweeps of every row in test mode, with training on,
+# across a training and with TRAIN_OFF, each row's offset after the mean trip is removed.
+TESTER := $(BUILD)/tester
+tester: all $(BUILD)/rtl/sapcam_ctrl_tester.vvp $(EXTRACTED_SLICE)
+	python3 -m sapcam.tester --out $(TESTER)
+	printf 'set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n' > $(TESTER)/.spiceinit
+	{ head -n 1 benches/tester.sp; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
+	  echo '.temp 27'; echo '.param vdd=1.8'; \
+	  for block in tcam_cell sl_driver replica step_pulse; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
+	  echo '.include $(CURDIR)/$(EXTRACTED_SLICE)'; \
+	  tail -n +2 benches/tester.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(TESTER)/run.sp
+	cd $(TESTER) && ngspice -b run.sp > run.log 2>&1
+	python3 -m sapcam.tester --raw $(TESTER)/tester.raw --description $(TESTER)/tester.json | tee $(TESTER)/report.log
 
 # The offset bench against the same bench on the product's replica, key gate, clock buffer, test gate and
 # output buffers, without mismatch at the three offset corners.

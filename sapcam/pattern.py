@@ -188,14 +188,14 @@ def waveforms(plan):
     return waves
 
 
-def stimulus(plan):
+def stimulus(plan, waves=None):
     lines = ["* Stimulus written by sapcam/pattern.py"]
     if plan.vdd_ramp:
         lines.append(f"v_supply vdd_drive 0 pwl(0 0 {VDD_RAMP_NS:g}n {{vdd}})")
     else:
         lines.append("v_supply vdd_drive 0 {vdd}")
     lines.append("r_supply vdd_drive vdd 0.1")
-    for name, wave in waveforms(plan).items():
+    for name, wave in (waves or waveforms(plan)).items():
         lines.append(f"v_{name} {name}_drive 0 pwl(")
         lines.extend(wave.spice())
         lines.append("+ )")
@@ -248,14 +248,14 @@ def preload(table, prefix="xmacro.xarray"):
     return "\n".join(lines) + "\n"
 
 
-def start_levels(plan, prefix="xmacro.xlogic"):
+def start_levels(plan, prefix="xmacro.xlogic", test_ref=0):
     """Initial conditions that start each input pin and its buffer at the pin's first level.
 
     A run that starts with VDD up (uic) would otherwise begin with every node at 0 V, and the input
     buffers' outputs pass through mid-supply as they settle, which the controller reads as edges.
     """
     pins = {name: wave.points[0][1] for name, wave in waveforms(plan).items()}
-    pins.update({"test_ref": 0, "bist_start": 0})   # tied low through 1 kohm in these benches
+    pins.update({"test_ref": test_ref, "bist_start": 0})   # tied through 1 kohm in these benches
     words = ["v(vdd)={vdd}"]
     for name, level in pins.items():
         high, low = "{vdd}", "0"

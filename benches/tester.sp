@@ -1,0 +1,50 @@
+Sapcam tester procedure: test-mode trip sweeps of every row with training on, across a training, and with TRAIN_OFF
+
+* MACRO
+.include $ROOT/spice/gates.spice
+.include $ROOT/spice/periphery.spice
+.include $ROOT/spice/logic.spice
+.include $ROOT/spice/tcam_array.spice
+.include $ROOT/spice/sapcam.spice
+* The controller's outputs follow its inputs by 100 ps, a short clock-to-output delay for synthesised logic.
+.model sapcam_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sapcam_ctrl_tester.vvp"] delay=100p
+
+* HOST AND TESTER
+* VREF_EXT comes from the tester's source through 50 ohm onto the pad and its 2 pF line.
+.include $ROOT/build/tester/tester_stimulus.spice
+* The preload needs uic: an operating point through 2,000 latched storage nodes had not finished after 10 minutes.
+.include $ROOT/build/tester/tester_preload.spice
+.save v(vdd) v(clk) v(ready) v(vref_ext) v(xmacro.ref) v(xmacro.sen) v(xmacro.dis)
+.save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
+.save v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
+
+xmacro vdd 0 clk rst_n search write train_off test_ref bist_start vref_ext
++ key0 key1 key2 key3 key4 key5 key6 key7 key8 key9
++ key10 key11 key12 key13 key14 key15 kmask0 kmask1 kmask2 kmask3
++ kmask4 kmask5 kmask6 kmask7 kmask8 kmask9 kmask10 kmask11 kmask12 kmask13
++ kmask14 kmask15 addr0 addr1 addr2 addr3 wdata0 wdata1 wdata2 wdata3
++ wdata4 wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13
++ wdata14 wdata15 wmask0 wmask1 wmask2 wmask3 wmask4 wmask5 wmask6 wmask7
++ wmask8 wmask9 wmask10 wmask11 wmask12 wmask13 wmask14 wmask15 match0 match1
++ match2 match3 match4 match5 match6 match7 match8 match9 match10 match11
++ match12 match13 match14 match15 ready bist_done bist_pass sapcam
+
+* STATIC PINS
+rtest_ref test_ref vdd 1k
+rbist_start bist_start 0 1k
+
+* PIN LOADS
+.include $ROOT/benches/pin_loads.spice
+
+.options klu
+* Without its own maximum, ngspice would cap the internal step at the 0.2 ns output step.
+.tran 0.2n {tstop} 0 1n uic
+
+.control
+set filetype=binary
+* XSPICE devices cut trtol to 1, which doubles the time points; the analog default of 7 is kept.
+set xtrtol=7
+run
+write tester.raw
+.endc
+.end
