@@ -203,5 +203,10 @@ extracted slice.
        (1.47e-17 A/um2) and jsw (7.41e-18 A/um) the drawn 7 x 3 um p-well leaks about 0.43 pA at 85 C
        (0.52 pA in an ngspice operating point), about 0.025 mV in 10 us on the body, a fiftieth of the
        leak diode's current. Magic's extraction does not return the well junction, and an ideal capacitor
-       fails LVS, so the junction's capacitance (about 11 fF) is in neither netlist and is listed as open.
-     - The case deck and its note in the failure notes.
+       fails LVS, so the simulated netlist is the project's own: Magic's capacitance extraction of the flat
+       slice with each body's p-well junction added as a linear capacitor to VDD, 11.38 fF from the card's
+       cj and cjsw at 1.8 V of reverse bias over the drawn 25.39 um2 and 20.16 um (``make extracted``). LVS
+       still compares the drawing with the schematic, and the capacitor keeps its typical value at every
+       corner (the card moves about 30% across process, some 3 fF on a body of about 200 fF).
+     - The case deck and its note in the failure notes; ``signoff run signoff/slice.toml`` of 2026-12-25
+       17:14 (SIGNOFF PASS with the new netlist); every row of the CI run.
