@@ -159,6 +159,8 @@ extracted slice.
        tried and not taken (failure notes): a successive-approximation trip search on the product's strobe path
        (173 to 184 s a run), the XSPICE time-step tolerance restored over the whole run (51 s against 74 s, but the
        training of one sample ended a step away) and over the 10 us hold only (17% saved, the highest body moved).
+       The CI bench then took the tester's successive-approximation search of VREF_EXT (nine strobes of 0.5 mV in
+       place of each 128-strobe ramp), which shortens each run from 1,578 to 1,336 cycles.
        The search and sense benches do run at the analog tolerance, which took the search run at tt from 21 to 12
        minutes with the same match vectors. CI now prints its CPU total.
      - The CI run of 2026-12-25 13:46 on a clean clone: 191.0 CPU-minutes in all, as printed at the end of
@@ -174,11 +176,19 @@ extracted slice.
    * - RV5
      - The offset bench made SEN and the reference precharge from XSPICE gates with ideal delays.
      - serious
-     - A bench on the product's replica, key gate, clock buffer, test gate, step pulse and logic buffers, with the
-       other 15 slices as current mirrors on each column line, was built and run at tt, ss_cold and ff_hot on five
-       samples each. It cost 173 to 184 s a run and voided 3 of 15 samples, where two strobes at one tester level
-       decided 3.75 to 7.75 mV apart; the cause was not found. The CI bench keeps the stand-ins, listed as open.
-     - Not shown; listed as open.
+     - The bench now exists on the product's replica, key gate, clock buffer, test gate, step pulse generator and
+       output buffers, with the other 15 slices as current mirrors on each column line and a tester that searches
+       VREF_EXT by successive approximation (``benches/offset_product.sp``). It costs about 550 s of CPU a run at
+       tt, 0.24 s a cycle even at the analog time-step tolerance, so the 90 runs of the offset rows would take 360
+       to 800 CPU-minutes against CI's 200, and the CI bench keeps the stand-ins, listed as open. Outside CI,
+       ``make strobe-path`` runs both benches. Without mismatch the product path reads the trained offset 7 to
+       12 mV higher than the stand-ins (+5.9, +10.5, +7.7 mV against -1.9, -2.0, +0.6 mV at tt, ss_cold,
+       ff_hot) and the untrained one 2 to 6 mV higher, since in test mode the tester holds REF through the test
+       gate while ML floats, so the strobe's kick no longer cancels. A shift common to every row is what the
+       tester procedure removes. On four mismatch samples at tt the trained offsets were +5.98, +3.90, +3.31 and
+       +5.83 mV, a sigma of 1.35 mV against 1.28 mV for the stand-in bench's 30 samples.
+     - ``make strobe-path`` of 2026-12-25 16:58 (nominal, Magic's extraction without the well junction) and
+       17:22 (four samples at tt, with the well junction); listed as open.
    * - RV6
      - A key that masks every bit raises no search line, so the measurement printed no delay and voided both
        delay rows.
