@@ -6,7 +6,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted test search retention stopped crossings training tester strobe-path clean
+.PHONY: all python rtl bench netlists layout extracted test search retention stopped crossings training tester strobe-path plots clean
 
 all: python rtl bench
 
@@ -168,6 +168,13 @@ tester: all $(BUILD)/rtl/sapcam_ctrl_tester.vvp $(EXTRACTED_SLICE)
 	  tail -n +2 benches/tester.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(TESTER)/run.sp
 	cd $(TESTER) && ngspice -b run.sp > run.log 2>&1
 	python3 -m sapcam.tester --raw $(TESTER)/tester.raw --description $(TESTER)/tester.json | tee $(TESTER)/report.log
+
+# The datasheet's plots, from the last `make test` (its signoff folder of the macro) and a sense run at tt that
+# keeps its waves.
+plots: all layout extracted
+	signoff sim signoff/sapcam.toml sense --corner tt
+	PYTHONPATH=. python3 doc/plots.py --signoff $(BUILD)/signoff/sapcam \
+	  --sense-raw $(BUILD)/signoff/sapcam.sim.sense/spec/sense/tt/sense.raw --out doc
 
 # The offset bench against the same bench on the product's replica, key gate, clock buffer, test gate and
 # output buffers, without mismatch at the three offset corners.
