@@ -78,16 +78,16 @@ def main(argv=None):
     table = {(corner.name, bench): figures for corner, bench, figures in results}
     failures = 0
     for corner in CORNERS:
-        for figure in FIGURES:
-            stand_in, product = (table[corner.name, bench] for bench in BENCHES)
-            if stand_in is None or product is None:
-                failures += 1
-                continue
-            print(f"{corner.name} {figure} stand_in = {stand_in[figure]:g} product = {product[figure]:g} "
-                  f"difference = {product[figure] - stand_in[figure]:g}")
+        stand_in, product = (table[corner.name, bench] for bench in BENCHES)
         for bench in BENCHES:
             if table[corner.name, bench] is None:
+                failures += 1
                 print(f"{corner.name} {bench}: FAILED, no figures; see {args.out / f'{bench}_{corner.name}'}")
+        if stand_in is None or product is None:
+            continue
+        for figure in FIGURES:
+            print(f"{corner.name} {figure} stand_in = {stand_in[figure]:g} product = {product[figure]:g} "
+                  f"difference = {product[figure] - stand_in[figure]:g}")
     print(f"strobe path failures = {failures}")
     return 1 if failures else 0
 
