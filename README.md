@@ -131,6 +131,17 @@ matchline precharge and keeper. The cell is 43.55 x 24.00 um (six 4.0 um rows of
 signoff checks it in `signoff/slice.toml`: Magic's and the kit's KLayout DRC, LVS with Magic and netgen, and a
 capacitance-only extraction (207 fF of wiring, about 25 fF of it on each body, in the run of 2026-12-25 12:20).
 
+The p-well of each input device forms a junction with the deep n-well, which sits at VDD. The kit's diode card
+for it pumps charge into a kicked floating node (`tests/cases/pw2dn_pump.sp`), and an ideal capacitor in the
+schematic fails LVS, so the junction is carried in the simulated netlist only. `make extracted` extracts the
+flat slice with Magic (`layout/extract.tcl`), measures each isolated p-well on the GDS (25.39 um2 and 20.16 um),
+and adds a linear capacitor from each body to VDD of the card's value at 1.8 V of reverse bias with the body at
+0 V, 11.38 fF at typical (`sapcam/well_junction.py`). Both configurations name this netlist as the slice's
+extraction; signoff checks that it is the schematic's circuit and holds at least the capacitance that Magic
+finds, and LVS still compares the drawing with the schematic. The capacitor keeps its typical value at every
+corner. The junction's leakage is bounded by hand from the card's js and jsw at about 0.5 pA at 85 C, about
+0.03 mV in 10 us on a body.
+
 ![Sense slice layout](doc/sense_slice.png)
 
 The decision bench (`benches/decision.sp`) trains the extracted slice with the controller through d_cosim and
@@ -205,6 +216,25 @@ training, and the same two searches. In the run of 2026-12-25 13:08 to 13:43 (ex
 all four match vectors were right, MATCH held through the training, and every slice's bodies ended the second
 training within 0.67 mV of where the first left them (body_ref about -12 mV and body_ml about -42 mV, read when
 CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no mismatch).
+
+**Offset on the product's strobe path.** The CI offset bench makes SEN and the reference precharge from digital
+stand-ins, because the same bench on the product's replica, key gate, clock buffer, test gate, step pulse
+generator and output buffers (`benches/offset_product.sp`, the other 15 slices as current mirrors on each column
+line) takes about 550 s of CPU a run at tt, and its 90 runs would not fit CI's budget. `make strobe-path` runs
+both benches without mismatch at the three offset corners, and with `--samples` the product's bench on mismatch
+samples at tt. In the run of 2026-12-25 16:58 (Magic's extraction without the well junction):
+
+| Corner | Trained offset, stand-ins | Trained offset, product path | Untrained, stand-ins | Untrained, product path | Highest body, stand-ins / product |
+|---|---|---|---|---|---|
+| tt | -1.92 mV | +5.89 mV | +11.48 mV | +14.35 mV | 0.098 / 0.069 V |
+| ss_cold | -2.01 mV | +10.46 mV | +8.96 mV | +11.10 mV | 0.081 / 0.001 V |
+| ff_hot | +0.59 mV | +7.68 mV | +15.76 mV | +21.87 mV | 0.114 / 0.107 V |
+
+In test mode the tester holds REF through the test gate while each matchline floats, so the strobe's kick no
+longer cancels and every row reads a few millivolts high. That shift is common to all rows, and the tester
+procedure removes it. Four mismatch samples at tt on the product path (run of 2026-12-25 17:22, with the well
+junction) trained to +5.98, +3.90, +3.31 and +5.83 mV, a sigma of 1.35 mV against the stand-in bench's 1.28 mV
+on 30 samples, and read +10.44, +6.39, +2.24 and +19.79 mV untrained.
 
 ## Files
 
