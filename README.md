@@ -232,7 +232,10 @@ samples at tt. In the run of 2026-12-25 16:58 (Magic's extraction without the we
 
 In test mode the tester holds REF through the test gate while each matchline floats, so the strobe's kick no
 longer cancels and every row reads a few millivolts high. That shift is common to all rows, and the tester
-procedure removes it. Four mismatch samples at tt on the product path (run of 2026-12-25 17:22, with the well
+procedure removes it. The two benches also train to different bodies (at ss_cold the product path leaves both
+within 1 mV of VSS), so the strobe path changes the training as well; in training SEN rises through the
+replica's weaker TSTROBE branch rather than through the strobe pulse, and we have not yet separated the two
+causes. Four mismatch samples at tt on the product path (run of 2026-12-25 17:22, with the well
 junction) trained to +5.98, +3.90, +3.31 and +5.83 mV, a sigma of 1.35 mV against the stand-in bench's 1.28 mV
 on 30 samples, and read +10.44, +6.39, +2.24 and +19.79 mV untrained.
 
