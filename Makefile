@@ -6,7 +6,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
 
-.PHONY: all python rtl bench netlists layout test search retention stopped crossings training clean
+.PHONY: all python rtl bench netlists layout flow test search retention stopped crossings training clean
 
 all: python rtl bench
 
@@ -69,6 +69,13 @@ EXTRACTED_SLICE := $(BUILD)/extracted/sense_slice.spice
 
 $(EXTRACTED_SLICE): $(BUILD)/layout/sense_slice.gds spice/sense_slice.spice
 	signoff extract signoff/slice.toml sense_slice
+
+# LOGIC FLOW
+FLOW_TOP   := sapcam_ctrl
+FLOW_BUILD := $(BUILD)/flow
+
+flow:
+	@flow/run.sh $(FLOW_BUILD) $(FLOW_TOP) $(RTL_SOURCES)
 
 # RUNS
 # The search run at typical, then the match vector of every search beside the behavioural TCAM's.

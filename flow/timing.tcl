@@ -1,0 +1,62 @@
+# DESIGN AND VIEWS
+define_corners {*}$::env(CORNERS)
+foreach corner $::env(CORNERS) {
+  foreach lib $::env([string toupper $corner]_LIB_FILES) {
+    read_liberty -corner $corner $lib
+  }
+}
+read_db $::env(RESULTS_DIR)/6_final.odb
+read_spef $::env(RESULTS_DIR)/6_final.spef
+set ::clock_tree_built 1
+read_sdc $::env(FLOW_SDC)
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# REPORTS
+check_setup -verbose
+foreach corner $::env(CORNERS) {
+  foreach path_delay {max min} {
+    report_checks -corner $corner -path_delay $path_delay -group_path_count 3 -format full_clock_expanded
+  }
+}
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# FIGURES
+proc worst_slack {path_delay} {
+  set worst ""
+  foreach corner $::env(CORNERS) {
+    foreach path [find_timing_paths -corner $corner -path_delay $path_delay -group_path_count 1] {
+      set slack [get_property $path slack]
+      if {$worst eq "" || $slack < $worst} {
+        set worst $slack
+      }
+    }
+  }
+  if {$worst eq ""} {
+    error "no timed $path_delay path"
+  }
+  return $worst
+}
+
+# The metrics hold one DRC count for each detailed route, and the last one is after the antenna repair.
+proc route_violations {} {
+  set metrics [open $::env(LOG_DIR)/5_2_route.json]
+  set text [read $metrics]
+  close $metrics
+  set counts [regexp -all -inline {"detailedroute__route__drc_errors": *([0-9]+)} $text]
+  if {$counts eq ""} {
+    error "no DRC count in 5_2_route.json"
+  }
+  set count [lindex $counts end]
+  set report [open $::env(REPORTS_DIR)/5_route_drc.rpt]
+  set markers [regexp -all -line {^\s*violation type:} [read $report]]
+  close $report
+  if {$markers != $count} {
+    error "5_route_drc.rpt holds $markers violations against $count in the metrics"
+  }
+  return $count
+}
+
+puts [format "setup_slack_ns = %.4f" [worst_slack max]]
+puts [format "hold_slack_ns = %.4f" [worst_slack min]]
+puts "route_violations = [route_violations]"
