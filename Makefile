@@ -6,7 +6,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted test search retention stopped crossings training tester strobe-path plots clean
+.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots clean
 
 all: python rtl bench
 
@@ -94,6 +94,13 @@ $(MAGIC_SLICE): $(BUILD)/layout/sense_slice.gds layout/extract.tcl spice/sense_s
 $(EXTRACTED_SLICE): $(MAGIC_SLICE) $(BUILD)/layout/sense_slice.gds spice/sense_slice.spice sapcam/well_junction.py
 	python3 -m sapcam.well_junction --extraction $(MAGIC_SLICE) --gds $(BUILD)/layout/sense_slice.gds \
 	  --schematic spice/sense_slice.spice --out $@
+
+# LOGIC FLOW
+FLOW_TOP   := sapcam_ctrl
+FLOW_BUILD := $(BUILD)/flow
+
+flow:
+	@flow/run.sh $(FLOW_BUILD) $(FLOW_TOP) $(RTL_SOURCES)
 
 # RUNS
 # The search run at typical, then the match vector of every search beside the behavioural TCAM's.
