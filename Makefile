@@ -162,17 +162,12 @@ crossings: all $(EXTRACTED_SLICE)
 	python3 -m sapcam.crossings --out $(BUILD)/crossings --slice $(EXTRACTED_SLICE)
 
 # The tester procedure on the whole macro at typical: trip sweeps of every row in test mode, with training on,
-# across a training and with TRAIN_OFF, each row's offset after the mean trip is removed.
+# across a training and with TRAIN_OFF, each row's offset after the mean trip is removed. The kit's mismatch
+# is on, with one fixed seed.
 TESTER := $(BUILD)/tester
 tester: all $(BUILD)/rtl/sapcam_ctrl_tester.vvp $(EXTRACTED_SLICE)
-	python3 -m sapcam.tester --out $(TESTER)
+	python3 -m sapcam.tester --out $(TESTER) --slice $(EXTRACTED_SLICE)
 	printf 'set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n' > $(TESTER)/.spiceinit
-	{ head -n 1 benches/tester.sp; \
-	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
-	  echo '.temp 27'; echo '.param vdd=1.8'; \
-	  for block in tcam_cell sl_driver replica step_pulse; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
-	  echo '.include $(CURDIR)/$(EXTRACTED_SLICE)'; \
-	  tail -n +2 benches/tester.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(TESTER)/run.sp
 	cd $(TESTER) && ngspice -b run.sp > run.log 2>&1
 	python3 -m sapcam.tester --raw $(TESTER)/tester.raw --description $(TESTER)/tester.json | tee $(TESTER)/report.log
 

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import pattern, rawfile, waves
+from .crossings import Crossing, header
 from .tcam import ENTRIES, FULL
 
 # SWEEPS
@@ -89,6 +90,22 @@ def stimulus(schedule, levels, resets):
     return text + "\n".join(lines) + "\n"
 
 
+LEAF_CELLS = ["tcam_cell", "sl_driver", "replica", "step_pulse"]
+SEED = 1
+
+
+def deck(root, slice_netlist, seed=SEED):
+    """The test-mode deck at tt with the kit's mismatch on, drawn with signoff's seed numbering."""
+    source = (root / "benches" / "tester.sp").read_text().splitlines()
+    lines = [source[0]] + [".param MC_MM_SWITCH=1" if line == ".param MC_MM_SWITCH=0" else line
+                           for line in header(Crossing("tt", "tt", 1.80, 27, "nom"))]
+    lines.append(f".option seed={seed}")
+    lines += [f".include {root}/spice/{cell}.spice" for cell in LEAF_CELLS]
+    lines.append(f".include {Path(slice_netlist).resolve()}")
+    lines += [line.replace("$ROOT", str(root)) for line in source[1:]]
+    return "\n".join(lines) + "\n"
+
+
 def description(schedule, levels, sweeps):
     return {
         "period_ns": pattern.PERIOD_NS,
@@ -165,6 +182,7 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="write the stimulus and the run's description here")
     parser.add_argument("--raw", type=Path, help="report the run in this raw file")
     parser.add_argument("--description", type=Path)
+    parser.add_argument("--slice", type=Path, help="with --out, also write the deck with this slice netlist")
     args = parser.parse_args(argv)
     if args.out:
         schedule, levels, sweeps, resets = plan()
@@ -173,6 +191,8 @@ def main(argv=None):
         (args.out / "tester_preload.spice").write_text(pattern.preload(pattern.sense_entries())
                                                        + pattern.start_levels(schedule, test_ref=1))
         (args.out / "tester.json").write_text(json.dumps(description(schedule, levels, sweeps), indent=1) + "\n")
+        if args.slice:
+            (args.out / "run.sp").write_text(deck(Path.cwd().resolve(), args.slice))
         return 0
     if not args.raw or not args.description:
         parser.error("give --out, or --raw with --description")
