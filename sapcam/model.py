@@ -1,10 +1,11 @@
-"""Error-and-noise model of the matchline sense path: strobe levels, margins, miss and false-match rates."""
+"""Error-and-noise model of the matchline sense path."""
 
 import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
 from scipy.special import logsumexp
 from scipy.stats import norm
 
@@ -58,19 +59,55 @@ class Line:
             raise ValueError("line capacitance must be positive")
 
 
-def discharge(line, start_volts, duration):
-    """Line voltage after a time: C(V) dV/dt = -I(V) from the precharge level."""
+@dataclass
+class PullDown:
+    """A compare stack's current against line and search-line voltage, and the search line's rising edge.
+
+    Edge times are counted from the search line's 50% crossing, which is where the strobe delay starts.
+    """
+    line_volts: np.ndarray
+    search_volts: np.ndarray
+    current: np.ndarray         # A, one row for each search-line voltage
+    time: np.ndarray
+    search: np.ndarray
+
+    def __post_init__(self):
+        for name in ("line_volts", "search_volts", "current", "time", "search"):
+            setattr(self, name, np.asarray(getattr(self, name), float))
+            if not np.all(np.isfinite(getattr(self, name))):
+                raise ValueError(f"pull-down {name} holds a value that is not a number")
+        if self.current.shape != (len(self.search_volts), len(self.line_volts)):
+            raise ValueError("pull-down table does not match its voltage grids")
+        if np.any(np.diff(self.time) <= 0) or len(self.time) != len(self.search) or len(self.time) < 2:
+            raise ValueError("search-line edge must have rising times, one voltage each")
+        self._table = RegularGridInterpolator((self.search_volts, self.line_volts), self.current)
+
+    def at(self, line_volts, time):
+        search = np.clip(np.interp(time, self.time, self.search), self.search_volts[0], self.search_volts[-1])
+        line = np.clip(line_volts, self.line_volts[0], self.line_volts[-1])
+        return float(self._table((search, line)))
+
+
+def discharge(line, start_volts, duration, pulldown=None):
+    """Line voltage a time after the search-line edge: C(V) dV/dt = -I(V) - I_stack(V, V_SL(t)).
+
+    With a pull-down the run starts at the first point of the search-line edge, before its 50% crossing.
+    """
     if duration < 0:
         raise ValueError("negative duration")
-    if duration == 0:
+    start = 0.0 if pulldown is None else min(0.0, float(pulldown.time[0]))
+    if duration == start:
         return float(start_volts)
 
-    def slope(_, v):
+    def slope(t, v):
         c = np.interp(v[0], line.volts, line.capacitance)
         i = np.interp(v[0], line.volts, line.current)
+        if pulldown is not None:
+            i += pulldown.at(v[0], t)
         return [-i / c]
 
-    solution = solve_ivp(slope, (0.0, duration), [start_volts], max_step=duration / 400, rtol=1e-8, atol=1e-9)
+    span = duration - start
+    solution = solve_ivp(slope, (start, duration), [start_volts], max_step=span / 400, rtol=1e-8, atol=1e-9)
     if not solution.success:
         raise RuntimeError(f"line discharge did not integrate: {solution.message}")
     return float(solution.y[0, -1])
@@ -176,11 +213,15 @@ class Prediction:
         return log_macro_rate(self.log_false_match_row)
 
 
-def predict(vdd, strobe_time, match_line, miss_line, reference_line, offset):
-    """Strobe levels of a full match, a one-bit miss and REF, then the two error rates."""
-    match_v = discharge(match_line, vdd, strobe_time)
-    miss_v = discharge(miss_line, vdd, strobe_time)
-    ref_v = discharge(reference_line, vdd, strobe_time)
+def predict(vdd, strobe_time, match_line, miss_line, reference_line, offset, miss_stack=None, reference_stack=None,
+            line_kick=0.0, reference_kick=0.0):
+    """Strobe levels of a full match, a one-bit miss and REF, then the two error rates.
+
+    Each line starts at VDD plus the kick that its precharge device gives it when it lets go.
+    """
+    match_v = discharge(match_line, vdd + line_kick, strobe_time)
+    miss_v = discharge(miss_line, vdd + line_kick, strobe_time, miss_stack)
+    ref_v = discharge(reference_line, vdd + reference_kick, strobe_time, reference_stack)
     # A matching row errs below REF; a missing row errs above it.
     return Prediction(match_v, miss_v, ref_v,
                       log_error_rate(match_v - ref_v, offset),

@@ -1,4 +1,4 @@
-"""Model bench: block runs for the model's parameters at one corner, the model, and one transistor reference."""
+"""Parameters of the error-and-noise model from block runs, and the transistor figure that it is held to."""
 
 import math
 import os
@@ -14,7 +14,8 @@ from . import model, rawfile, waves
 WIDTH = 16
 KEY = 0x5A3D                # bit 0 is 1, so the missing bit is a cared 0 under a raised SL
 MISS_BIT = 0
-STEP_VOLTS = 0.01
+LINE_POINTS = 90
+SEARCH_POINTS = 18
 SINK_AMPS = 60e-6           # about a one-bit miss, so the line sweeps its range in under 1 ns
 REFERENCE_LINES = 8
 TRUNK_FF = 11.1             # reference trunk down the sense column, as in the macro
@@ -77,21 +78,24 @@ def slice_line(name, ml, ref, sen="0", dis="0", chg="0", park="vdd", step_ref="0
             f"{name}_out {name}_outb vdd 0 sense_slice")
 
 
+def line_step(vdd):
+    return vdd / LINE_POINTS
+
+
+def search_step(vdd):
+    return vdd / SEARCH_POINTS
+
+
 def currents_deck(env):
     vdd = env["vdd"]
-    lines = head("line currents against line voltage, and the input pair's body sensitivity", env)
-    lines += ["* SWEPT LINE", f"vline line 0 {vdd:g}", ""]
+    lines = head("pull-down currents against line and search-line voltage, and the pair's body sensitivity", env)
+    lines += ["* SWEPT LINE AND SEARCH LINE", f"vline line 0 {vdd:g}", f"vsearch search 0 {vdd:g}", ""]
 
-    lines += ["* ONE-BIT MISS", "vmiss line ml_miss 0",
-              "xmiss 0 vdd vdd vdd vdd vdd 0 ml_miss vdd 0 tcam_cell", ""]
-    nodes = [storage("xmiss", 0, vdd)]
+    lines += ["* ONE-BIT MISS", "* One cell storing a cared 0 under a raised SL, as the missing bit of a row.",
+              "vmiss line ml_miss 0", "xmiss 0 vdd vdd vdd vdd search 0 ml_miss vdd 0 tcam_cell", ""]
 
-    cells, row_nodes = row("match", "ml_row", KEY, static_search_lines(), vdd)
-    lines += ["* FULL MATCH ROW, EVERY STACK OFF", "vrow line ml_row 0"] + cells + [""]
-    nodes += row_nodes
-
-    lines += ["* REFERENCE LINE WITH ITS MISS ON", "vrefline line ref_line 0",
-              "xrefline ref_line vdd vdd 0 vdd vdd 0 replica_line", ""]
+    lines += ["* REFERENCE LINE WITH ITS MISS ENABLED", "vrefline line ref_line 0",
+              "xrefline ref_line search vdd 0 vdd vdd 0 replica_line", ""]
 
     # The pair's balance with one body raised gives the gate-referred value of a body step.
     lines += ["* INPUT PAIR BODY SENSITIVITY",
@@ -105,14 +109,24 @@ def currents_deck(env):
               "xpair_tail tail vdd 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
               "$ as the slice's tail", ""]
 
-    lines += [".nodeset " + " ".join(nodes), "",
+    lines += [".nodeset " + storage("xmiss", 0, vdd), "",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vline 0 {vdd:g} {STEP_VOLTS:g}",
-              "wrdata currents.txt i(vmiss) i(vrow) i(vrefline)",
-              "print v(xmiss.d0)[0] v(xmatch_0.d1)[0]",
+              f"dc vline 0 {vdd:.6g} {line_step(vdd):.6g} vsearch 0 {vdd:.6g} {search_step(vdd):.6g}",
+              "wrdata currents.txt i(vmiss) i(vrefline)",
               f"dc vgate_ml {vdd - 3 * BODY_PROBE_VOLTS:g} {vdd:g} 0.001",
               "wrdata pair.txt i(vdrain_ref) i(vdrain_ml)",
               ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def row_deck(env):
+    vdd = env["vdd"]
+    lines = head("leakage of a full-match row against matchline voltage", env)
+    cells, nodes = row("match", "ml_row", KEY, static_search_lines(), vdd)
+    lines += ["* FULL MATCH ROW, EVERY STACK OFF", f"vline line 0 {vdd:g}", "vrow line ml_row 0", *cells, "",
+              ".nodeset " + " ".join(nodes), "",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"dc vline 0 {vdd:.6g} {line_step(vdd):.6g}", "wrdata row.txt i(vrow)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -123,14 +137,14 @@ def keeper_deck(env):
     lines += ["* SENSE SLICE ON THE LINE, PRECHARGE OFF", f"vline line 0 {vdd:g}", "vslice line ml_slice 0",
               slice_line("keep", "ml_slice", "vdd", dis="vdd"), "",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"dc vline 0 {vdd:g} {STEP_VOLTS:g}", "wrdata keeper.txt i(vslice)", ".endc", ".end"]
+              f"dc vline 0 {vdd:.6g} {line_step(vdd):.6g}", "wrdata keeper.txt i(vslice)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def blocks_deck(env):
     vdd = env["vdd"]
     edge = CLOCK_EDGE_NS
-    lines = head("line capacitances, strobe time, trim step and body capacitance", env, periphery=True)
+    lines = head("line capacitances and strobe time", env, periphery=True)
 
     lines += ["* PRECHARGE PULSE", f"vpre pre_src 0 pwl(0 0 1n 0 1.1n {vdd:g})", "rpre pre_src pre 500 $ periphery buffer", ""]
 
@@ -159,6 +173,16 @@ def blocks_deck(env):
               for index in range(WIDTH)]
     lines += [""]
 
+    lines += [".ic " + " ".join(nodes), "",
+              ".save v(ml_cap) v(ref_cap) v(xreplica.slr) v(sen) v(pre_b) v(ref)",
+              ".tran 5p 4n 0 20p", "",
+              ".control", "set filetype=binary", "run", "write blocks.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def trim_deck(env):
+    vdd = env["vdd"]
+    lines = head("trim step and body capacitance of the sense slice", env)
     # Both inputs sit apart by far more than the slice's offset, and both step pulses fire; only the losing
     # side's AND gate passes its packet.
     lines += ["* TRIM STEP",
@@ -177,11 +201,10 @@ def blocks_deck(env):
               slice_line("bodycap", "vdd", "vdd"),
               "ibody 0 xbodycap.body_ref pwl(0 0 2n 0 2.02n 1u 6n 1u 6.02n 0)", ""]
 
-    lines += [".ic " + " ".join(nodes) + " v(xbodycap.body_ref)=0", "",
-              f".save v(ml_cap) v(ref_cap) v(xreplica.slr) v(sen) v(pre_b) v(ref) v(xtrim.body_ref) "
-              "v(xtrim.body_ml) v(xbodycap.body_ref)",
+    lines += [".ic v(xbodycap.body_ref)=0", "",
+              ".save v(xtrim.body_ref) v(xtrim.body_ml) v(xbodycap.body_ref)",
               ".tran 5p 7n 0 20p", "",
-              ".control", "set filetype=binary", "run", "write blocks.raw", ".endc", ".end"]
+              ".control", "set filetype=binary", "run", "write trim.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -354,7 +377,35 @@ def capacitance_table(time, volts, sink, leak_volts, leak_current, vdd, start):
     return np.append(grid, vdd), np.append(smooth, smooth[-1])
 
 
-def balance(pair, vdd):
+def sweep_tables(table, vdd):
+    """Line voltages, search-line voltages and one current table a stack, from a nested sweep."""
+    lines, searches = LINE_POINTS + 1, SEARCH_POINTS + 1
+    volts = table["v-sweep"]
+    if len(volts) != lines * searches:
+        raise BenchError(f"the nested sweep has {len(volts)} points, not {lines * searches}")
+    volts = volts[:lines]
+    if abs(volts[-1] - vdd) > 1e-6 or abs(volts[0]) > 1e-9:
+        raise BenchError("the line sweep does not run from 0 to VDD")
+    search_volts = np.linspace(0, vdd, searches)
+    stacks = {name: column.reshape(searches, lines) for name, column in table.items() if name != "v-sweep"}
+    return volts, search_volts, stacks
+
+
+def matching_sweep(table, volts):
+    if len(table["v-sweep"]) != len(volts) or not np.allclose(table["v-sweep"], volts):
+        raise BenchError("two line sweeps differ")
+    return table
+
+
+def packet_step(ref_move, ml_move):
+    """Body step of the losing side; the winning side must stay put."""
+    small, large = sorted((ref_move, ml_move))
+    if large < 1e-3 or abs(small) > 0.2 * large:
+        raise BenchError(f"the trim run moved the bodies by {ref_move * 1e3:.2f} and {ml_move * 1e3:.2f} mV")
+    return large
+
+
+def balance(pair):
     """Gate voltage at which the pair with one body raised carries equal currents."""
     gate = pair["v-sweep"]
     difference = pair["i(vdrain_ml)"] - pair["i(vdrain_ref)"]
@@ -391,22 +442,16 @@ def run(env):
 
     # LINE CURRENTS
     simulate(folder, "currents", currents_deck(env))
-    currents = read_table(folder / "currents.txt")
-    volts = currents["v-sweep"]
-    i_miss = currents["i(vmiss)"]
-    i_row = currents["i(vrow)"]
+    volts, search_volts, stacks = sweep_tables(read_table(folder / "currents.txt"), vdd)
+    simulate(folder, "row", row_deck(env))
+    i_row = matching_sweep(read_table(folder / "row.txt"), volts)["i(vrow)"]
     simulate(folder, "keeper", keeper_deck(env))
-    keeper_table = read_table(folder / "keeper.txt")
-    i_slice = keeper_table["i(vslice)"]
-    if not np.allclose(keeper_table["v-sweep"], volts):
-        raise BenchError("the keeper and line sweeps differ")
-    i_refline = currents["i(vrefline)"]
-    top = np.searchsorted(volts, vdd - 1e-6)
-    print(f"one-miss current at VDD: {i_miss[top] * 1e6:.2f} uA, at VDD/2: "
-          f"{np.interp(vdd / 2, volts, i_miss) * 1e6:.2f} uA")
-    print(f"full-match row leakage at VDD: {i_row[top] * 1e9:.3f} nA; slice (keeper) at VDD - 0.3 V: "
-          f"{np.interp(vdd - 0.3, volts, i_slice) * 1e9:.1f} nA")
-    ratio = (vdd - balance(read_table(folder / "pair.txt"), vdd)) / BODY_PROBE_VOLTS
+    i_slice = matching_sweep(read_table(folder / "keeper.txt"), volts)["i(vslice)"]
+    if stacks["i(vmiss)"][-1][-1] < 1e-6:
+        raise BenchError("the miss cell does not pull its line down")
+    if i_row[-1] > 1e-6:
+        raise BenchError("a cell of the full-match row pulls its line down")
+    ratio = (vdd - balance(read_table(folder / "pair.txt"))) / BODY_PROBE_VOLTS
     if not 0.02 < ratio < 1:
         raise BenchError(f"body-to-gate ratio {ratio:.3f} is out of range")
 
@@ -415,23 +460,31 @@ def run(env):
     waves_ = rawfile.read(folder / "blocks.raw")
     time = waves_["time"]
     c_volts, c_line = capacitance_table(time, waves_["v(ml_cap)"], SINK_AMPS, volts, i_row + i_slice, vdd, 2e-9)
-    r_volts, c_ref = capacitance_table(time, waves_["v(ref_cap)"], 2 * SINK_AMPS, volts, np.zeros_like(volts),
+    # The sink run holds the reference miss off, so only the keepers and dummies (search line low) count.
+    r_volts, c_ref = capacitance_table(time, waves_["v(ref_cap)"], 2 * SINK_AMPS, volts, stacks["i(vrefline)"][0],
                                        vdd, 2e-9)
-    # The reference line's keepers and dummies are in i_refline; the sink run holds its miss off.
+    # The precharge lets go at 1.1 ns and the sinks start at 2 ns.
+    line_kick = waves.sample(time, waves_["v(ml_cap)"], 1.95e-9) - vdd
+    reference_kick = waves.sample(time, waves_["v(ref_cap)"], 1.95e-9) - vdd
     edge = CLOCK_EDGE_NS * 1e-9
-    t_sl = rising(time, waves_["v(xreplica.slr)"], vdd / 2, edge, "the replica search line")
+    slr = waves_["v(xreplica.slr)"]
+    t_sl = rising(time, slr, vdd / 2, edge, "the replica search line")
     t_sen = rising(time, waves_["v(sen)"], vdd / 2, edge, "SEN")
     t_pre = rising(time, waves_["v(pre_b)"], vdd / 2, edge, "PRE_B")
     strobe = t_sen - t_sl
-    body_before = [waves.sample(time, waves_[f"v(xtrim.body_{side})"], 4.95e-9) for side in ("ref", "ml")]
-    body_after = [waves.sample(time, waves_[f"v(xtrim.body_{side})"], 6.6e-9) for side in ("ref", "ml")]
-    moves = sorted(after - before for before, after in zip(body_before, body_after))
-    body_step = moves[1]
-    if body_step < 1e-3 or abs(moves[0]) > 0.2 * body_step:
-        raise BenchError(f"the trim run moved the bodies by {moves[0] * 1e3:.2f} and {moves[1] * 1e3:.2f} mV")
+    after_edge = time >= edge
+    search_edge = (time[after_edge] - t_sl, slr[after_edge])
+
+    # TRIM STEP
+    simulate(folder, "trim", trim_deck(env))
+    trim = rawfile.read(folder / "trim.raw")
+    t_trim = trim["time"]
+    body_before = [waves.sample(t_trim, trim[f"v(xtrim.body_{side})"], 4.95e-9) for side in ("ref", "ml")]
+    body_after = [waves.sample(t_trim, trim[f"v(xtrim.body_{side})"], 6.6e-9) for side in ("ref", "ml")]
+    body_step = packet_step(*(after - before for before, after in zip(body_before, body_after)))
     charge = 1e-6 * 4e-9
-    body_rise = (waves.sample(time, waves_["v(xbodycap.body_ref)"], 6.5e-9)
-                 - waves.sample(time, waves_["v(xbodycap.body_ref)"], 2e-9))
+    body_rise = (waves.sample(t_trim, trim["v(xbodycap.body_ref)"], 6.5e-9)
+                 - waves.sample(t_trim, trim["v(xbodycap.body_ref)"], 2e-9))
     if body_rise <= 0:
         raise BenchError("the body did not charge")
     c_body = charge / body_rise
@@ -447,21 +500,19 @@ def run(env):
     droop_body = abs(shifts[0] - shifts[1])
 
     # MODEL LINES
-    grid = np.arange(0.0, vdd + 1e-9, STEP_VOLTS)
-    grid[-1] = vdd
-
-    def on_grid(x, y):
-        return np.interp(grid, x, y)
-
-    c_ml = on_grid(c_volts, c_line)
-    row_leak = on_grid(volts, i_row)
-    keeper = on_grid(volts, i_slice)
-    match_line = model.Line(grid, c_ml, row_leak + keeper)
-    miss_line = model.Line(grid, c_ml, row_leak * (WIDTH - 1) / WIDTH + keeper + on_grid(volts, i_miss))
-    reference_line = model.Line(grid, on_grid(r_volts, c_ref), on_grid(volts, i_refline))
+    # The miss cell's table holds its off stack too, so the miss line counts 15 cells of the row's leakage.
+    c_ml = np.interp(volts, c_volts, c_line)
+    match_line = model.Line(volts, c_ml, i_row + i_slice)
+    miss_line = model.Line(volts, c_ml, i_row * (WIDTH - 1) / WIDTH + i_slice)
+    reference_line = model.Line(volts, np.interp(volts, r_volts, c_ref), np.zeros_like(volts))
+    miss_stack = model.PullDown(volts, search_volts, stacks["i(vmiss)"], *search_edge)
+    reference_stack = model.PullDown(volts, search_volts, stacks["i(vrefline)"], *search_edge)
+    top = len(volts) - 1
+    print(f"one-miss current at VDD: {stacks['i(vmiss)'][-1][top] * 1e6:.2f} uA; "
+          f"keeper at VDD - 0.3 V: {-np.interp(vdd - 0.3, volts, i_slice) * 1e9:.1f} nA")
 
     # NOISE
-    ref_guess = model.discharge(reference_line, vdd, strobe)
+    ref_guess = model.discharge(reference_line, vdd + reference_kick, strobe, reference_stack)
     noise_output = simulate(folder, "noise", noise_deck(env, ref_guess))
     noise = printed(noise_output, "inoise_total")
 
@@ -469,7 +520,8 @@ def run(env):
                           untrained_sigma=model.pair_offset_sigma(PAIR_WIDTH_UM, PAIR_LENGTH_UM),
                           ktc_sigma=ratio * math.sqrt(2) * model.ktc_sigma(c_body, env["temp"]),
                           noise_sigma=noise)
-    prediction = model.predict(vdd, strobe, match_line, miss_line, reference_line, offset)
+    prediction = model.predict(vdd, strobe, match_line, miss_line, reference_line, offset, miss_stack,
+                               reference_stack, line_kick, reference_kick)
 
     # TRANSISTOR REFERENCE
     simulate(folder, "reference", reference_deck(env))
@@ -486,9 +538,11 @@ def run(env):
     figures = {
         "sl_to_sen_ns": strobe * 1e9,
         "sl_to_pre_b_ns": (t_pre - t_sl) * 1e9,
-        "ml_capacitance_ff": np.interp(vdd - 0.4, grid, c_ml) * 1e15,
-        "ref_capacitance_ff": REFERENCE_LINES * np.interp(vdd - 0.4, grid, reference_line.capacitance) * 1e15,
-        "one_miss_current_ua": np.interp(vdd - 0.4, volts, i_miss) * 1e6,
+        "precharge_kick_mv": line_kick * 1e3,
+        "reference_kick_mv": reference_kick * 1e3,
+        "ml_capacitance_ff": np.interp(vdd - 0.4, volts, c_ml) * 1e15,
+        "ref_capacitance_ff": REFERENCE_LINES * np.interp(vdd - 0.4, volts, reference_line.capacitance) * 1e15,
+        "one_miss_current_ua": miss_stack.at(vdd - 0.4, search_edge[0][-1]) * 1e6,
         "keeper_current_ua": -np.interp(vdd - 0.4, volts, i_slice) * 1e6,
         "row_leakage_na": i_row[top] * 1e9,
         "body_step_mv": body_step * 1e3,
@@ -510,6 +564,9 @@ def run(env):
         "false_match_rate_row_log10": model.log10(prediction.log_false_match_row),
         "false_match_rate_macro_log10": model.log10(prediction.log_false_match_macro),
         "sl_to_sen_transistor_ns": (r_sen - r_sl) * 1e9,
+        "match_v_transistor": levels["ml0"],
+        "miss_v_transistor": levels["ml1"],
+        "ref_v_transistor": levels["ref"],
         "match_margin_transistor_mv": (levels["ml0"] - levels["ref"]) * 1e3,
         "miss_margin_transistor_mv": (levels["ref"] - levels["ml1"]) * 1e3,
         "ml_diff_model_mv": prediction.ml_diff * 1e3,
@@ -528,6 +585,8 @@ def main():
     except (BenchError, rawfile.RawFileError, ValueError, RuntimeError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    print("Model and transistor reference on the netlists that signoff gives at this corner. The CLSA noise is an "
+          "estimate from .noise of the input pair at its strobe bias, since ngspice devices are silent in transient.")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
