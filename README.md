@@ -68,6 +68,8 @@ sense slice on each of the 16 matchlines, with the array, the drivers, the repli
 as schematics with estimated wire loads; signoff therefore labels these rows "met on the schematic". The offset
 and decision benches run the extracted slice alone. The trained and untrained offset sigmas and means at each
 corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of each corner printed.
+"Model runs" are `signoff sim signoff/sapcam.toml model --corner CORNER`, one corner after another, started at
+17:49 UTC on 2026-12-25 on the commit that added the model's margin rows; they have not been through `.ci/run`.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
@@ -87,12 +89,14 @@ corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 samp
 | Lowest stored body bias | -0.5 V min | -0.071 / -0.053 / -0.090 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Trainings between the first one and the end of the ramp | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
 | Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `decision` (slice configuration) |
+| Model's match minus one-bit miss against its transistor reference | 15% max | 1.94 / 1.89 / 0.23 / 2.86 / 3.71 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | model runs, `model` |
+| Full match above REF at the strobe, model | 40 mV min | 457 / 433 / 517 / 562 / 311 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | model runs, `model` |
+| REF above a one-bit miss at the strobe, model | 40 mV min | 368 / 359 / 345 / 350 / 250 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | model runs, `model` |
 
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
 corner (fs_hot). The drawn slice has a systematic untrained offset of about +9 to +15 mV on top of its 8 to 10
 mV sigma, which the training removes; the trained offset keeps a mean of -0.3 to -1.7 mV, which the offset rows
-(a sigma) do not judge. The parts not built yet (model, logic bench and flow, self-test, tester procedure,
-datasheet) and the open items are listed with their reasons in `signoff/pending`, which CI prints.
+(a sigma) do not judge. The parts not built yet (logic bench and flow, self-test, tester procedure, datasheet) and the open items are listed with their reasons in `signoff/pending`, which CI prints.
 
 Three faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
 caught in the CI run. With two reference misses on each reference line (one per CLSA instead of one per two) the
@@ -115,12 +119,76 @@ passed in 52 minutes with 198.8 CPU-minutes, so the whole run sits only just und
 | `energy` | preloaded macro, training, three all-miss searches | 1 | 228 s | 3.8 min |
 | `offset` | one extracted slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 90 | 63 to 84 s | 105.4 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 8 s | 0.5 min |
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 5 for its circuit fault | 32 to 66 s (model runs) | about 8 min |
+
+The model bench has not yet been through `.ci/run`. Its CPU time (user and system, from the model runs; the
+spread follows the load on the shared machine as much as the corner) adds about 8 CPU-minutes to a run that
+took 191 to 199, so CI is expected to reach or pass its budget of 200 CPU-minutes until something else is cut.
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
 controller's outputs follow its inputs by 100 ps. The search and sense benches run at ngspice's analog time-step
 tolerance (7) instead of the 1 it sets for decks with XSPICE devices, which halved the search run; the energy
 and offset benches keep 1.
+
+## Error-and-noise model
+
+`sapcam/model.py` predicts the levels of a full match, a one-bit miss and REF at the sense strobe, the margins of
+the two lines to REF, and from these margins the chance that a matching row is read as a miss and that a missing
+row is read as a match. The `model` bench (`sapcam/model_bench.py`) takes every parameter from block runs at the
+same corner, on the netlists that signoff gives it (the extracted slice; the cell, drivers, replica and step
+pulse generator as schematics).
+
+| Parameter | Block run |
+|---|---|
+| One-miss current, and a reference line's net current, against line and search-line voltage | nested DC sweep of one cell with a cared 0 under SL, and of one reference line |
+| Leakage of a full-match row with every stack off, keeper current | DC sweeps of 16 matching cells, and of the slice with its precharge off |
+| Matchline and reference-line capacitance against voltage, precharge kicks | each line drained by a constant current after its precharge lets go |
+| Search-line edge, strobe time (SL 50% to SEN 50%) | the replica behind its key gate and the precharge buffer, with 16 slices on SEN and REF |
+| Trim step | one slice strobed with its inputs 60 mV apart, both step pulses fired, times the body-to-gate ratio from a DC balance of the input pair |
+| Body capacitance, body droop over 10 us | a known charge on one body; a trained slice (one body at 0.15 V) with the clock stopped |
+| CLSA noise (an estimate) | `.noise` of the input pair at its strobe bias, integrated from 100 kHz to 5 GHz |
+
+Each line follows C(V) dV/dt = -I(V) - I_stack(V, V_SL(t)) from VDD plus its precharge kick, up to the strobe.
+After training, the offset of a row is uniform within one trim step. A row whose untrained offset (from the
+kit's matching constant for the 4/0.5 input pair, 3.96 mV) lies beyond the 20-step range keeps the excess. The
+droop counts against the margin, and kT/C on both body capacitors and the CLSA noise add as a Gaussian. The
+rates are printed as base-10 logarithms, because they lie far below the smallest number a double can hold. A
+row's rate is for one search, and the macro's is for a search in which all 16 rows could err alike.
+
+The bench checks the model against a transistor reference of its own: two rows of 16 cells (a full match with
+every bit cared and a one-bit miss) on the clock buffer, key gates and search-line drivers of the macro, the
+replica and 16 extracted slices, read at the SEN 50% crossing. Each search line carries the two rows and one
+lumped gate for the 14 rows left out, and the 14 other slices have their matchlines at VDD.
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| SL to SEN, ns | 0.405 | 0.613 | 0.315 | 0.356 | 0.511 |
+| Matchline capacitance at VDD - 0.4 V, fF | 47.3 | 46.7 | 46.8 | 46.2 | 48.5 |
+| One-miss current at VDD - 0.4 V, uA | 104.5 | 67.1 | 147.2 | 138.9 | 57.7 |
+| Trim step, gate-referred, mV | 3.74 | 3.10 | 4.50 | 4.48 | 3.29 |
+| Body droop over 10 us, gate-referred, mV | 0.006 | 0.005 | 0.28 | 0.30 | 0.21 |
+| CLSA noise (estimate), mV rms | 0.62 | 0.54 | 0.69 | 0.70 | 0.77 |
+| Match minus one-bit miss, model / transistors, mV | 824 / 809 | 792 / 778 | 863 / 861 | 913 / 887 | 561 / 541 |
+| log10 of the macro's miss and false-match rates | -98022, -60784 | -114731, -75591 | -104478, -42929 | -119336, -42249 | -27203, -16409 |
+
+With margins of 250 mV or more against less than 1 mV of random error, the sense path itself does not err at
+any corner; an error would need a circuit fault or an offset far outside what the kit's mismatch gives. The
+model's REF sits 20 to 26 mV below the transistors' at every corner, and its lines within 27 mV of theirs. Some
+effects are left out or simplified, and we list them so that the rates are read with care:
+
+- The droop is simulated with the clock stopped. Searches kick the bodies through the input pair in every
+  cycle, which this run leaves out, so the droop of a running macro may differ.
+- The untrained sigma is the input pair's share only. The offset bench measured 8.3 to 10.3 mV untrained, since
+  the latch adds its own mismatch. It enters only through the rows beyond the trim range, which stay negligible
+  at either value.
+- The CLSA noise comes from the pair alone at its strobe bias, with its drains at VDD, and the latch's own noise
+  is left out.
+
+Two project rows hold the model's margins to the specification's 40 mV. The planted fault
+`tests/faults/long_compare_device.patch` draws the search-line device of both compare stacks at L = 0.5 um. The
+one-miss current at fs_hot fell from 57.7 to 34.5 uA, and the model's REF-above-miss margin fell to 24.8 mV
+(transistors 13.6 mV), which fails `model_miss_margin`.
 
 ## Sense slice layout
 
@@ -214,7 +282,7 @@ CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no 
 | `layout/` | the Magic script that draws the sense slice |
 | `rtl/` | the controller, run in ngspice through d_cosim |
 | `benches/` | plain ngspice decks, one per bench |
-| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the bench measurements and the crossing runner |
+| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the bench measurements, the crossing runner, and the error-and-noise model with its bench |
 | `tests/` | pytest tests, own cases in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
 | `doc/` | design review, design failures, and the layout picture with the script that draws it |
