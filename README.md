@@ -187,8 +187,11 @@ effects are left out or simplified, and we list them so that the rates are read 
 
 Two project rows hold the model's margins to the specification's 40 mV. The planted fault
 `tests/faults/long_compare_device.patch` draws the search-line device of both compare stacks at L = 0.5 um. The
-one-miss current at fs_hot fell from 57.7 to 34.5 uA, and the model's REF-above-miss margin fell to 24.8 mV
-(transistors 13.6 mV), which fails `model_miss_margin`.
+one-miss current at fs_hot fell from 57.7 to 34.5 uA. With the patch applied to a copy of the design, the model
+runs put the model's REF-above-miss margin at 42.5 / 105.8 / 7.7 / -3.7 / 24.8 mV (transistors 32.6 / 95.8 /
+-2.3 / -7.9 / 13.6 mV) at tt / ss_cold / ff_hot / sf_hot / fs_hot, so `model_miss_margin` fails at three
+corners. signoff's own faults check, which also reruns the whole clean specification, has not yet run this
+fault.
 
 ## Sense slice layout
 
