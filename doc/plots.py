@@ -109,13 +109,12 @@ def rates(folder, out):
             raise SystemExit(f"no model run at {corner} in {folder}")
         values[corner] = printed(log)
     figure, axis = plt.subplots(figsize=(6, 3.2))
-    for name, label in (("miss_rate_macro", "miss (a matching row read as a miss)"),
-                        ("false_match_rate_macro", "false match (a missing row read as a match)")):
-        found = [max(values[corner].get(name, np.nan), 1e-300) for corner in CORNERS]
-        axis.semilogy(CORNERS, found, "o-", label=label)
-    axis.set_ylabel("rate per search, whole macro")
+    for name, label in (("miss_rate_macro_log10", "miss (a matching row read as a miss)"),
+                        ("false_match_rate_macro_log10", "false match (a missing row read as a match)")):
+        axis.plot(CORNERS, [values[corner].get(name, np.nan) for corner in CORNERS], "o-", label=label)
+    axis.set_ylabel("log10 of the rate per search, whole macro")
     axis.legend(fontsize=8)
-    axis.grid(alpha=0.3, which="both")
+    axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
