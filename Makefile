@@ -1,12 +1,13 @@
 IVERILOG ?= iverilog
 BUILD    := build
 
-RTL_SOURCES  := rtl/sapcam_ctrl.sv
+RTL_SOURCES  := rtl/sapcam_ctrl.sv rtl/sapcam_bist.sv
+SLICE_CONTROLLER := benches/logic/sapcam_ctrl_slice.sv
 RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
 
-.PHONY: all python rtl bench netlists layout test search retention stopped crossings training clean
+.PHONY: all python rtl bench netlists layout test search retention stopped crossings training logic-bench clean
 
 all: python rtl bench
 
@@ -21,24 +22,60 @@ $(BUILD)/python.stamp: requirements.txt
 # CONTROLLER
 rtl: $(RTL_IMAGES) $(BUILD)/rtl/sapcam_ctrl.vvp
 
-$(BUILD)/rtl/sapcam_ctrl_p%.vvp: $(RTL_SOURCES)
+# The slice decks wire the controller by hand and return no match vector, so their images take a
+# wrapper that ties MATCH low and keeps the port list those decks were written for.
+$(BUILD)/rtl/sapcam_ctrl_p%.vvp: $(RTL_SOURCES) $(SLICE_CONTROLLER)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=$* $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -s sapcam_ctrl_slice -o $@ -P sapcam_ctrl_slice.PERIOD=$* $(SLICE_CONTROLLER) $(RTL_SOURCES)
 
 # Whole-macro benches: a short period and one step a phase keep each training to 4 cycles; the offset bench
 # runs the full 20 steps a phase.
 $(BUILD)/rtl/sapcam_ctrl_bench.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=35 -P sapcam_ctrl.PHASE_CYCLES=1 $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -s sapcam_ctrl -o $@ -P sapcam_ctrl.PERIOD=35 -P sapcam_ctrl.PHASE_CYCLES=1 $(RTL_SOURCES)
 
 # The training run keeps the product's 20-step phases and shortens the period, so that a periodic training
 # falls inside a run of about a hundred cycles.
 $(BUILD)/rtl/sapcam_ctrl_training.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -P sapcam_ctrl.PERIOD=50 -P sapcam_ctrl.PHASE_CYCLES=20 $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -s sapcam_ctrl -o $@ -P sapcam_ctrl.PERIOD=50 -P sapcam_ctrl.PHASE_CYCLES=20 $(RTL_SOURCES)
 
-$(BUILD)/rtl/sapcam_ctrl.vvp: $(BUILD)/rtl/sapcam_ctrl_p1250.vvp
-	cp $< $@
+$(BUILD)/rtl/sapcam_ctrl.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -s sapcam_ctrl -o $@ $(RTL_SOURCES)
+
+# LOGIC BENCH
+# The bench and the reset test run at a short training period, which puts trainings inside every
+# self-test, and at the product's. Both are rebuilt on every call, so a patched copy is tested as it is.
+LOGIC := $(BUILD)/logic
+LOGIC_SOURCES := benches/logic/tcam_model.sv $(RTL_SOURCES)
+LOGIC_BUILDS := short:40:3 product:1250:20
+
+logic-bench:
+	@mkdir -p $(LOGIC)
+	@failures=0; unknown=0; \
+	for entry in $(LOGIC_BUILDS); do \
+	  set -- $$(echo $$entry | tr ':' ' '); \
+	  for bench in sapcam_tb sapcam_reset_tb; do \
+	    image=$(LOGIC)/$${bench}_$$1.vvp; log=$(LOGIC)/$${bench}_$$1.log; \
+	    rm -f $$image $$log; \
+	    $(IVERILOG) -g2012 -s $$bench -P $$bench.PERIOD=$$2 -P $$bench.PHASE_CYCLES=$$3 -o $$image \
+	      $(LOGIC_SOURCES) benches/logic/$$bench.sv || { echo "logic: $$bench does not build"; exit 1; }; \
+	    vvp -n $$image > $$log 2>&1 || { tail -n 20 $$log; echo "logic: $$bench $$1 did not run"; exit 1; }; \
+	  done; \
+	  count=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $(LOGIC)/sapcam_tb_$$1.log); \
+	  test $$(echo "$$count" | grep -c .) -eq 1 || { tail -n 20 $(LOGIC)/sapcam_tb_$$1.log; echo "logic: no failure count at $$1"; exit 1; }; \
+	  grep '^FAIL' $(LOGIC)/sapcam_tb_$$1.log | head -n 20; \
+	  failures=$$((failures + count)); \
+	  count=$$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$$/\1/p' $(LOGIC)/sapcam_reset_tb_$$1.log); \
+	  samples=$$(sed -n 's/^reset samples = \([0-9][0-9]*\)$$/\1/p' $(LOGIC)/sapcam_reset_tb_$$1.log); \
+	  test $$(echo "$$count" | grep -c .) -eq 1 && test "$$samples" -gt 0 2>/dev/null \
+	    || { tail -n 20 $(LOGIC)/sapcam_reset_tb_$$1.log; echo "logic: no reset result at $$1"; exit 1; }; \
+	  grep '^unknown output bits' $(LOGIC)/sapcam_reset_tb_$$1.log | head -n 5; \
+	  unknown=$$((unknown + count)); \
+	done; \
+	echo "failures = $$failures"; \
+	echo "unknown_outputs = $$unknown"
 
 # BENCH STIMULI
 bench: $(BUILD)/bench/search_expected.json

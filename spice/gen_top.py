@@ -39,6 +39,7 @@ def netlist():
     lines.append("* CONTROLLER")
     logic_ports = ["VDD", "VSS", "CLK", "RST_N", "SEARCH", "WRITE", "TRAIN_OFF", "TEST_REF", "BIST_START"]
     logic_ports += bus("KEY", COLUMNS) + bus("KMASK", COLUMNS) + bus("ADDR", 4) + bus("WDATA", COLUMNS) + bus("WMASK", COLUMNS)
+    logic_ports += bus("MATCH", ROWS)
     logic_ports += ["READY", "sclk", "wclk", "tstrobe", "chg", "park", "dis", "pha", "phb", "test_en",
                     "BIST_DONE", "BIST_PASS"]
     logic_ports += bus("keyl", COLUMNS) + bus("kmaskl", COLUMNS) + bus("addrl", 4) + bus("wdatal", COLUMNS) + bus("wmaskl", COLUMNS)

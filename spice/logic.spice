@@ -8,6 +8,8 @@
 + WDATA13 WDATA14 WDATA15
 + WMASK0 WMASK1 WMASK2 WMASK3 WMASK4 WMASK5 WMASK6 WMASK7 WMASK8 WMASK9 WMASK10 WMASK11 WMASK12
 + WMASK13 WMASK14 WMASK15
++ MATCH0 MATCH1 MATCH2 MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12
++ MATCH13 MATCH14 MATCH15
 + READY SCLK WCLK TSTROBE CHG PARK DIS PHA PHB TEST_EN BIST_DONE BIST_PASS
 + KEYL0 KEYL1 KEYL2 KEYL3 KEYL4 KEYL5 KEYL6 KEYL7 KEYL8 KEYL9 KEYL10 KEYL11 KEYL12 KEYL13 KEYL14
 + KEYL15
@@ -100,6 +102,22 @@ xin_wmask12 WMASK12 wmask12_buf VDD VSS input_buffer
 xin_wmask13 WMASK13 wmask13_buf VDD VSS input_buffer
 xin_wmask14 WMASK14 wmask14_buf VDD VSS input_buffer
 xin_wmask15 WMASK15 wmask15_buf VDD VSS input_buffer
+xin_match0 MATCH0 match0_buf VDD VSS input_buffer
+xin_match1 MATCH1 match1_buf VDD VSS input_buffer
+xin_match2 MATCH2 match2_buf VDD VSS input_buffer
+xin_match3 MATCH3 match3_buf VDD VSS input_buffer
+xin_match4 MATCH4 match4_buf VDD VSS input_buffer
+xin_match5 MATCH5 match5_buf VDD VSS input_buffer
+xin_match6 MATCH6 match6_buf VDD VSS input_buffer
+xin_match7 MATCH7 match7_buf VDD VSS input_buffer
+xin_match8 MATCH8 match8_buf VDD VSS input_buffer
+xin_match9 MATCH9 match9_buf VDD VSS input_buffer
+xin_match10 MATCH10 match10_buf VDD VSS input_buffer
+xin_match11 MATCH11 match11_buf VDD VSS input_buffer
+xin_match12 MATCH12 match12_buf VDD VSS input_buffer
+xin_match13 MATCH13 match13_buf VDD VSS input_buffer
+xin_match14 MATCH14 match14_buf VDD VSS input_buffer
+xin_match15 MATCH15 match15_buf VDD VSS input_buffer
 
 * CONTROLLER
 ainputs
@@ -112,7 +130,9 @@ ainputs
 + wdata15_buf wdata14_buf wdata13_buf wdata12_buf wdata11_buf wdata10_buf wdata9_buf wdata8_buf wdata7_buf
 + wdata6_buf wdata5_buf wdata4_buf wdata3_buf wdata2_buf wdata1_buf wdata0_buf
 + wmask15_buf wmask14_buf wmask13_buf wmask12_buf wmask11_buf wmask10_buf wmask9_buf wmask8_buf wmask7_buf
-+ wmask6_buf wmask5_buf wmask4_buf wmask3_buf wmask2_buf wmask1_buf wmask0_buf ]
++ wmask6_buf wmask5_buf wmask4_buf wmask3_buf wmask2_buf wmask1_buf wmask0_buf
++ match15_buf match14_buf match13_buf match12_buf match11_buf match10_buf match9_buf match8_buf
++ match7_buf match6_buf match5_buf match4_buf match3_buf match2_buf match1_buf match0_buf ]
 + [ clk_d rst_n_d search_d write_d train_off_d test_ref_d bist_start_d
 + key15_d key14_d key13_d key12_d key11_d key10_d key9_d key8_d key7_d key6_d key5_d key4_d key3_d key2_d
 + key1_d key0_d
@@ -122,7 +142,9 @@ ainputs
 + wdata15_d wdata14_d wdata13_d wdata12_d wdata11_d wdata10_d wdata9_d wdata8_d wdata7_d wdata6_d wdata5_d
 + wdata4_d wdata3_d wdata2_d wdata1_d wdata0_d
 + wmask15_d wmask14_d wmask13_d wmask12_d wmask11_d wmask10_d wmask9_d wmask8_d wmask7_d wmask6_d wmask5_d
-+ wmask4_d wmask3_d wmask2_d wmask1_d wmask0_d ]
++ wmask4_d wmask3_d wmask2_d wmask1_d wmask0_d
++ match15_d match14_d match13_d match12_d match11_d match10_d match9_d match8_d match7_d match6_d match5_d
++ match4_d match3_d match2_d match1_d match0_d ]
 + input_bridge
 
 acontroller
@@ -135,7 +157,9 @@ acontroller
 + wdata15_d wdata14_d wdata13_d wdata12_d wdata11_d wdata10_d wdata9_d wdata8_d wdata7_d wdata6_d wdata5_d
 + wdata4_d wdata3_d wdata2_d wdata1_d wdata0_d
 + wmask15_d wmask14_d wmask13_d wmask12_d wmask11_d wmask10_d wmask9_d wmask8_d wmask7_d wmask6_d wmask5_d
-+ wmask4_d wmask3_d wmask2_d wmask1_d wmask0_d ]
++ wmask4_d wmask3_d wmask2_d wmask1_d wmask0_d
++ match15_d match14_d match13_d match12_d match11_d match10_d match9_d match8_d match7_d match6_d match5_d
++ match4_d match3_d match2_d match1_d match0_d ]
 + [ ready_q sclk_q wclk_q tstrobe_q chg_q park_q dis_q pha_q phb_q test_en_q bist_done_q bist_pass_q
 + keyl15_q keyl14_q keyl13_q keyl12_q keyl11_q keyl10_q keyl9_q keyl8_q keyl7_q keyl6_q keyl5_q keyl4_q
 + keyl3_q keyl2_q keyl1_q keyl0_q

@@ -19,15 +19,17 @@ xlogic VDD VSS CLK RST_N SEARCH WRITE TRAIN_OFF TEST_REF BIST_START KEY0
 + KMASK15 ADDR0 ADDR1 ADDR2 ADDR3 WDATA0 WDATA1 WDATA2 WDATA3 WDATA4
 + WDATA5 WDATA6 WDATA7 WDATA8 WDATA9 WDATA10 WDATA11 WDATA12 WDATA13 WDATA14
 + WDATA15 WMASK0 WMASK1 WMASK2 WMASK3 WMASK4 WMASK5 WMASK6 WMASK7 WMASK8
-+ WMASK9 WMASK10 WMASK11 WMASK12 WMASK13 WMASK14 WMASK15 READY sclk wclk
-+ tstrobe chg park dis pha phb test_en BIST_DONE BIST_PASS keyl0
-+ keyl1 keyl2 keyl3 keyl4 keyl5 keyl6 keyl7 keyl8 keyl9 keyl10
-+ keyl11 keyl12 keyl13 keyl14 keyl15 kmaskl0 kmaskl1 kmaskl2 kmaskl3 kmaskl4
-+ kmaskl5 kmaskl6 kmaskl7 kmaskl8 kmaskl9 kmaskl10 kmaskl11 kmaskl12 kmaskl13 kmaskl14
-+ kmaskl15 addrl0 addrl1 addrl2 addrl3 wdatal0 wdatal1 wdatal2 wdatal3 wdatal4
-+ wdatal5 wdatal6 wdatal7 wdatal8 wdatal9 wdatal10 wdatal11 wdatal12 wdatal13 wdatal14
-+ wdatal15 wmaskl0 wmaskl1 wmaskl2 wmaskl3 wmaskl4 wmaskl5 wmaskl6 wmaskl7 wmaskl8
-+ wmaskl9 wmaskl10 wmaskl11 wmaskl12 wmaskl13 wmaskl14 wmaskl15 sapcam_logic
++ WMASK9 WMASK10 WMASK11 WMASK12 WMASK13 WMASK14 WMASK15 MATCH0 MATCH1 MATCH2
++ MATCH3 MATCH4 MATCH5 MATCH6 MATCH7 MATCH8 MATCH9 MATCH10 MATCH11 MATCH12
++ MATCH13 MATCH14 MATCH15 READY sclk wclk tstrobe chg park dis
++ pha phb test_en BIST_DONE BIST_PASS keyl0 keyl1 keyl2 keyl3 keyl4
++ keyl5 keyl6 keyl7 keyl8 keyl9 keyl10 keyl11 keyl12 keyl13 keyl14
++ keyl15 kmaskl0 kmaskl1 kmaskl2 kmaskl3 kmaskl4 kmaskl5 kmaskl6 kmaskl7 kmaskl8
++ kmaskl9 kmaskl10 kmaskl11 kmaskl12 kmaskl13 kmaskl14 kmaskl15 addrl0 addrl1 addrl2
++ addrl3 wdatal0 wdatal1 wdatal2 wdatal3 wdatal4 wdatal5 wdatal6 wdatal7 wdatal8
++ wdatal9 wdatal10 wdatal11 wdatal12 wdatal13 wdatal14 wdatal15 wmaskl0 wmaskl1 wmaskl2
++ wmaskl3 wmaskl4 wmaskl5 wmaskl6 wmaskl7 wmaskl8 wmaskl9 wmaskl10 wmaskl11 wmaskl12
++ wmaskl13 wmaskl14 wmaskl15 sapcam_logic
 
 * SEARCH PATH
 xprecharge sclk pre_b VDD VSS clock_buffer

@@ -21,8 +21,8 @@ replica are still schematics.
                                └─► timing line (one miss) ─► SEN pulse                   │
  VREF_EXT ─► test gate (test_en) ─────────────────────────────────────────────► REF      │
      sense slice x16: precharge, keeper, CLSA, body trim ─► match latches (search only) ─► MATCH[15:0]
- CLK, RST_N, SEARCH, WRITE, TRAIN_OFF, TEST_REF ─► controller ─► sclk, wclk, TSTROBE, CHG, PARK, DIS,
-                                                                 phase A/B ─► step pulse ─► STEP_REF, STEP_ML
+ CLK, RST_N, SEARCH, WRITE, TRAIN_OFF, TEST_REF, BIST_START, MATCH ─► controller and self-test ─► sclk, wclk,
+                          TSTROBE, CHG, PARK, DIS, phase A/B ─► step pulse ─► STEP_REF, STEP_ML
 ```
 
 ## Pins
@@ -35,10 +35,10 @@ replica are still schematics.
 | SEARCH, KEY[15:0], KMASK[15:0] | in | search request, key, key mask (1 masks the bit) |
 | WRITE, ADDR[3:0], WDATA[15:0], WMASK[15:0] | in | write request, entry, value, stored mask (1 stores X) |
 | MATCH[15:0] | out | match vector, held until the next search |
-| READY | out | low from one cycle before a training until it ends |
+| READY | out | low from one cycle before a training until it ends, and during self-test |
 | TEST_REF, VREF_EXT | in | tester override of the sensing reference (VREF_EXT is analog) |
 | TRAIN_OFF | in | skips TRAIN after DISCHARGE, for offset measurement |
-| BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test; not built yet, outputs tied low |
+| BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test start (rising level at a clock edge), done, and its result |
 
 Every input is held by a latch that is transparent while CLK is low, so inputs must be set up before the rising
 edge and may change right after it. A request is taken at a rising edge only if READY was high in the cycle
@@ -59,6 +59,26 @@ every CLSA to VSS, then 40 TRAIN cycles strobe the CLSAs with both inputs at VDD
 packet of about 2 fF (a body step of about 22 mV at tt) is shared onto the body of the losing side, REF side for
 the first 20 cycles and ML side for the next 20. Each body also has a reverse-biased n+ diode to VSS, so with
 the clock stopped the bodies rest a few millivolts above VSS.
+
+A rising BIST_START starts the self-test, which is part of the controller (`rtl/sapcam_bist.sv`). READY falls
+at once, and host requests are dropped until BIST_DONE rises. The self-test writes the pattern below into all 16
+entries and searches each entry with three keys. It makes one request a cycle, only in cycles where READY would
+otherwise be high, so trainings keep their schedule. Each match vector comes back on the MATCH outputs and is
+compared at the next clock edge with the vector expected for that key. BIST_DONE and BIST_PASS then stay high (or
+BIST_PASS low) until the next start or reset, and the array is left holding the pattern. TEST_EN stays off from
+the first self-test request to the end, as it does through a training.
+
+| Entry i | Value | Stored X | Key | Key mask | Expected match |
+|---|---|---|---|---|---|
+| write | {~i, i, ~i, i} (4-bit nibbles) | column i ^ 8 | | | |
+| full-match search | | | value with bit i ^ 8 inverted | none | entry i alone |
+| one-bit-miss search | | | value with bit i inverted | none | none |
+| wildcard search | | | value with the masked bits inverted | the columns of index bits 2 and 3 (i even) or 0 and 1 (i odd) | every entry whose other two index bits equal i's |
+
+Any two entries differ in at least four bits, so a key one or two bits from an entry matches no other entry
+despite the single X of each. Inverting the masked and the X bits makes a mask or a stored X that compares show up
+as a miss. Each column is inverted in exactly one one-bit-miss key, so a column that cannot pull a matchline down
+is caught, as is a stuck row.
 
 ## Results
 
@@ -91,14 +111,26 @@ corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 samp
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
 corner (fs_hot). The drawn slice has a systematic untrained offset of about +9 to +15 mV on top of its 8 to 10
 mV sigma, which the training removes; the trained offset keeps a mean of -0.3 to -1.7 mV, which the offset rows
-(a sigma) do not judge. The parts not built yet (model, logic bench and flow, self-test, tester procedure,
-datasheet) and the open items are listed with their reasons in `signoff/pending`, which CI prints.
+(a sigma) do not judge. The parts not built yet (model, logic flow, tester procedure, datasheet) and the open
+items are listed with their reasons in `signoff/pending`, which CI prints.
 
 Three faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
 caught in the CI run. With two reference misses on each reference line (one per CLSA instead of one per two) the
 REF-above-miss margin fell to 29.4 mV at fs_hot (50 to 58 mV at the other corners). With the reference misses
 enabled by the inverted strobe the full match level sat only 5.5 to 15.4 mV above REF. With the two p-wells of
 the drawn slice merged, LVS found the two bodies joined.
+
+The controller and self-test have their own bench in Icarus (`benches/logic/`, run by `make logic-bench` and by
+signoff as the `logic` bench), around a behavioural array and sense path that can carry a stuck row or a stuck
+column. It checks every cycle of the training schedule, every host request against READY (held and one-edge
+requests at each edge from three cycles before a training start to one after its end, so none is both taken and
+dropped and none is lost), test-mode searches through a training, and the self-test on a good array and with a
+row stuck at match, a row stuck at miss, an open column and a column stuck at zero. A reset test samples every
+output bit at each clock edge from reset through a training and a self-test. Both run at a 40-cycle period with
+three steps a phase, which puts two trainings inside each self-test, and at the product's 1250 cycles and 20
+steps. On 2026-12-25 at 17:29 `signoff sim signoff/sapcam.toml logic` printed failures = 0 and unknown_outputs = 0
+(3.5 s). The logic fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In
+a patched copy the bench printed 227 failures; signoff's own fault run has not been made on it yet.
 
 ## CPU time
 
@@ -115,6 +147,7 @@ passed in 52 minutes with 198.8 CPU-minutes, so the whole run sits only just und
 | `energy` | preloaded macro, training, three all-miss searches | 1 | 228 s | 3.8 min |
 | `offset` | one extracted slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 90 | 63 to 84 s | 105.4 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 8 s | 0.5 min |
+| `logic` | the controller and self-test in Icarus, bench and reset test at two periods | 1 | 3.5 s (not yet in CI) | 0.1 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -212,8 +245,8 @@ CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no 
 |---|---|
 | `spice/` | one block a file; `tcam_array.spice` and `sapcam.spice` are written by `gen_array.py` and `gen_top.py` |
 | `layout/` | the Magic script that draws the sense slice |
-| `rtl/` | the controller, run in ngspice through d_cosim |
-| `benches/` | plain ngspice decks, one per bench |
+| `rtl/` | the controller and its self-test (top module `sapcam_ctrl`), run in ngspice through d_cosim |
+| `benches/` | plain ngspice decks, one per bench, and the logic bench in `benches/logic/` |
 | `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the bench measurements and the crossing runner |
 | `tests/` | pytest tests, own cases in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
