@@ -7,7 +7,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp
 
-.PHONY: all python rtl bench netlists layout test search retention stopped crossings training logic-bench clean
+.PHONY: all python rtl bench netlists layout test search retention stopped crossings training bist logic-bench clean
 
 all: python rtl bench
 
@@ -45,11 +45,11 @@ $(BUILD)/rtl/sapcam_ctrl.vvp: $(RTL_SOURCES)
 	$(IVERILOG) -g2012 -s sapcam_ctrl -o $@ $(RTL_SOURCES)
 
 # LOGIC BENCH
-# The bench and the reset test run at a short training period, which puts trainings inside every
-# self-test, and at the product's. Both are rebuilt on every call, so a patched copy is tested as it is.
+# The bench and the reset test run at short training periods, which put trainings inside every
+# self-test (one of them the whole-macro benches' build), and at the product's. Both are rebuilt on every call, so a patched copy is tested as it is.
 LOGIC := $(BUILD)/logic
 LOGIC_SOURCES := benches/logic/tcam_model.sv $(RTL_SOURCES)
-LOGIC_BUILDS := short:40:3 product:1250:20
+LOGIC_BUILDS := short:40:3 bench:35:1 product:1250:20
 
 logic-bench:
 	@mkdir -p $(LOGIC)
@@ -160,6 +160,23 @@ training: all $(BUILD)/rtl/sapcam_ctrl_training.vvp $(EXTRACTED_SLICE)
 	cd $(TRAINING) && ngspice -b run.sp > run.log 2>&1
 	python3 -m sapcam.training_check --raw $(TRAINING)/search.raw --expected $(TRAINING)/search_expected.json \
 	  | tee $(TRAINING)/check.log
+
+# The self-test on the whole macro at typical, outside CI, with the bench build's 35-cycle training period, so
+# that two trainings fall inside it.
+BIST_RUN := $(BUILD)/bist
+bist: rtl $(EXTRACTED_SLICE)
+	@mkdir -p $(BIST_RUN)
+	printf 'set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n' > $(BIST_RUN)/.spiceinit
+	{ head -n 1 benches/bist.sp; \
+	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
+	  echo '.temp 27'; echo '.param vdd=1.8'; \
+	  for block in tcam_cell sl_driver replica step_pulse; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
+	  echo '.include $(CURDIR)/$(EXTRACTED_SLICE)'; \
+	  tail -n +2 benches/bist.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(BIST_RUN)/run.sp
+	cd $(BIST_RUN) && ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+	@test $$(grep -cE '^(bist_done_end|bist_pass_end) = ' $(BIST_RUN)/run.log) -eq 2 \
+	  || { tail -n 20 $(BIST_RUN)/run.log; echo "bist: no result"; exit 1; }
+	@grep -E '^(bist_done_end|bist_pass_end|ready_end) = |^bist_done_at' $(BIST_RUN)/run.log
 
 # The crossing runs: each block's shortest bench at the process, supply and passive combinations that the
 # corners leave out, judged against the specification's rows.

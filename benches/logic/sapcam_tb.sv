@@ -369,7 +369,8 @@ module sapcam_tb;
     end
     search = 1'b0;
     next_cycle();
-    if (host_searches != performed + TRAIN_CYCLES + 6 - TRAIN_CYCLES - 1)
+    // READY is high in two of these cycles before the training and in three after it
+    if (host_searches != performed + 5)
       fail($sformatf("test mode: %0d searches performed", host_searches - performed));
 
     // self-test on a good array, with TEST_REF high and a host request held through it

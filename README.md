@@ -127,8 +127,8 @@ requests at each edge from three cycles before a training start to one after its
 dropped and none is lost), test-mode searches through a training, and the self-test on a good array and with a
 row stuck at match, a row stuck at miss, an open column and a column stuck at zero. A reset test samples every
 output bit at each clock edge from reset through a training and a self-test. Both run at a 40-cycle period with
-three steps a phase, which puts two trainings inside each self-test, and at the product's 1250 cycles and 20
-steps. On 2026-12-25 at 17:29 `signoff sim signoff/sapcam.toml logic` printed failures = 0 and unknown_outputs = 0
+three steps a phase and at the whole-macro benches' 35-cycle period with one step, which put two trainings
+inside each self-test, and at the product's 1250 cycles and 20 steps. On 2026-12-25 at 17:29 `signoff sim signoff/sapcam.toml logic` printed failures = 0 and unknown_outputs = 0
 (3.5 s). The logic fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In
 a patched copy the bench printed 227 failures; signoff's own fault run has not been made on it yet.
 
