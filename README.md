@@ -128,9 +128,10 @@ dropped and none is lost), test-mode searches through a training, and the self-t
 row stuck at match, a row stuck at miss, an open column and a column stuck at zero. A reset test samples every
 output bit at each clock edge from reset through a training and a self-test. Both run at a 40-cycle period with
 three steps a phase and at the whole-macro benches' 35-cycle period with one step, which put two trainings
-inside each self-test, and at the product's 1250 cycles and 20 steps. On 2026-12-25 at 17:29 `signoff sim signoff/sapcam.toml logic` printed failures = 0 and unknown_outputs = 0
-(3.5 s). The logic fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In
-a patched copy the bench printed 227 failures; signoff's own fault run has not been made on it yet.
+inside each self-test, and at the product's 1250 cycles and 20 steps. On 2026-12-25 at 18:35
+`signoff sim signoff/sapcam.toml logic` printed failures = 0 and unknown_outputs = 0 (3.7 s of CPU). The logic
+fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In a patched copy
+`make logic-bench` printed 471 failures; signoff's own fault run has not been made on it yet.
 
 ## CPU time
 
@@ -147,7 +148,7 @@ passed in 52 minutes with 198.8 CPU-minutes, so the whole run sits only just und
 | `energy` | preloaded macro, training, three all-miss searches | 1 | 228 s | 3.8 min |
 | `offset` | one extracted slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 90 | 63 to 84 s | 105.4 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 8 s | 0.5 min |
-| `logic` | the controller and self-test in Icarus, bench and reset test at two periods | 1 | 3.5 s (not yet in CI) | 0.1 min |
+| `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1 | 3.7 s (not yet in CI) | 0.1 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -238,6 +239,12 @@ training, and the same two searches. In the run of 2026-12-25 13:08 to 13:43 (ex
 all four match vectors were right, MATCH held through the training, and every slice's bodies ended the second
 training within 0.67 mV of where the first left them (body_ref about -12 mV and body_ml about -42 mV, read when
 CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no mismatch).
+
+**Self-test on the whole macro.** `make bist` runs the whole macro at tt (extracted slice on every matchline)
+from a VDD ramp through the power-up training and then the self-test, with the whole-macro benches' controller
+build, so two periodic trainings fall inside the self-test and its match vectors come back through the MATCH
+input buffers. In the run of 2026-12-25 18:15 (19.9 min of CPU, 5.6 GB) BIST_DONE rose at 704.4 ns, 75 cycles
+after BIST_START was taken, with BIST_PASS high and READY high again at the end.
 
 ## Files
 
