@@ -34,7 +34,7 @@ module offset_host #(
 
   sapcam_ctrl #(.PERIOD(PERIOD), .PHASE_CYCLES(20)) controller (
     .clk, .rst_n, .search(1'b1), .write(1'b0), .train_off, .test_ref(1'b1), .bist_start(1'b0),
-    .key('0), .kmask('1), .addr('0), .wdata('0), .wmask('0),
+    .key('0), .kmask('1), .addr('0), .wdata('0), .wmask('0), .match('0),
     .ready(unused_ready), .sclk, .wclk(unused_wclk), .tstrobe, .chg, .park, .dis, .pha, .phb, .test_en,
     .bist_done(unused_bist_done), .bist_pass(unused_bist_pass),
     .key_l(unused_key), .kmask_l(unused_kmask), .addr_l(unused_addr), .wdata_l(unused_wdata),

@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-SOURCES = ["rtl/sapcam_ctrl.sv", "benches/offset_host.sv", "tests/cases/offset_host_tb.sv"]
+SOURCES = ["rtl/sapcam_ctrl.sv", "rtl/sapcam_bist.sv", "benches/offset_host.sv", "tests/cases/offset_host_tb.sv"]
 
 
 def final_code(tmp_path, trip_mv, swapped=0, silent=0):
