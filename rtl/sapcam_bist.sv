@@ -27,16 +27,16 @@ module sapcam_bist (
   // Entry i holds i and its complement in alternate nibbles, so two entries differ in at least four
   // bits. Each entry stores X in column i ^ 8, which removes at most one of those four from a compare.
   function automatic logic [15:0] entry_value(logic [3:0] entry);
-    return {~entry, entry, ~entry, entry};
+    entry_value = {~entry, entry, ~entry, entry};
   endfunction
 
   function automatic logic [15:0] entry_mask(logic [3:0] entry);
-    return 16'(1) << (entry ^ 4'd8);
+    entry_mask = 16'(1) << (entry ^ 4'd8);
   endfunction
 
   // The wildcard key compares two of the four index bits and masks the columns of the other two.
   function automatic logic [3:0] compared_bits(logic [3:0] entry);
-    return entry[0] ? 4'b1100 : 4'b0011;
+    compared_bits = entry[0] ? 4'b1100 : 4'b0011;
   endfunction
 
   // KEYS AND EXPECTED VECTORS
@@ -46,14 +46,14 @@ module sapcam_bist (
   // entry i alone or nothing.
   function automatic logic [15:0] search_key(logic [3:0] entry, key_kind_t kind);
     case (kind)
-      FULL_MATCH: return entry_value(entry) ^ entry_mask(entry);
-      ONE_MISS:   return entry_value(entry) ^ (16'(1) << entry);
-      default:    return entry_value(entry) ^ search_kmask(entry, kind);
+      FULL_MATCH: search_key = entry_value(entry) ^ entry_mask(entry);
+      ONE_MISS:   search_key = entry_value(entry) ^ (16'(1) << entry);
+      default:    search_key = entry_value(entry) ^ search_kmask(entry, kind);
     endcase
   endfunction
 
   function automatic logic [15:0] search_kmask(logic [3:0] entry, key_kind_t kind);
-    return (kind == WILDCARD) ? {4{~compared_bits(entry)}} : 16'h0000;
+    search_kmask = (kind == WILDCARD) ? {4{~compared_bits(entry)}} : 16'h0000;
   endfunction
 
   function automatic logic [15:0] expected_match(logic [3:0] entry, key_kind_t kind);
@@ -64,7 +64,7 @@ module sapcam_bist (
         ONE_MISS:   expected[row] = 1'b0;
         default:    expected[row] = ((4'(row) ^ entry) & compared_bits(entry)) == 4'b0000;
       endcase
-    return expected;
+    expected_match = expected;
   endfunction
 
   // SEQUENCE
