@@ -289,3 +289,62 @@ Offset bench on the product's strobe path far over the CPU budget
    edges and their 300 transistors (hand runs of 2026-12-25 16:55 to 17:05, extracted slice, tt, sample 1).
    The 90 runs of the offset rows would take 360 to 800 CPU-minutes against 200 for all of CI, so the CI bench
    keeps the stand-ins, and ``make strobe-path`` compares the two benches outside CI.
+
+Reset latches turned into clock-gated latches in the flow
+   Read through read_slang, Yosys built the controller's latches with reset as plain latches clocked through a
+   NAND of CLK and the synchronised reset, whose data and enable change on the same edge; the gating hold check
+   missed by 3.61 ns. The flow reads the RTL with Yosys's own Verilog reader, which maps them to dlrtn cells.
+   That reader did not parse ``return`` in the self-test's functions, so they assign their own names.
+
+Port buffers drawn as delay cells
+   The flow's port buffering chose clkdlybuf4s15_1, which took the core from 44% to 73% and made detailed
+   placement fail during clock-tree synthesis (DPL-0036). The flow now names buf_2 for port buffers.
+
+Input hold misses with port budgets at the CLK pin
+   With input and output budgets counted from the CLK pin, the latch inputs missed hold by 1.58 ns (slow) and
+   0.51 ns (fast), and repair stopped at its buffer limit (RSZ-0060). The budgets now count from the mean clock
+   arrival at the registers, read again once the tree is built. The strobe outputs, which carry CLK through a
+   gate, also missed hold against the register clock by 0.14 ns; the hold check on CLK's own edges to those four
+   ports is removed, and their enable paths keep theirs.
+
+Slice decks left with undriven controller inputs
+   Feeding MATCH back into the controller for the self-test added 16 inputs, and the decks that wire the
+   controller to one slice by hand would have left them undriven, which ngspice only warns about ("mismatched
+   XSPICE/co-simulator input counts"). Those decks now run a wrapper that ties MATCH low, and the offset host
+   ties it low itself.
+
+Whole-macro self-test killed for memory
+   The first ``make bist`` was killed by the out-of-memory killer after 5.5 minutes while other whole-macro runs
+   held 16.5 GB. It passed when rerun beside one other run.
+
+Logic bench sampling before reset
+   The first logic bench reported 3 false failures from sampling READY and MATCH before reset had set them; its
+   samples now start from the reset state.
+
+Model bench too slow in one DC deck
+   The first DC deck of the model bench took 63 s of CPU, since the slice's latch needed about 48 Newton
+   iterations a sweep point and the 16-cell row made each one expensive. The stack currents, the row and the
+   keeper are now separate decks, about 4 s in all.
+
+Model's trim step read across the strobe
+   The trim step first read -65 mV, because its window spanned the SEN edge, which kicks both bodies. It is now
+   read just before and after the step pulse while SEN is high (21.1 mV at tt).
+
+Model 10% off at the slow corners
+   With a sharp search-line step at its 50% point and lines starting at VDD, the model missed the transistors by
+   10.2% at ss_cold and 10.8% at fs_hot. The transistor lines start 15 to 23 mV above VDD from the precharge
+   release, and the search-line edge is slow at those corners. The model now takes the stack current as a
+   function of the search-line voltage along the replica's measured edge, and the measured kicks; its error fell
+   to 0.2 to 3.7%.
+
+Model noise from a diode-connected latch
+   The first noise estimate, 11.6 mV, took the latch at its DC point, where the pair sat in triode with a gain of
+   0.028. The estimate now takes the input pair at its strobe bias with its drains at VDD (0.54 to 0.77 mV).
+
+Model fault too weak
+   A replica keeper drawn at minimum length moved REF by only about 70 mV at fs_hot, which left the model's match
+   margin at 270 mV, so it could not fail a 40 mV row. The model's fault is a long compare device instead.
+
+Tester procedure without mismatch
+   The first ``make tester`` loaded the typical models without mismatch, so all 16 rows tripped at the same
+   level and the run said nothing about the rows' offsets. It now turns the kit's mismatch on with one seed.

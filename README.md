@@ -323,6 +323,18 @@ all four match vectors were right, MATCH held through the training, and every sl
 training within 0.67 mV of where the first left them (body_ref about -12 mV and body_ml about -42 mV, read when
 CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no mismatch).
 
+**Tester procedure.** `make tester` runs the tester's procedure on the whole macro at tt (extracted slice on every
+matchline, the kit's mismatch with seed 1, the product's 20-step training, a 108-cycle training period): TEST_REF
+high, an all-masked search every cycle, VREF_EXT stepped up by 1 mV from VDD - 6 mV to VDD + 26 mV after the
+reset training, the same sweep again with the periodic training inside it, and after a reset with TRAIN_OFF a
+sweep by 2 mV from VDD - 36 mV to VDD + 56 mV (`sapcam/tester.py`, `benches/tester.sp`). Each row's trip point,
+less the mean of all 16, is its offset. In the run of 2026-12-25 18:22 to 19:11 (49 min of CPU, on the commit
+before the self-test was merged) every row tripped once in each sweep. With training on the mean trip was
+-0.44 mV and the rows' offsets had a sigma of 1.65 mV (-2.06 to +3.94 mV); the training inside the sweep moved no
+trip point; with TRAIN_OFF the mean trip was +5.88 mV and the sigma 7.48 mV (-14.88 to +11.12 mV). A first run
+without mismatch gave every row the same trip (+4.50 mV trained, +5.00 mV untrained), so it said nothing about
+rows and was repeated with mismatch.
+
 **Offset on the product's strobe path.** The CI offset bench makes SEN and the reference precharge from digital
 stand-ins, because the same bench on the product's replica, key gate, clock buffer, test gate, step pulse
 generator and output buffers (`benches/offset_product.sp`, the other 15 slices as current mirrors on each column
