@@ -363,6 +363,26 @@ build, so two periodic trainings fall inside the self-test and its match vectors
 input buffers. In the run of 2026-12-25 18:15 (19.9 min of CPU, 5.6 GB) BIST_DONE rose at 704.4 ns, 75 cycles
 after BIST_START was taken, with BIST_PASS high and READY high again at the end.
 
+## Before a release
+
+These items stand between the macro and a release; the first is on the pending list that CI prints.
+
+- The CI offset bench makes SEN and the reference precharge from digital stand-ins. The bench on the product's
+  strobe path exists but costs about 550 s of CPU a run, and on it the training ends differently (a few mV
+  at nominal), a cause not yet separated from the test-mode kick.
+- Only the sense slice is drawn. The array, the drivers, the replica, the periphery and the step pulse generator
+  are schematics with estimated wire loads, and the macro has no layout, abstract or timing view.
+- Feeding MATCH back into the controller for the self-test changed the architecture after its review and has
+  had no review of its own. The self-test has run on the transistor macro at tt only.
+- The routed controller is timed at the kit's 1.60 V and 1.95 V libraries, not at 1.62 V and 1.98 V, with one
+  nominal RC set, and its hold slack is about 20 ps. Its clock tree adds about 1.8 ns behind CLK at the slow
+  corner, which the chip must budget as input latency.
+- The well junction's capacitance keeps its typical value at every corner.
+- The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
+  pair's alone, and its REF sits 20 to 26 mV below the transistors'.
+- The tester procedure has run once, at tt on one mismatch seed.
+- CI uses nearly all of its 200 CPU-minutes.
+
 ## Files
 
 | Folder | Contents |
