@@ -168,7 +168,9 @@ end
 * TRIP POINTS
 * The input of a strobe is REF minus ML 0.5 ns after the CLK rise, as SEN begins. A match lies below the trip
 * and a miss above it, so the trip is midway between the highest match and the lowest miss. A side counts as
-* fallen below VDD/4; a strobe with neither or both sides fallen is skipped, and more than two void the search.
+* fallen below VDD/4. A strobe with neither or both sides fallen lies at the trip itself, where the latch is
+* balanced, and the search converges onto it, so where there are such strobes the trip is their mean level;
+* each must lie between the highest match and the lowest miss.
 let offsets = vector(2)
 let difference = v(ref) - v(ml)
 let side = 0
@@ -178,6 +180,9 @@ while side lt 2
   let matches = 0
   let misses = 0
   let unresolved = 0
+  let unresolved_sum = 0
+  let unresolved_low = 1
+  let unresolved_high = -1
   let strobe = 0
   while strobe lt 9
     let rise = (search_starts[side] + strobe) * per_cycle + per_cycle / 2
@@ -186,6 +191,13 @@ while side lt 2
     let outb_low = vecmin(v(outb)[rise,rise + per_cycle / 2 - 1]) lt vh / 4
     if out_low eq outb_low
       let unresolved = unresolved + 1
+      let unresolved_sum = unresolved_sum + level
+      if level lt unresolved_low
+        let unresolved_low = level
+      end
+      if level gt unresolved_high
+        let unresolved_high = level
+      end
     else
       if outb_low
         let matches = matches + 1
@@ -213,11 +225,18 @@ while side lt 2
     echo "offset bench: search $&side has a match above a miss"
     let valid = 0
   end
-  if unresolved gt 2
-    echo "offset bench: search $&side has $&unresolved unresolved strobes"
-    let valid = 0
-  end
   let offsets[side] = 1000 * (highest_match + lowest_miss) / 2
+  if unresolved gt 0
+    if unresolved_low lt highest_match
+      echo "offset bench: search $&side has an unresolved strobe below a match"
+      let valid = 0
+    end
+    if unresolved_high gt lowest_miss
+      echo "offset bench: search $&side has an unresolved strobe above a miss"
+      let valid = 0
+    end
+    let offsets[side] = 1000 * unresolved_sum / unresolved
+  end
   let side = side + 1
 end
 
