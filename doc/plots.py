@@ -104,7 +104,7 @@ def rates(folder, out):
     """The model's miss and false-match rates of the whole macro at every corner."""
     values = {}
     for corner in CORNERS:
-        log = folder / "spec" / "model" / corner / "run.log"
+        log = folder / "spec" / "model" / corner / "command.log"
         if not log.is_file():
             raise SystemExit(f"no model run at {corner} in {folder}")
         values[corner] = printed(log)
