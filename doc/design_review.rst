@@ -163,8 +163,9 @@ extracted slice.
        place of each 128-strobe ramp), which shortens each run from 1,578 to 1,336 cycles.
        The search and sense benches do run at the analog tolerance, which took the search run at tt from 21 to 12
        minutes with the same match vectors. CI now prints its CPU total.
-     - The CI run of 2026-12-25 13:46 on a clean clone: 191.0 CPU-minutes in all, as printed at the end of
-       ``.ci/run`` (49 minutes on four workers), with the per-bench times in the README.
+     - The CI run of 2026-12-25 13:46 on a clean clone: 191.0 CPU-minutes in all (49 minutes on four
+       workers). The CI run of 2026-12-25 20:04, which adds the model, logic and flow benches and their faults,
+       took 205.8 CPU-minutes, over the budget, and stands on the pending list; per-bench times in the README.
    * - RV4
      - The reference misses turned on again when SEN fell, and the reference net was drained to VSS before
        CLK fell in every search (about 2 pJ).

@@ -82,45 +82,48 @@ is caught, as is a stuck row.
 
 ## Results
 
-"CI" is the `.ci/run` that started at 13:46 on 2026-12-25 in a clean clone of this design (49 minutes on four
-workers); the figures are read from its `build/signoff/` folders. Every whole-macro bench ran the extracted
-sense slice on each of the 16 matchlines, with the array, the drivers, the replica and the step pulse generator
-as schematics with estimated wire loads; signoff therefore labels these rows "met on the schematic". The offset
-and decision benches run the extracted slice alone. The trained and untrained offset sigmas and means at each
-corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of each corner printed.
-"Model runs" are `signoff sim signoff/sapcam.toml model --corner CORNER`, one corner after another, started at
-17:49 UTC on 2026-12-25 on the commit that added the model's margin rows; they have not been through `.ci/run`.
+"CI" is the `.ci/run` that started at 20:04 on 2026-12-25 in a clean clone of commit 8227af4 (58 minutes
+on four workers); the figures are read from its `build/signoff/` folders. Every whole-macro bench ran the
+extracted sense slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the
+replica and the step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows
+"met on the schematic". The offset and decision benches run the extracted slice alone, and the model bench runs
+its block decks and its own transistor reference on the same netlists. The trained and untrained offset sigmas
+and means at each corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of
+each corner printed.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | Wrong match bits over the test pattern | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `search` |
-| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.907 / 1.368 / 0.718 / 0.776 / 1.143 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.905 / 1.367 / 0.717 / 0.776 / 1.143 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Energy per all-miss search | 15 pJ max | 11.99 pJ | tt | CI, `energy` |
-| Full match minus one-bit miss at the strobe | 120 mV min | 798 / 804 / 848 / 889 / 547 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Full match minus one-bit miss at the strobe | 120 mV min | 797 / 804 / 848 / 889 / 547 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Full match above REF at the strobe | 40 mV min | 418 / 421 / 472 / 503 / 290 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF above a one-bit miss at the strobe | 40 mV min | 379 / 383 / 376 / 386 / 257 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | -34 / -39 / -5 / +2 / -35 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| Offset sigma, training on | 5 mV max (3 mV stretch) | 1.28 / 0.98 / 1.39 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
-| Offset mean, training on | no limit | -1.69 / -1.18 / -0.26 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset sigma, training off | no limit | 8.83 / 10.28 / 8.32 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset mean, training off | no limit | +10.6 / +8.7 / +15.3 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Untrained over trained sigma | 2 min | 6.88 | tt | CI, `offset` |
-| Highest stored body bias | 0.3 V max | 0.190 / 0.198 / 0.200 V | tt / ss_cold / ff_hot | CI, `offset` |
-| Lowest stored body bias | -0.5 V min | -0.071 / -0.053 / -0.090 V | tt / ss_cold / ff_hot | CI, `offset` |
-| Trainings between the first one and the end of the ramp | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
+| Offset sigma, training on | 5 mV max (3 mV stretch) | 1.29 / 0.93 / 1.02 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
+| Offset mean, training on | no limit | -1.76 / -1.54 / +0.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset sigma, training off | no limit | 8.82 / 10.29 / 8.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset mean, training off | no limit | +10.87 / +8.45 / +15.57 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Untrained over trained sigma | 2 min | 6.82 | tt | CI, `offset` |
+| Highest stored body bias | 0.3 V max | 0.179 / 0.189 / 0.188 V | tt / ss_cold / ff_hot | CI, `offset` |
+| Lowest stored body bias | -0.5 V min | -0.067 / -0.050 / -0.085 V | tt / ss_cold / ff_hot | CI, `offset` |
+| Trainings between the first one and the end of the trained search | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
 | Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `decision` (slice configuration) |
-| Model's match minus one-bit miss against its transistor reference | 15% max | 1.94 / 1.89 / 0.23 / 2.86 / 3.71 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | model runs, `model` |
-| Full match above REF at the strobe, model | 40 mV min | 457 / 433 / 517 / 562 / 311 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | model runs, `model` |
-| REF above a one-bit miss at the strobe, model | 40 mV min | 368 / 359 / 345 / 350 / 250 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | model runs, `model` |
+| Model's match minus one-bit miss against its transistor reference | 15% max | 1.94 / 1.89 / 0.23 / 2.86 / 3.71 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Full match above REF at the strobe, model | 40 mV min | 457 / 433 / 517 / 562 / 311 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| REF above a one-bit miss at the strobe, model | 40 mV min | 368 / 359 / 345 / 350 / 250 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus | CI, `logic` |
+| Routed controller: worst setup and hold slack, routing violations | 0 ns min, 0 ns min, 0 | 0.00 ns, 0.02 ns, 0 | slow and fast libraries, 5% derate | CI, `flow` |
 
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
-corner (fs_hot). The drawn slice has a systematic untrained offset of about +9 to +15 mV on top of its 8 to 10
-mV sigma, which the training removes; the trained offset keeps a mean of -0.3 to -1.7 mV, which the offset rows
-(a sigma) do not judge. The parts not built yet and the open items are listed with their reasons in
+corner (fs_hot). The drawn slice has a systematic untrained offset of about +10 to +16 mV on top of its 8 to 12
+mV sigma, which the training removes; the trained offset keeps a small mean, which the offset rows (a sigma) do
+not judge. The routed controller's setup slack of 0.00 ns is a latch input that borrows 0.28 ns of its
+4.39 ns window, so it is met with the latch's transparency to spare. The parts not built yet and the open items are listed with their reasons in
 `signoff/pending`, which CI prints.
 
-Three faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
-caught in the CI run. With two reference misses on each reference line (one per CLSA instead of one per two) the
+Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
+caught in the CI run: two in circuits that the sense bench judges, one in a circuit that the model judges, one in the layout and one in the logic. With two reference misses on each reference line (one per CLSA instead of one per two) the
 REF-above-miss margin fell to 29.4 mV at fs_hot (50 to 58 mV at the other corners). With the reference misses
 enabled by the inverted strobe the full match level sat only 5.5 to 15.4 mV above REF. With the two p-wells of
 the drawn slice merged, LVS found the two bodies joined.
@@ -136,29 +139,27 @@ three steps a phase and at the whole-macro benches' 35-cycle period with one ste
 inside each self-test, and at the product's 1250 cycles and 20 steps. On 2026-12-25 at 18:35
 `signoff sim signoff/sapcam.toml logic` printed failures = 0 and unknown_outputs = 0 (3.7 s of CPU). The logic
 fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In a patched copy
-`make logic-bench` printed 471 failures; signoff's own fault run has not been made on it yet.
+`make logic-bench` printed 471 failures, and signoff's fault run in CI failed `logic_bench` with it.
 
 ## CPU time
 
 One thread a run. A whole-macro run holds about 5.5 GB, so CI runs signoff on as many CPUs as memory allows
-(four on a 24 GB machine). The CI run above took 191.0 CPU-minutes in all (user and system time, printed at the
-end of `.ci/run`); the table gives each run's wall time in that run, which is close to its CPU time. A second
-`.ci/run` of the same design, started at 14:37 on a clean clone of the commit with this README's first version,
-passed in 52 minutes with 198.8 CPU-minutes, so the whole run sits only just under its budget of 200.
+(four on a 24 GB machine). The CI run above took 205.8 CPU-minutes in all (user and system time, printed at the
+end of `.ci/run`), over the budget of 200; the table gives each run's wall time in that run, which is close to
+its CPU time. The offset bench's successive-approximation trip search shortened each run from 1,578 to 1,336
+cycles, but its runs cost about what they did before, and the model, logic and flow benches added about 16
+CPU-minutes. This stands on the pending list as `ci_cpu`.
 
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 651 to 719 s | 57.5 min |
-| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 5, and 10 for the two circuit faults | 80 to 106 s | 23.8 min |
-| `energy` | preloaded macro, training, three all-miss searches | 1 | 228 s | 3.8 min |
-| `offset` | one extracted slice with the controller: training, 10 us of searches, 128-strobe ramp, then again with TRAIN_OFF | 90 | 63 to 84 s | 105.4 min |
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 715 to 877 s | 68.8 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 5, and 10 for the two circuit faults | 95 to 113 s (clean runs) | about 25 min |
+| `energy` | preloaded macro, training, three all-miss searches | 1 | 257 s | 4.3 min |
+| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 54 to 76 s | 99.0 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 8 s | 0.5 min |
-| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 5 for its circuit fault | 32 to 66 s (model runs) | about 8 min |
-| `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1 | 3.7 s (not yet in CI) | 0.1 min |
-
-The model bench has not yet been through `.ci/run`. Its CPU time (user and system, from the model runs; the
-spread follows the load on the shared machine as much as the corner) adds about 8 CPU-minutes to a run that
-took 191 to 199, so CI is expected to reach or pass its budget of 200 CPU-minutes until something else is cut.
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 5 for its circuit fault | 25 to 53 s (clean runs) | about 6.5 min |
+| `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
+| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 215 s | 3.6 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -225,8 +226,7 @@ Two project rows hold the model's margins to the specification's 40 mV. The plan
 one-miss current at fs_hot fell from 57.7 to 34.5 uA. With the patch applied to a copy of the design, the model
 runs put the model's REF-above-miss margin at 42.5 / 105.8 / 7.7 / -3.7 / 24.8 mV (transistors 32.6 / 95.8 /
 -2.3 / -7.9 / 13.6 mV) at tt / ss_cold / ff_hot / sf_hot / fs_hot, so `model_miss_margin` fails at three
-corners. signoff's own faults check, which also reruns the whole clean specification, has not yet run this
-fault.
+corners, and signoff's fault run in CI failed `model_miss_margin` with it.
 
 ## Sense slice layout
 

@@ -1,0 +1,196 @@
+# Sapcam datasheet
+
+Sapcam is a 16-entry by 16-bit ternary CAM hard macro for sky130 microcontrollers. Each entry holds a value and
+a don't-care mask, and a search compares a key with all 16 entries in one clock cycle and returns a 16-bit match
+vector. The matchlines are precharged high and sensed at small swing by current-latch sense amplifiers (CLSA).
+Each CLSA's input pair sits in two isolated p-wells over deep n-well, and a body bias stored on MIM capacitors
+cancels the pair's offset. The bias is trained at reset and every 1250 cycles. A test mode lets a tester
+override the sensing reference through an analog pin, and a self-test checks the array.
+
+Every figure below names the run that made it and says whether it comes from the model, the schematic or the
+extracted sense slice. "CI" is the `.ci/run` named in the README's results.
+
+## Block diagram
+
+```
+ KEY, KMASK ──► input latches ─► key gates ─► SL drivers (32) ─► SL/SLB[15:0] ───────────┐
+ ADDR, WDATA, WMASK ──► input latches ─► WL decoder, BL drivers ─► 16 x 16 array of 16T cells
+                                                                      │ ML[15:0]
+            replica SL driver ─┬─► reference net (8 lines of 2C, one miss each) ─► REF ─┤
+                               └─► timing line (one miss) ─► SEN pulse                   │
+ VREF_EXT ─► test gate (TEST_EN) ──────────────────────────────────────────────► REF      │
+     sense slice x16: precharge, keeper, CLSA, body trim ─► match latches (search only) ─► MATCH[15:0]
+ CLK, RST_N, SEARCH, WRITE, TRAIN_OFF, TEST_REF, BIST_START, MATCH ─► controller and self-test
+                     ─► SCLK, WCLK, TSTROBE, CHG, PARK, DIS, phase A/B ─► step pulse ─► STEP_REF, STEP_ML
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V; the deep n-well ties to VDD |
+| CLK | in | precharge while low, search or write while high |
+| RST_N | in | asynchronous reset, released synchronously; starts a training |
+| SEARCH, KEY[15:0], KMASK[15:0] | in | search request, key, key mask (1 masks the bit) |
+| WRITE, ADDR[3:0], WDATA[15:0], WMASK[15:0] | in | write request, entry, value, stored mask (1 stores X) |
+| MATCH[15:0] | out | match vector, held until the next search |
+| READY | out | low from one cycle before a training until it ends, and during self-test |
+| TEST_REF | in | test mode: REF comes from VREF_EXT outside trainings and self-test |
+| VREF_EXT | analog in | the tester's reference, VDD - 100 mV to VDD + 100 mV |
+| TRAIN_OFF | in | skips TRAIN after DISCHARGE, for offset measurement |
+| BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test start (rising level at a clock edge), done, result |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Note |
+|---|---|---|---|---|
+| VDD | 1.62 V | 1.80 V | 1.98 V | |
+| Junction temperature | -40 C | 27 C | 85 C | |
+| Clock period | 8 ns | | | every bench runs at 8 ns with a 50% duty cycle |
+| Trainings | | every 1250 cycles | | 10 us at 8 ns; the controller's PERIOD parameter |
+| VREF_EXT in test mode | VDD - 100 mV | | VDD + 100 mV | through the test gate, about 1 kohm |
+
+The corners judged are tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C, high res and cap), ff_hot (1.98 V, 85 C,
+low res and cap), sf_hot (fast nfet, slow pfet, 1.98 V, 85 C, low res and cap) and fs_hot (slow nfet, fast pfet,
+1.62 V, 85 C, high res and cap).
+
+## Timing
+
+All inputs are captured by latches that are transparent while CLK is low and close at the rising edge. A request
+is taken at a rising edge only if READY was high in the cycle before that edge, so a request is never both taken
+and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
+
+| Parameter | Value | Source |
+|---|---|---|
+| Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
+| Inputs, hold after the rising CLK edge | 0.5 ns as run | every whole-macro bench |
+| Controller inputs and outputs, worst slack | setup 0.00 ns (a latch input borrowing 0.28 ns of its window), hold 0.02 ns, at 8 ns with a 5% derate | routed controller, CI `flow` |
+| Search delay, search line 50% to CLSA output 90% | 0.905 / 1.367 / 0.717 / 0.776 / 1.143 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search`, schematic with the extracted slice |
+| MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
+| READY low before a training | one cycle | controller |
+| Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
+
+The routed controller's clock tree adds about 1.8 ns (slow) and 0.5 ns (fast) behind CLK, which the chip's own
+timing must treat as clock latency of the macro's inputs.
+
+## Electrical characteristics
+
+Whole-macro figures come from the CI run with the extracted sense slice on every matchline and the array,
+drivers, replica and step pulse generator as schematics with estimated wire loads. Offset figures come from one
+extracted slice with the controller, 30 mismatch samples at each offset corner.
+
+| Parameter | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Wrong match bits over the test pattern | 0 | 0 | 0 | 0 | 0 | 0 | CI `search`, extracted slice |
+| Search delay | 3.0 ns max (2.0 ns at tt) | 0.905 ns | 1.367 ns | 0.717 ns | 0.776 ns | 1.143 ns | CI `search`, extracted slice |
+| Full match minus one-bit miss at the strobe | 120 mV min | 797 mV | 804 mV | 848 mV | 889 mV | 547 mV | CI `sense`, extracted slice |
+| Full match above REF at the strobe | 40 mV min | 418 mV | 421 mV | 472 mV | 503 mV | 290 mV | CI `sense`, extracted slice |
+| REF above a one-bit miss at the strobe | 40 mV min | 379 mV | 383 mV | 376 mV | 386 mV | 257 mV | CI `sense`, extracted slice |
+| Energy per all-miss search | 15 pJ max | 11.99 pJ | | | | | CI `energy`, extracted slice |
+| Offset sigma, training on, 10 us after training | 5 mV max | 1.29 mV | 0.93 mV | 1.02 mV | | | CI `offset`, extracted slice, 30 samples |
+| Offset sigma, training off | | 8.82 mV | 10.29 mV | 8.23 mV | | | CI `offset`, extracted slice, 30 samples |
+| Highest stored body bias | 0.3 V max | 0.179 V | 0.189 V | 0.188 V | | | CI `offset`, extracted slice |
+| Lowest stored body bias | -0.5 V min | -0.067 V | -0.050 V | -0.085 V | | | CI `offset`, extracted slice |
+| Model's match minus miss against transistors | 15% max | 1.94% | 1.89% | 0.23% | 2.86% | 3.71% | CI `model`, model |
+| Full match above REF, model | 40 mV min | 457 mV | 433 mV | 517 mV | 562 mV | 311 mV | CI `model`, model |
+| REF above a one-bit miss, model | 40 mV min | 368 mV | 359 mV | 345 mV | 350 mV | 250 mV | CI `model`, model |
+
+The sense margins at fs_hot (slow nfet, 1.62 V, 85 C) are the smallest, with more than 200 mV to spare. On the
+same 30 seeds at tt, training cuts the offset sigma by 6.8 times against training disabled (the specification
+asks for 2).
+
+## Training
+
+Two DISCHARGE cycles reset both body nodes of every CLSA to VSS. Forty TRAIN cycles then strobe the CLSAs with
+the search lines low and both inputs precharged to VDD. In each TRAIN cycle a charge packet of about 2 fF is
+shared onto the body of the losing side, the REF side in the first 20 cycles and the ML side in the next 20, so a
+side that overtakes stops stepping and the residual offset is below one step. The bodies stay between
+-0.5 V and +0.3 V (CI: -0.085 V to +0.189 V over the 90 offset samples). Each body has a reverse-biased diode to VSS, so with the clock stopped the
+bodies rest a few millivolts above VSS at every corner (`make stopped`, README).
+
+## Test mode and the tester procedure
+
+With TEST_REF high, REF comes from VREF_EXT through the test gate and the reference lines' misses and precharge
+are off. From the start of DISCHARGE to the end of TRAIN, and during self-test, the gate is off and REF is
+precharged as usual, so a training never trims against the tester.
+
+The tester searches with an all-masked key, so every matchline stays at VDD, and steps VREF_EXT from below to
+above VDD. A row reads a match while VREF_EXT lies below its trip point and a miss above it. The trip point of
+each row, less the mean trip point of all rows, is its offset. The tester holds REF while the matchlines float,
+so the strobe's kick no longer cancels and every row trips a few millivolts high; subtracting the mean removes
+this shift. The procedure is run once with training on, once with a training inside the sweep (which must leave
+every trip point where it was), and once after a reset with TRAIN_OFF.
+
+`make tester` runs the procedure on the transistor macro at tt (extracted slice on every matchline, the kit's
+mismatch with seed 1, the product's 20-step training and a 108-cycle training period so that a training falls
+inside the second sweep). The trained sweeps step VREF_EXT by 1 mV from VDD - 6 mV to VDD + 26 mV, and the
+untrained sweep by 2 mV from VDD - 36 mV to VDD + 56 mV. In the run of 2026-12-25 18:22 to 19:11 (49 min of
+CPU) every row tripped once from match to miss in each sweep:
+
+| Sweep | Mean trip, VREF_EXT - VDD | Sigma of the 16 rows' offsets |
+|---|---|---|
+| training on | -0.44 mV | 1.65 mV |
+| training on, a training inside the sweep | -0.44 mV | 1.65 mV |
+| TRAIN_OFF | +5.88 mV | 7.48 mV |
+
+The training inside the sweep moved no row's trip point (0.00 mV at the 1 mV step). The sigmas include the
+step's own quantisation, about 0.3 mV with training on.
+
+## Self-test
+
+A rising BIST_START starts the self-test. READY falls at once and host requests are dropped until BIST_DONE
+rises. The self-test writes every entry, searches each entry with a full-match key, a one-bit-miss key and a
+wildcard key, and compares each match vector with the one expected. It makes one request a cycle, only where
+READY would otherwise be high, so trainings keep their schedule, and TEST_EN stays off. BIST_DONE and BIST_PASS
+then hold until the next start or reset, and the array is left holding the pattern.
+
+| Entry i | Value | Stored X | Key | Key mask | Expected match |
+|---|---|---|---|---|---|
+| write | {~i, i, ~i, i} (4-bit nibbles) | column i ^ 8 | | | |
+| full-match search | | | value with bit i ^ 8 inverted | none | entry i alone |
+| one-bit-miss search | | | value with bit i inverted | none | none |
+
+The logic bench (CI `logic`, Icarus) runs the self-test on a behavioural array, where it passes, and with a row
+stuck at match, a row stuck at miss, an open column and a column stuck at zero, where it fails. On the
+transistor macro at tt (`make bist`, run of 2026-12-25 18:15, extracted slice on every matchline, whole-macro
+controller build with a 35-cycle training period) BIST_DONE rose 75 cycles after BIST_START was taken, with
+BIST_PASS high, after two trainings inside the self-test.
+
+## Error-and-noise model
+
+`sapcam/model.py` predicts the matchline levels at the strobe from block runs that the `model` bench makes at
+each corner (stack current against matchline and search-line voltage, line capacitances, keeper and leakage
+currents, the strobe time from the replica, the trim step and the body droop), and from there the margins and
+the miss and false-match rates of a row and of the macro. The offset it uses is the training's residual within
+one step, the droop, and, for rows beyond the trim range, the untrained offset from the kit's matching
+constants. Noise is an estimate from `.noise` of the input pair at its strobe bias, since ngspice's devices are
+silent in transient.
+
+| Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| Strobe time, search line 50% to SEN 50% | 0.405 ns | 0.613 ns | 0.315 ns | 0.356 ns | 0.511 ns |
+| One-miss current at VDD - 0.4 V | 104.5 uA | 67.1 uA | 147.2 uA | 138.9 uA | 57.7 uA |
+| Trim step, gate-referred | 3.74 mV | 3.10 mV | 4.50 mV | 4.48 mV | 3.29 mV |
+| CLSA noise (estimate) | 0.62 mV | 0.54 mV | 0.69 mV | 0.70 mV | 0.77 mV |
+| log10 of the macro's miss rate per search | -98022 | -114731 | -104478 | -119336 | -27203 |
+| log10 of the macro's false-match rate per search | -60784 | -75591 | -42929 | -42249 | -16409 |
+
+With margins of 250 mV or more against less than 1 mV of random error, the sense path does not err at any
+corner; an error needs a circuit fault or an offset far outside what the kit's mismatch gives. The rates are
+printed as logarithms because they lie far below the smallest number a double holds.
+
+## Plots
+
+The plots are made by `doc/plots.py` (`make plots`) from the signoff folder of the CI run of 2026-12-25 20:04
+and from `signoff sim signoff/sapcam.toml sense --corner tt` of 20:05, which keeps its waves (extracted slice on
+every matchline).
+
+![Matchlines and REF around the strobe](plot_strobe.png)
+
+![Offset with training on and off](plot_offset.png)
+
+![Delay and margins against corner](plot_corners.png)
+
+![The model's rates against corner](plot_rates.png)
+
+![Sense slice layout](sense_slice.png)
