@@ -365,7 +365,7 @@ after BIST_START was taken, with BIST_PASS high and READY high again at the end.
 
 ## Before a release
 
-These items stand between the macro and a release; the first is on the pending list that CI prints.
+These items stand between the macro and a release; the first and the last are on the pending list that CI prints.
 
 - The CI offset bench makes SEN and the reference precharge from digital stand-ins. The bench on the product's
   strobe path exists but costs about 550 s of CPU a run, and on it the training ends differently (a few mV
@@ -381,7 +381,7 @@ These items stand between the macro and a release; the first is on the pending l
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 20 to 26 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- CI uses nearly all of its 200 CPU-minutes.
+- CI took 205.8 CPU-minutes in its last run, over its budget of 200 (`ci_cpu` on the pending list).
 
 ## Files
 
