@@ -348,3 +348,17 @@ Model fault too weak
 Tester procedure without mismatch
    The first ``make tester`` loaded the typical models without mismatch, so all 16 rows tripped at the same
    level and the run said nothing about the rows' offsets. It now turns the kit's mismatch on with one seed.
+
+Offset sample voided by undecided strobes
+   In the first CI run with the successive-approximation trip search (2026-12-25 18:58, stopped by hand), sample
+   26 at ss_cold gave no figure: its untrained search ended on three strobes at 18.9 to 19.5 mV where neither side
+   of the latch fell below VDD/4, and the bench voided any search with more than two such strobes, a rule made
+   for the ramp, which met the trip once. The search converges onto the trip, where the latch balances, so such
+   strobes are now taken as the trip itself (their mean level), and each must lie between the highest match and
+   the lowest miss. Rerun by hand, the sample read +0.12 mV trained and +19.26 mV untrained.
+
+CI over its CPU budget
+   The CI run of 2026-12-25 20:04 took 205.8 CPU-minutes against 200. The successive-approximation trip search cut
+   each offset run from 1,578 to 1,336 cycles, yet the 90 runs still took 99 minutes (54 to 76 s a run, about
+   what they took before), and the model, logic and flow benches with their faults added about 16 minutes. No
+   cut has been found yet, and the overrun is on the pending list.

@@ -136,8 +136,8 @@ dropped and none is lost), test-mode searches through a training, and the self-t
 row stuck at match, a row stuck at miss, an open column and a column stuck at zero. A reset test samples every
 output bit at each clock edge from reset through a training and a self-test. Both run at a 40-cycle period with
 three steps a phase and at the whole-macro benches' 35-cycle period with one step, which put two trainings
-inside each self-test, and at the product's 1250 cycles and 20 steps. On 2026-12-25 at 18:35
-`signoff sim signoff/sapcam.toml logic` printed failures = 0 and unknown_outputs = 0 (3.7 s of CPU). The logic
+inside each self-test, and at the product's 1250 cycles and 20 steps. In the CI run the `logic` bench
+printed failures = 0 and unknown_outputs = 0. The logic
 fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In a patched copy
 `make logic-bench` printed 471 failures, and signoff's fault run in CI failed `logic_bench` with it.
 
@@ -197,6 +197,9 @@ every bit cared and a one-bit miss) on the clock buffer, key gates and search-li
 replica and 16 extracted slices, read at the SEN 50% crossing. Each search line carries the two rows and one
 lumped gate for the 14 rows left out, and the 14 other slices have their matchlines at VDD.
 
+The figures below are from the CI run's `model` bench (block runs on the schematic cells and the extracted slice;
+the last two rows are the model's own).
+
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | SL to SEN, ns | 0.405 | 0.613 | 0.315 | 0.356 | 0.511 |
@@ -223,8 +226,8 @@ effects are left out or simplified, and we list them so that the rates are read 
 
 Two project rows hold the model's margins to the specification's 40 mV. The planted fault
 `tests/faults/long_compare_device.patch` draws the search-line device of both compare stacks at L = 0.5 um. The
-one-miss current at fs_hot fell from 57.7 to 34.5 uA. With the patch applied to a copy of the design, the model
-runs put the model's REF-above-miss margin at 42.5 / 105.8 / 7.7 / -3.7 / 24.8 mV (transistors 32.6 / 95.8 /
+one-miss current at fs_hot fell from 57.7 to 34.5 uA (a hand run of the model bench on a patched copy). In the
+CI run's fault run the model put its REF-above-miss margin at 42.5 / 105.8 / 7.7 / -3.7 / 24.8 mV (its transistor reference, in the hand run, 32.6 / 95.8 /
 -2.3 / -7.9 / 13.6 mV) at tt / ss_cold / ff_hot / sf_hot / fs_hot, so `model_miss_margin` fails at three
 corners, and signoff's fault run in CI failed `model_miss_margin` with it.
 
