@@ -360,5 +360,17 @@ Offset sample voided by undecided strobes
 CI over its CPU budget
    The CI run of 2026-12-25 20:04 took 205.8 CPU-minutes against 200. The successive-approximation trip search cut
    each offset run from 1,578 to 1,336 cycles, yet the 90 runs still took 99 minutes (54 to 76 s a run, about
-   what they took before), and the model, logic and flow benches with their faults added about 16 minutes. No
-   cut has been found yet, and the overrun is on the pending list.
+   what they took before), and the model, logic and flow benches with their faults added about 16 minutes.
+   ngspice's ``rusage`` on the first ten cycles of the search deck at tt showed about 40 s of each whole-macro run
+   spent expanding the kit's transistor subcircuits, which carry every bin's model card, and most of the
+   transient in device evaluation (49 of 64 s). Two changes cut this without touching a circuit. The whole-macro
+   decks (search, sense, energy) run with device bypass, which skips a transistor whose terminal voltages have
+   not moved beyond the tolerances, and the Makefile asks glibc for transparent huge pages on its heap, which
+   shortens the page walks through 5.5 GB of model copies. At tt with the extracted slice (``signoff sim`` of
+   2026-12-25 22:21 to 22:53) the search run took 704 s of CPU as before, 638 s with huge pages and 505 s with
+   both, with the same match vectors and a delay of 0.9044 ns against 0.9053 ns; the sense run took 70 s
+   against 83 s with its margins within 0.4 mV, and the energy run 176 s against 257 s in CI, with 11.985 pJ
+   against 11.988 pJ. Two other cuts gained nothing: huge pages on the offset bench, whose runs hold 100 MB,
+   and pinning each run's two threads (ngspice and Icarus) to one core, which saved 17% of an offset run on an
+   idle machine but nothing with four runs on four cores. The offset bench keeps full evaluation, since device
+   bypass moved the end point of its training.
