@@ -12,9 +12,9 @@ Sapcam self-test run: power-up training, then the self-test through two periodic
 
 * HOST
 * Edge k of CLK is at 16 + 8k ns. RST_N rises before edge 3, so the power-up training takes edges 5 to 8,
-* and BIST_START rises before edge 11. The self-test takes about 75 cycles with the bench build's
+* and BIST_START rises before edge 11. The self-test takes about 172 cycles with the bench build's
 * 35-cycle training period.
-.param tstop=760n
+.param tstop=1540n
 v_supply vdd_drive 0 pwl(0 0 10n {vdd})
 r_supply vdd_drive vdd 0.1
 v_clk clk_drive 0 pulse(0 {vdd} 16n 100p 100p 3.9n 8n)
@@ -117,7 +117,9 @@ rwmask15 wmask15 0 1k
 .save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 .save v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 
-.options klu
+* Most of the array's transistors sit still in any one cycle, so device bypass skips their evaluation
+* while their terminal voltages stay within the tolerances.
+.options klu bypass=1
 * Without its own maximum, ngspice would cap the internal step at the 0.2 ns output step.
 .tran 0.2n {tstop} 0 1n
 

@@ -221,3 +221,64 @@ extracted slice.
        corner (the card moves about 30% across process, some 3 fF on a body of about 200 fF).
      - The case deck and its note in the failure notes; ``signoff run signoff/slice.toml`` of 2026-12-25
        17:14 (SIGNOFF PASS with the new netlist); every row of the CI run.
+
+Fourth review
+-------------
+
+The self-test, with the MATCH vector fed back into the controller, was reviewed after it was built, against the
+specification and the plan's pins, request rule and test mode, by working its sequences in Icarus on the RTL and a
+cell-level behavioural array with one defect a run, and its MATCH timing on the CI search runs of 2026-12-25 20:04
+and on the routed controller in OpenSTA. Four findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - BR1
+     - Only a row's own one-bit-miss key left it a single mismatching bit, so a defect that removes one pull-down
+       went unseen: a search line stuck low escaped in 6 (one polarity) and 10 (the other) of 16 columns, and an
+       open compare stack or a cell that cannot hold a cared bit escaped in every cell off the diagonal. Such a
+       macro passed its self-test and read a one-bit miss as a match in use.
+     - serious
+     - Three backgrounds before the pattern: all X searched with the all-zeros and all-ones keys (all match), all
+       zeros searched with a walking one and all ones with a walking zero (all miss), so each search line and each
+       compare stack is once the only pull-down of its row. 64 writes and 82 searches; the checks gather in every
+       step, since a background's last search is checked while the next is written.
+     - ``logic`` bench: a search line stuck low for either key bit, a compare stack open on either side and a cell
+       that holds X each fail the self-test (each passed it before the fix); ``make bist`` on the transistor
+       macro at tt.
+   * - BR2
+     - A stored X that compares as the inverted data bit escaped in rows 1, 5, 9 and 13, where no wildcard key
+       compares the X column while the row must match.
+     - minor
+     - The all-X background of BR1, where every row must match both the all-zeros and all-ones keys.
+     - ``logic`` bench: cell 1, 9 comparing X as a 1 fails the self-test (it passed before the fix).
+   * - BR3
+     - TEST_EN came back one edge after READY at the end of a self-test, so a test-mode search taken at the first
+       edge with READY high saw REF still moving from its precharge toward VREF_EXT; in the tester run of
+       2026-12-25 18:26 REF settled toward VREF_EXT with a time constant of about 1 ns after the gate closed,
+       17 to 22 mV off when SEN fires.
+     - minor
+     - TEST_EN rises with READY at the self-test's end (it still falls one cycle after READY at the start).
+     - ``logic`` bench: TEST_EN high in the cycle before every test-mode host search, and high again in the cycle
+       that ends the self-test (both failed before the fix).
+   * - BR4
+     - A BIST_START still high when RST_N is released starts the self-test again, which overwrites the host's
+       entries; a rising BIST_START during a self-test is ignored. Neither was written down.
+     - minor
+     - Both are now in the pin description of the README and the datasheet.
+     - Documents.
+
+Cases worked that did not fail: MATCH settles at the pin at most 2.39 ns after CLK at ss_cold (1.30 ns at ff_hot)
+in the CI search runs and is read at the next edge; on the routed controller the MATCH path to the comparator had
+about 2.2 ns of setup margin at the slow library and the next search cannot move MATCH before about 1.4 ns after
+CLK at the fast one; a training between two self-test searches, or falling due at any cycle of the period when the
+self-test starts, drops and doubles no request and keeps READY low; BIST_START held high, pulsed, raised during a
+training or beside a pending host search; RST_N at 18 points of the run; TEST_REF high through the self-test; and a
+row stuck at match or miss, a search line stuck high, a key or write mask ignored or always on, bridged MATCH bits
+and a stuck address bit, which the first self-test already caught.

@@ -357,6 +357,20 @@ Offset sample voided by undecided strobes
    strobes are now taken as the trip itself (their mean level), and each must lie between the highest match and
    the lowest miss. Rerun by hand, the sample read +0.12 mV trained and +19.26 mV untrained.
 
+Self-test blind to a lost pull-down
+   The first self-test searched each entry of its pattern with a full-match, a one-bit-miss and a wildcard key.
+   Only a row's own one-bit-miss key left it a single mismatching bit, so a search line stuck low, an open
+   compare stack or a cell that could not hold a cared bit went unseen in most columns and cells, and a stored X
+   that compared as the inverted bit in four rows; the logic bench's open column killed both search lines and
+   was always caught. The review of the self-test found it on a cell-level array in Icarus. Three backgrounds
+   now come first (all X, all zeros with a walking one, all ones with a walking zero), and the logic bench
+   carries these defects; with the old self-test its six new cases passed.
+
+Logic bench crashing in vvp
+   The first scoreboard for the longer self-test returned a concatenation of two function calls straight from a
+   function, and Icarus 13's vvp crashed with a segmentation fault before the first cycle. The functions now
+   assign locals and return their concatenation.
+
 CI over its CPU budget
    The CI run of 2026-12-25 20:04 took 205.8 CPU-minutes against 200. The successive-approximation trip search cut
    each offset run from 1,578 to 1,336 cycles, yet the 90 runs still took 99 minutes (54 to 76 s a run, about

@@ -1,4 +1,5 @@
-// Sapcam self-test: writes a pattern into every entry, searches each with three keys and checks each match vector.
+// Sapcam self-test: three backgrounds and a pattern written into every entry, each searched and its match vectors
+// checked.
 `timescale 1ns/1ps
 
 module sapcam_bist (
@@ -22,6 +23,7 @@ module sapcam_bist (
 
   typedef enum logic [1:0] {IDLE, WRITING, SEARCHING, LAST_CHECK} step_t;
   typedef enum logic [1:0] {FULL_MATCH, ONE_MISS, WILDCARD} key_kind_t;
+  typedef enum logic [1:0] {ALL_X, ALL_ZERO, ALL_ONE, PATTERN} phase_t;
 
   // PATTERN
   // Entry i holds i and its complement in alternate nibbles, so two entries differ in at least four
@@ -41,9 +43,10 @@ module sapcam_bist (
 
   // KEYS AND EXPECTED VECTORS
   // The full-match key inverts the entry's X column, and the wildcard key inverts every masked column,
-  // so a stored X that compares or a key mask that does not mask turns a match into a miss. Any two
-  // entries are at least three bits apart under the full-match and one-miss keys, so these match
-  // entry i alone or nothing.
+  // so a stored X that compares as the data bit, or a key mask that does not mask, turns a match into a
+  // miss; an X that compares as the inverted bit is left to the all-X background. Any two entries are
+  // at least three bits apart under the full-match and one-miss keys, so these match entry i alone or
+  // nothing.
   function automatic logic [15:0] search_key(logic [3:0] entry, key_kind_t kind);
     case (kind)
       FULL_MATCH: search_key = entry_value(entry) ^ entry_mask(entry);
@@ -69,6 +72,7 @@ module sapcam_bist (
 
   // SEQUENCE
   step_t       step;
+  phase_t      phase;
   key_kind_t   kind;
   logic [3:0]  entry;
   logic        start_last;
@@ -88,16 +92,60 @@ module sapcam_bist (
   assign search = step == SEARCHING;
   assign write  = step == WRITING;
   assign addr   = entry;
-  assign wdata  = entry_value(entry);
-  assign wmask  = entry_mask(entry);
-  assign key    = search_key(entry, kind);
-  assign kmask  = search_kmask(entry, kind);
+
+  // BACKGROUNDS
+  // Before the pattern every entry stores X, then all zeros, then all ones. Under X the all-zeros and
+  // all-ones keys match every row. Under a solid background a key that differs in column c alone
+  // misses every row through that column's cells only, so each search line and each compare stack
+  // of every cell is once the only pull-down of its row.
+  always_comb
+    case (phase)
+      ALL_X: begin
+        wdata = 16'h0000;
+        wmask = 16'hffff;
+        key   = {16{entry[0]}};
+        kmask = 16'h0000;
+      end
+      ALL_ZERO: begin
+        wdata = 16'h0000;
+        wmask = 16'h0000;
+        key   = 16'(1) << entry;
+        kmask = 16'h0000;
+      end
+      ALL_ONE: begin
+        wdata = 16'hffff;
+        wmask = 16'h0000;
+        key   = ~(16'(1) << entry);
+        kmask = 16'h0000;
+      end
+      default: begin
+        wdata = entry_value(entry);
+        wmask = entry_mask(entry);
+        key   = search_key(entry, kind);
+        kmask = search_kmask(entry, kind);
+      end
+    endcase
+
+  function automatic logic [15:0] expected_vector(phase_t phase_now, logic [3:0] entry_now, key_kind_t kind_now);
+    case (phase_now)
+      ALL_X:             expected_vector = 16'hffff;
+      ALL_ZERO, ALL_ONE: expected_vector = 16'h0000;
+      default:           expected_vector = expected_match(entry_now, kind_now);
+    endcase
+  endfunction
+
+  // Each background's searches end where its last key has been taken: two under X, sixteen under the
+  // solid ones.
+  logic last_background_search;
+  assign last_background_search = (phase == ALL_X) ? entry == 4'd1 : entry == 4'd15;
 
   // MATCH holds a search's vector until the next search strobe, which comes after the edge that
-  // reads it, so the check of one search runs at the edge that takes the next.
+  // reads it, so the check of one search runs at the next edge. The last search of a background is
+  // checked while the next one is written, so the checks gather in every step.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       step           <= IDLE;
+      phase          <= ALL_X;
       kind           <= FULL_MATCH;
       entry          <= '0;
       start_last     <= 1'b0;
@@ -109,12 +157,14 @@ module sapcam_bist (
     end else begin
       start_last    <= start;
       check_pending <= search & taken;
-      if (search & taken) check_expected <= expected_match(entry, kind);
+      if (search & taken) check_expected <= expected_vector(phase, entry, kind);
+      all_correct <= all_correct & match_correct;
 
       case (step)
         IDLE:
           if (starting) begin
             step        <= WRITING;
+            phase       <= ALL_X;
             entry       <= '0;
             kind        <= FULL_MATCH;
             all_correct <= 1'b1;
@@ -128,9 +178,15 @@ module sapcam_bist (
             if (entry == 4'd15) step <= SEARCHING;
           end
 
-        SEARCHING: begin
-          all_correct <= all_correct & match_correct;
-          if (taken) begin
+        SEARCHING:
+          if (taken && phase != PATTERN) begin
+            entry <= entry + 1'b1;
+            if (last_background_search) begin
+              phase <= phase_t'(phase + 1'b1);
+              entry <= '0;
+              step  <= WRITING;
+            end
+          end else if (taken) begin
             if (kind == WILDCARD) begin
               kind  <= FULL_MATCH;
               entry <= entry + 1'b1;
@@ -139,7 +195,6 @@ module sapcam_bist (
               kind <= key_kind_t'(kind + 1'b1);
             end
           end
-        end
 
         LAST_CHECK: begin
           step <= IDLE;

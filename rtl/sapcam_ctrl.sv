@@ -146,7 +146,9 @@ module sapcam_ctrl #(
       chg_en     <= train_after_next;
       // The self-test's first request is taken one edge after it starts, so TEST_EN falls one cycle
       // after READY, as it does before a training, and a search taken as READY falls sees VREF_EXT.
-      test_en    <= test_ref_l & ~discharge_next & ~train_next & ~bist_active;
+      // It rises again with READY at the self-test's end, so the host's first search after it sees
+      // REF settled at VREF_EXT.
+      test_en    <= test_ref_l & ~discharge_next & ~train_next & ~(bist_active & bist_active_next);
     end
 
   // STROBES

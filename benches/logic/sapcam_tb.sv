@@ -82,6 +82,54 @@ module sapcam_tb;
     endcase
   endfunction
 
+  // SELF-TEST ORDER
+  // Sixteen writes of X, two searches; sixteen writes of zeros, sixteen searches with a walking one;
+  // sixteen writes of ones, sixteen with a walking zero; then the pattern's 16 writes and 48 searches.
+  localparam int BIST_WRITES   = 64;
+  localparam int BIST_SEARCHES = 82;
+
+  function automatic int searches_before_writes(int phase);
+    case (phase)
+      0:       return 0;
+      1:       return 2;
+      2:       return 18;
+      default: return 34;
+    endcase
+  endfunction
+
+  function automatic int search_phase(int index);
+    if (index < 2) return 0;
+    if (index < 18) return 1;
+    if (index < 34) return 2;
+    return 3;
+  endfunction
+
+  function automatic logic [31:0] bist_write_data(int index);
+    logic [15:0] value, mask;
+    case (index / 16)
+      0:       begin value = 16'h0000; mask = 16'hffff; end
+      1:       begin value = 16'h0000; mask = 16'h0000; end
+      2:       begin value = 16'hffff; mask = 16'h0000; end
+      default: begin value = pattern_value(index % 16); mask = pattern_mask(index % 16); end
+    endcase
+    return {value, mask};
+  endfunction
+
+  function automatic logic [31:0] bist_search_key(int index);
+    logic [15:0] search_key, search_kmask;
+    search_kmask = 16'h0000;
+    case (search_phase(index))
+      0:       search_key = (index == 1) ? 16'hffff : 16'h0000;
+      1:       search_key = 16'(1) << (index - 2);
+      2:       search_key = ~(16'(1) << (index - 18));
+      default: begin
+        search_key   = pattern_key((index - 34) / 3, (index - 34) % 3);
+        search_kmask = pattern_kmask((index - 34) / 3, (index - 34) % 3);
+      end
+    endcase
+    return {search_key, search_kmask};
+  endfunction
+
   // TRAINING SCHEDULE
   // The first PHA after reset fixes the cycle count, and from then on every cycle is held to the
   // schedule. Cycle c of a period is DISCHARGE below 2 and TRAIN below TRAIN_CYCLES, and READY is
@@ -128,16 +176,16 @@ module sapcam_tb;
       fail($sformatf("READY %b in cycle %0d, self-test %b", ready, cycle_index, bist_running));
     if (in_training && (sclk !== 1'b0 || wclk !== 1'b0))
       fail($sformatf("request performed in training cycle %0d", cycle_index));
-    if ((in_training || bist_running_last) && test_en !== 1'b0)
-      fail($sformatf("TEST_EN high in cycle %0d, self-test %b", cycle_index, bist_running_last));
-    if (test_ref_held && !in_training && !bist_running_last && test_en !== 1'b1)
+    if ((in_training || (bist_running_last && bist_running)) && test_en !== 1'b0)
+      fail($sformatf("TEST_EN high in cycle %0d, self-test %b", cycle_index, bist_running));
+    if (test_ref_held && !in_training && !(bist_running_last && bist_running) && test_en !== 1'b1)
       fail($sformatf("TEST_EN low in cycle %0d with TEST_REF high", cycle_index));
   endfunction
 
   // REQUEST SCOREBOARD
   // A host request set up in a cycle is taken at the next edge exactly when READY is high in that
   // cycle. Self-test requests are held to the pattern, in order.
-  logic        ready_before = 1'b0, search_before = 1'b0, write_before = 1'b0;
+  logic        ready_before = 1'b0, search_before = 1'b0, write_before = 1'b0, test_en_before = 1'b0;
   logic [15:0] key_before = '0, kmask_before = '0, wdata_before = '0, wmask_before = '0;
   logic [3:0]  addr_before = '0;
   logic        search_done = 1'b0;
@@ -162,6 +210,8 @@ module sapcam_tb;
 
     if (host_search) begin
       host_searches++;
+      if (test_ref_held && test_en_before !== 1'b1)
+        fail("test-mode search without the test gate on in the cycle before");
       if (key_l !== key_before || kmask_l !== kmask_before)
         fail($sformatf("search latched key %h mask %h for %h %h", key_l, kmask_l, key_before, kmask_before));
       match_expected = reference_match(key_before, kmask_before);
@@ -179,10 +229,9 @@ module sapcam_tb;
     end
 
     if (bist_write) begin
-      if (bist_writes >= 16 || bist_searches > 0)
+      if (bist_writes >= BIST_WRITES || bist_searches != searches_before_writes(bist_writes / 16))
         fail("self-test write out of order");
-      else if (addr_l !== 4'(bist_writes) || wdata_l !== pattern_value(bist_writes)
-               || wmask_l !== pattern_mask(bist_writes))
+      else if (addr_l !== 4'(bist_writes % 16) || {wdata_l, wmask_l} !== bist_write_data(bist_writes))
         fail($sformatf("self-test write %0d: %h %h %h", bist_writes, addr_l, wdata_l, wmask_l));
       table_value[addr_l] = wdata_l;
       table_mask[addr_l]  = wmask_l;
@@ -190,10 +239,9 @@ module sapcam_tb;
     end
 
     if (bist_search) begin
-      if (bist_writes != 16 || bist_searches >= 48)
+      if (bist_searches >= BIST_SEARCHES || bist_writes != 16 * (search_phase(bist_searches) + 1))
         fail("self-test search out of order");
-      else if (key_l !== pattern_key(bist_searches / 3, bist_searches % 3)
-               || kmask_l !== pattern_kmask(bist_searches / 3, bist_searches % 3))
+      else if ({key_l, kmask_l} !== bist_search_key(bist_searches))
         fail($sformatf("self-test search %0d: key %h mask %h", bist_searches, key_l, kmask_l));
       match_expected = reference_match(key_l, kmask_l);
       match_checked  = array.defect == NO_DEFECT;
@@ -205,6 +253,7 @@ module sapcam_tb;
   // late in the cycle, after the model's sense delay.
   always @(negedge clk) begin
     ready_before  = ready;
+    test_en_before = test_en;
     search_before = search;
     write_before  = write;
     key_before    = key;
@@ -294,7 +343,7 @@ module sapcam_tb;
     if (bist_done !== 1'b1) fail($sformatf("%s: self-test never done", name));
     else if (bist_pass !== expect_pass)
       fail($sformatf("%s: BIST_PASS %b, expected %b", name, bist_pass, expect_pass));
-    if (bist_writes != 16 || bist_searches != 48)
+    if (bist_writes != BIST_WRITES || bist_searches != BIST_SEARCHES)
       fail($sformatf("%s: self-test made %0d writes and %0d searches", name, bist_writes, bist_searches));
     $display("%s: self-test done after %0d cycles, BIST_PASS %b, %0d trainings so far", name, cycles,
              bist_pass, trainings);
@@ -397,6 +446,18 @@ module sapcam_tb;
     run_self_test(1'b0, "column 7 open");
     array.defect = COLUMN_STUCK_ZERO;  array.defect_index = 12;
     run_self_test(1'b0, "column 12 stuck at zero");
+    array.defect = SEARCH_LINE_LOW;  array.defect_index = 4;  array.stuck_level = 1'b1;
+    run_self_test(1'b0, "column 4 search line of a key 1 stuck low");
+    array.defect = SEARCH_LINE_LOW;  array.defect_index = 9;  array.stuck_level = 1'b0;
+    run_self_test(1'b0, "column 9 search line of a key 0 stuck low");
+    array.defect = STACK_OPEN;  array.defect_index = 3;  array.defect_column = 9;  array.stuck_level = 1'b0;
+    run_self_test(1'b0, "cell 3, 9 with the stack of a stored 0 open");
+    array.defect = STACK_OPEN;  array.defect_index = 12;  array.defect_column = 6;  array.stuck_level = 1'b1;
+    run_self_test(1'b0, "cell 12, 6 with the stack of a stored 1 open");
+    array.defect = CELL_STUCK_X;  array.defect_index = 7;  array.defect_column = 2;
+    run_self_test(1'b0, "cell 7, 2 holding X");
+    array.defect = X_COMPARES;  array.defect_index = 1;  array.defect_column = 9;  array.stuck_level = 1'b1;
+    run_self_test(1'b0, "cell 1, 9 comparing X as a 1");
     array.defect = NO_DEFECT;
     run_self_test(1'b1, "good array again");
 

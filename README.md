@@ -61,12 +61,19 @@ the first 20 cycles and ML side for the next 20. Each body also has a reverse-bi
 the clock stopped the bodies rest a few millivolts above VSS.
 
 A rising BIST_START starts the self-test, which is part of the controller (`rtl/sapcam_bist.sv`). READY falls
-at once, and host requests are dropped until BIST_DONE rises. The self-test writes the pattern below into all 16
-entries and searches each entry with three keys. It makes one request a cycle, only in cycles where READY would
-otherwise be high, so trainings keep their schedule. Each match vector comes back on the MATCH outputs and is
-compared at the next clock edge with the vector expected for that key. BIST_DONE and BIST_PASS then stay high (or
-BIST_PASS low) until the next start or reset, and the array is left holding the pattern. TEST_EN stays off from
-the first self-test request to the end, as it does through a training.
+at once, and host requests are dropped until BIST_DONE rises. The self-test first writes three backgrounds into
+all 16 entries and searches each: every entry X, searched with the all-zeros and all-ones keys, where every row
+must match; every entry 0, searched with the 16 keys that hold a single 1; and every entry 1, searched with the
+16 keys that hold a single 0, where every row must miss. Under a solid background each key misses every row
+through one column's cells alone, so each search line and each compare stack of every cell is once the only
+pull-down of its row. It then writes the pattern below and searches each entry with three keys, 64 writes and 82
+searches in all. It makes one request a cycle, only in cycles where READY would otherwise be high, so trainings
+keep their schedule. Each match vector comes back on the MATCH outputs and is compared at the next clock edge
+with the vector expected for that key. BIST_DONE and BIST_PASS then stay high (or BIST_PASS low) until the next
+start or reset, and the array is left holding the pattern. TEST_EN stays off from the first self-test request to
+the end, as it does through a training, and comes back on with READY. A rising BIST_START while the self-test
+runs is ignored, and a BIST_START still high when RST_N is released starts the self-test again, which overwrites
+the host's entries, so the host holds it low through reset.
 
 | Entry i | Value | Stored X | Key | Key mask | Expected match |
 |---|---|---|---|---|---|
@@ -129,11 +136,14 @@ enabled by the inverted strobe the full match level sat only 5.5 to 15.4 mV abov
 the drawn slice merged, LVS found the two bodies joined.
 
 The controller and self-test have their own bench in Icarus (`benches/logic/`, run by `make logic-bench` and by
-signoff as the `logic` bench), around a behavioural array and sense path that can carry a stuck row or a stuck
-column. It checks every cycle of the training schedule, every host request against READY (held and one-edge
+signoff as the `logic` bench), around a behavioural array and sense path that can carry a row, column,
+search-line or cell defect. It checks every cycle of the training schedule, every host request against READY (held and one-edge
 requests at each edge from three cycles before a training start to one after its end, so none is both taken and
-dropped and none is lost), test-mode searches through a training, and the self-test on a good array and with a
-row stuck at match, a row stuck at miss, an open column and a column stuck at zero. A reset test samples every
+dropped and none is lost), test-mode searches through a training with the test gate on in the cycle before each,
+and the self-test on a good array and with a row stuck at match, a row stuck at miss, an open column, a column
+stuck at zero, a search line stuck low for a key 1 and for a key 0, a compare stack open on the side of a stored
+0 and of a stored 1, a cell that holds X whatever is written, and a stored X that compares as a 1. The self-test
+must fail on each defect; before its backgrounds were added it passed the last six. A reset test samples every
 output bit at each clock edge from reset through a training and a self-test. Both run at a 40-cycle period with
 three steps a phase and at the whole-macro benches' 35-cycle period with one step, which put two trainings
 inside each self-test, and at the product's 1250 cycles and 20 steps. In the CI run the `logic` bench
@@ -375,8 +385,8 @@ These items stand between the macro and a release; the first and the last are on
   at nominal), a cause not yet separated from the test-mode kick.
 - Only the sense slice is drawn. The array, the drivers, the replica, the periphery and the step pulse generator
   are schematics with estimated wire loads, and the macro has no layout, abstract or timing view.
-- Feeding MATCH back into the controller for the self-test changed the architecture after its review and has
-  had no review of its own. The self-test has run on the transistor macro at tt only.
+- The self-test has run on the transistor macro at tt only; its backgrounds, where every row misses at once
+  through one column, have no run at the slow corners.
 - The routed controller is timed at the kit's 1.60 V and 1.95 V libraries, not at 1.62 V and 1.98 V, with one
   nominal RC set, and its hold slack is about 20 ps. Its clock tree adds about 1.8 ns behind CLK at the slow
   corner, which the chip must budget as input latency.

@@ -139,10 +139,15 @@ step's own quantisation, about 0.3 mV with training on.
 ## Self-test
 
 A rising BIST_START starts the self-test. READY falls at once and host requests are dropped until BIST_DONE
-rises. The self-test writes every entry, searches each entry with a full-match key, a one-bit-miss key and a
-wildcard key, and compares each match vector with the one expected. It makes one request a cycle, only where
-READY would otherwise be high, so trainings keep their schedule, and TEST_EN stays off. BIST_DONE and BIST_PASS
-then hold until the next start or reset, and the array is left holding the pattern.
+rises. The self-test writes three backgrounds into every entry and searches each: all X with the all-zeros and
+all-ones keys (every row matches), all zeros with the 16 keys of a single 1 and all ones with the 16 keys of a
+single 0 (every row misses, each time through one column's cells alone). It then writes the pattern below,
+searches each entry with a full-match key, a one-bit-miss key and a wildcard key, 64 writes and 82 searches in
+all, and compares each match vector with the one expected. It makes one request a cycle, only where READY would
+otherwise be high, so trainings keep their schedule, and TEST_EN stays off until READY rises again. BIST_DONE and
+BIST_PASS then hold until the next start or reset, and the array is left holding the pattern. A rising BIST_START
+during the self-test is ignored; BIST_START must be low when RST_N is released, or the self-test runs again and
+overwrites the host's entries.
 
 | Entry i | Value | Stored X | Key | Key mask | Expected match |
 |---|---|---|---|---|---|
@@ -151,7 +156,8 @@ then hold until the next start or reset, and the array is left holding the patte
 | one-bit-miss search | | | value with bit i inverted | none | none |
 
 The logic bench (CI `logic`, Icarus) runs the self-test on a behavioural array, where it passes, and with a row
-stuck at match, a row stuck at miss, an open column and a column stuck at zero, where it fails. On the
+stuck at match or at miss, an open column, a column stuck at zero, a search line stuck low for either key bit, a
+compare stack open on either side, a cell that holds X and a stored X that compares as a 1, where it fails. On the
 transistor macro at tt (`make bist`, run of 2026-12-25 18:15, extracted slice on every matchline, whole-macro
 controller build with a 35-cycle training period) BIST_DONE rose 75 cycles after BIST_START was taken, with
 BIST_PASS high, after two trainings inside the self-test.
