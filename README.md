@@ -372,9 +372,9 @@ on 30 samples, and read +10.44, +6.39, +2.24 and +19.79 mV untrained.
 
 **Self-test on the whole macro.** `make bist` runs the whole macro at tt (extracted slice on every matchline)
 from a VDD ramp through the power-up training and then the self-test, with the whole-macro benches' controller
-build, so two periodic trainings fall inside the self-test and its match vectors come back through the MATCH
-input buffers. In the run of 2026-12-25 18:15 (19.9 min of CPU, 5.6 GB) BIST_DONE rose at 704.4 ns, 75 cycles
-after BIST_START was taken, with BIST_PASS high and READY high again at the end.
+build, so four periodic trainings fall inside the self-test and its match vectors come back through the MATCH
+input buffers. In the run of 2026-12-25 23:16 (27.7 min of CPU, with device bypass) BIST_DONE rose at 1440.4 ns,
+167 cycles after the edge that took BIST_START, with BIST_PASS high and READY high again at the end.
 
 ## Before a release
 
