@@ -117,9 +117,7 @@ rwmask15 wmask15 0 1k
 .save v(match0) v(match1) v(match2) v(match3) v(match4) v(match5) v(match6) v(match7)
 .save v(match8) v(match9) v(match10) v(match11) v(match12) v(match13) v(match14) v(match15)
 
-* Most of the array's transistors sit still in any one cycle, so device bypass skips their evaluation
-* while their terminal voltages stay within the tolerances.
-.options klu bypass=1
+.options klu
 * Without its own maximum, ngspice would cap the internal step at the 0.2 ns output step.
 .tran 0.2n {tstop} 0 1n
 

@@ -40,9 +40,7 @@ rvref_ext vref_ext vdd 1k
 .meas tran supply_charge integ i(v_supply) from={last_cycle_start} to={last_cycle_stop}
 .meas tran search_pj param='-supply_charge*vdd*1e12'
 
-* Most of the array's transistors sit still in any one cycle, so device bypass skips their evaluation
-* while their terminal voltages stay within the tolerances (a quarter less CPU at tt; see the failure notes).
-.options klu bypass=1
+.options klu
 * Without its own maximum, ngspice would cap the internal step at the 0.2 ns output step.
 .tran 0.2n {tstop} 0 1n uic
 .end

@@ -36,9 +36,7 @@ rvref_ext vref_ext vdd 1k
 * PIN LOADS
 .include $ROOT/benches/pin_loads.spice
 
-* Most of the array's transistors sit still in any one cycle, so device bypass skips their evaluation
-* while their terminal voltages stay within the tolerances (a quarter less CPU at tt; see the failure notes).
-.options klu bypass=1
+.options klu
 * Without its own maximum, ngspice would cap the internal step at the 0.2 ns output step.
 .tran 0.2n {tstop} 0 1n uic
 

@@ -377,14 +377,16 @@ CI over its CPU budget
    what they took before), and the model, logic and flow benches with their faults added about 16 minutes.
    ngspice's ``rusage`` on the first ten cycles of the search deck at tt showed about 40 s of each whole-macro run
    spent expanding the kit's transistor subcircuits, which carry every bin's model card, and most of the
-   transient in device evaluation (49 of 64 s). Two changes cut this without touching a circuit. The whole-macro
-   decks (search, sense, energy) run with device bypass, which skips a transistor whose terminal voltages have
-   not moved beyond the tolerances, and the Makefile asks glibc for transparent huge pages on its heap, which
-   shortens the page walks through 5.5 GB of model copies. At tt with the extracted slice (``signoff sim`` of
-   2026-12-25 22:21 to 22:53) the search run took 704 s of CPU as before, 638 s with huge pages and 505 s with
-   both, with the same match vectors and a delay of 0.9044 ns against 0.9053 ns; the sense run took 70 s
-   against 83 s with its margins within 0.4 mV, and the energy run 176 s against 257 s in CI, with 11.985 pJ
-   against 11.988 pJ. Two other cuts gained nothing: huge pages on the offset bench, whose runs hold 100 MB,
-   and pinning each run's two threads (ngspice and Icarus) to one core, which saved 17% of an offset run on an
-   idle machine but nothing with four runs on four cores. The offset bench keeps full evaluation, since device
-   bypass moved the end point of its training.
+   transient in device evaluation (49 of 64 s). The Makefile now asks glibc for transparent huge pages on its
+   heap, which shortens the page walks through 5.5 GB of model copies: the search run at tt took 638 s of CPU
+   against 704 s with the same figures to the last digit (``signoff sim`` of 2026-12-25 22:21, extracted slice).
+   Three other cuts were tried and not kept. Device bypass in the whole-macro decks took the search run at tt
+   to 505 s with the same match vectors and moved the sense margins by under 0.4 mV, but in the CI run of
+   2026-12-25 23:58 it gave 37 wrong match bits at ss_cold. The first search after the writes and the first
+   after the periodic training saw REF as before, but every later one saw it 32 to 197 mV higher than the run
+   without bypass, so full matches read as misses. We take it that the reference path's slow nodes at -40 C
+   move by less than the relative tolerance (about 1.6 mV) a step, so their devices were not evaluated again
+   and their currents went stale; the cause inside the replica was not traced, and bypass is used nowhere.
+   Huge pages did nothing for the offset runs, whose runs hold 100 MB, and pinning each run's two
+   threads (ngspice and Icarus) to one core saved 17% of an offset run on an idle machine but nothing with
+   four runs on four cores.

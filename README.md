@@ -145,8 +145,8 @@ stuck at zero, a search line stuck low for a key 1 and for a key 0, a compare st
 0 and of a stored 1, a cell that holds X whatever is written, and a stored X that compares as a 1. The self-test
 must fail on each defect; before its backgrounds were added it passed the last six. A reset test samples every
 output bit at each clock edge from reset through a training and a self-test. Both run at a 40-cycle period with
-three steps a phase and at the whole-macro benches' 35-cycle period with one step, which put two trainings
-inside each self-test, and at the product's 1250 cycles and 20 steps. In the CI run the `logic` bench
+three steps a phase and at the whole-macro benches' 35-cycle period with one step, which put four or five
+trainings inside each self-test, and at the product's 1250 cycles and 20 steps. In the CI run the `logic` bench
 printed failures = 0 and unknown_outputs = 0. The logic
 fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In a patched copy
 `make logic-bench` printed 471 failures, and signoff's fault run in CI failed `logic_bench` with it.
