@@ -162,10 +162,13 @@ extracted slice.
        The CI bench then took the tester's successive-approximation search of VREF_EXT (nine strobes of 0.5 mV in
        place of each 128-strobe ramp), which shortens each run from 1,578 to 1,336 cycles.
        The search and sense benches do run at the analog tolerance, which took the search run at tt from 21 to 12
-       minutes with the same match vectors. CI now prints its CPU total.
+       minutes with the same match vectors. CI now prints its CPU total. Later the build asked glibc for
+       transparent huge pages, about a tenth off each whole-macro run with the same figures; device bypass,
+       a quarter off, was dropped after it gave wrong match vectors at ss_cold (failure notes).
      - The CI run of 2026-12-25 13:46 on a clean clone: 191.0 CPU-minutes in all (49 minutes on four
        workers). The CI run of 2026-12-25 20:04, which adds the model, logic and flow benches and their faults,
-       took 205.8 CPU-minutes, over the budget, and stands on the pending list; per-bench times in the README.
+       took 205.8 CPU-minutes, over the budget. The CI run of 2026-12-26 00:50, with the huge pages, took
+       190.0 CPU-minutes; per-bench times in the README.
    * - RV4
      - The reference misses turned on again when SEN fell, and the reference net was drained to VSS before
        CLK fell in every search (about 2 pJ).

@@ -390,3 +390,6 @@ CI over its CPU budget
    Huge pages did nothing for the offset runs, whose runs hold 100 MB, and pinning each run's two
    threads (ngspice and Icarus) to one core saved 17% of an offset run on an idle machine but nothing with
    four runs on four cores.
+   The CI run of 2026-12-26 00:50 with the huge pages alone took 190.0 CPU-minutes, with the same figures as
+   the run of 2026-12-25 20:04 to the ninth digit. The offset bench's 90 runs took 96 to 108 minutes in the
+   last three CI runs, so the margin is a few percent.

@@ -89,8 +89,10 @@ is caught, as is a stuck row.
 
 ## Results
 
-"CI" is the `.ci/run` that started at 20:04 on 2026-12-25 in a clean clone of commit 8227af4 (58 minutes
-on four workers); the figures are read from its `build/signoff/` folders. Every whole-macro bench ran the
+"CI" is the `.ci/run` that started at 00:50 on 2026-12-26 in a clean clone of commit acf727b (60 minutes
+on four workers); the figures are read from its `build/signoff/` folders. Its analog figures equal those of the
+CI run of 2026-12-25 20:04 (commit 8227af4), from which the datasheet's plots were made, to the ninth digit;
+the routed controller's hold slack moved from 0.023 to 0.025 ns with the longer self-test. Every whole-macro bench ran the
 extracted sense slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the
 replica and the step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows
 "met on the schematic". The offset and decision benches run the extracted slice alone, and the model bench runs
@@ -149,27 +151,27 @@ three steps a phase and at the whole-macro benches' 35-cycle period with one ste
 trainings inside each self-test, and at the product's 1250 cycles and 20 steps. In the CI run the `logic` bench
 printed failures = 0 and unknown_outputs = 0. The logic
 fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on without READY. In a patched copy
-`make logic-bench` printed 471 failures, and signoff's fault run in CI failed `logic_bench` with it.
+`make logic-bench` printed 2662 failures, and signoff's fault run in CI failed `logic_bench` with it.
 
 ## CPU time
 
 One thread a run. A whole-macro run holds about 5.5 GB, so CI runs signoff on as many CPUs as memory allows
-(four on a 24 GB machine). The CI run above took 205.8 CPU-minutes in all (user and system time, printed at the
-end of `.ci/run`), over the budget of 200; the table gives each run's wall time in that run, which is close to
-its CPU time. The offset bench's successive-approximation trip search shortened each run from 1,578 to 1,336
-cycles, but its runs cost about what they did before, and the model, logic and flow benches added about 16
-CPU-minutes. This stands on the pending list as `ci_cpu`.
+(four on a 24 GB machine). The CI run above took 190.0 CPU-minutes in all (user and system time, printed at the
+end of `.ci/run`), against the budget of 200; the table gives each run's wall time in that run, which is close to
+its CPU time. The Makefile asks glibc for transparent huge pages on its heap, which took about a tenth off each
+whole-macro run with the same figures (failure notes). The margin is thin: the same offset bench's 90 runs took 96 to
+108 minutes in the last three CI runs, so a slower machine may pass 200.
 
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 715 to 877 s | 68.8 min |
-| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 5, and 10 for the two circuit faults | 95 to 113 s (clean runs) | about 25 min |
-| `energy` | preloaded macro, training, three all-miss searches | 1 | 257 s | 4.3 min |
-| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 54 to 76 s | 99.0 min |
-| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 8 s | 0.5 min |
-| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 5 for its circuit fault | 25 to 53 s (clean runs) | about 6.5 min |
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 649 to 721 s | 57.8 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 5, and 10 for the two circuit faults | 83 to 96 s (clean runs) | about 22 min |
+| `energy` | preloaded macro, training, three all-miss searches | 1 | 210 s | 3.5 min |
+| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 57 to 75 s | 96.3 min |
+| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 9 s | 0.5 min |
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 5 for its circuit fault | 23 to 48 s (clean runs) | about 6 min |
 | `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
-| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 215 s | 3.6 min |
+| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 336 s | 5.6 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -378,7 +380,7 @@ input buffers. In the run of 2026-12-25 23:16 (27.7 min of CPU, with device bypa
 
 ## Before a release
 
-These items stand between the macro and a release; the first and the last are on the pending list that CI prints.
+These items stand between the macro and a release; the first is on the pending list that CI prints.
 
 - The CI offset bench makes SEN and the reference precharge from digital stand-ins. The bench on the product's
   strobe path exists but costs about 550 s of CPU a run, and on it the training ends differently (a few mV
@@ -394,7 +396,8 @@ These items stand between the macro and a release; the first and the last are on
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 20 to 26 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- CI took 205.8 CPU-minutes in its last run, over its budget of 200 (`ci_cpu` on the pending list).
+- CI took 190.0 CPU-minutes in its last run against a budget of 200, with a run-to-run spread of several
+  minutes in the offset bench alone.
 
 ## Files
 
