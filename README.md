@@ -388,9 +388,10 @@ These items stand between the macro and a release; the first is on the pending l
 - Only the sense slice is drawn. The array, the drivers, the replica, the periphery and the step pulse generator
   are schematics with estimated wire loads, and the macro has no layout, abstract or timing view.
 - The self-test has run on the transistor macro at tt only; its backgrounds, where every row misses at once
-  through one column, have no run at the slow corners.
+  through one column, have no run at the slow corners, and the test-mode search right after a self-test, where
+  TEST_EN now rises with READY, has been checked in the logic bench only.
 - The routed controller is timed at the kit's 1.60 V and 1.95 V libraries, not at 1.62 V and 1.98 V, with one
-  nominal RC set, and its hold slack is about 20 ps. Its clock tree adds about 1.8 ns behind CLK at the slow
+  nominal RC set, and its hold slack is about 25 ps. Its clock tree adds about 1.8 ns behind CLK at the slow
   corner, which the chip must budget as input latency.
 - The well junction's capacitance keeps its typical value at every corner.
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
