@@ -254,7 +254,7 @@ and on the routed controller in OpenSTA. Four findings:
        step, since a background's last search is checked while the next is written.
      - ``logic`` bench: a search line stuck low for either key bit, a compare stack open on either side and a cell
        that holds X each fail the self-test (each passed it before the fix); ``make bist`` on the transistor
-       macro at tt (run of 2026-12-25 23:16 with device bypass, extracted slice): BIST_PASS high after 167 cycles.
+       macro at tt (run of 2026-12-26 01:50, extracted slice): BIST_PASS high after 167 cycles.
    * - BR2
      - A stored X that compares as the inverted data bit escaped in rows 1, 5, 9 and 13, where no wildcard key
        compares the X column while the row must match.

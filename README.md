@@ -375,7 +375,7 @@ on 30 samples, and read +10.44, +6.39, +2.24 and +19.79 mV untrained.
 **Self-test on the whole macro.** `make bist` runs the whole macro at tt (extracted slice on every matchline)
 from a VDD ramp through the power-up training and then the self-test, with the whole-macro benches' controller
 build, so four periodic trainings fall inside the self-test and its match vectors come back through the MATCH
-input buffers. In the run of 2026-12-25 23:16 (27.7 min of CPU, with device bypass) BIST_DONE rose at 1440.4 ns,
+input buffers. In the run of 2026-12-26 01:50 (31.6 min of CPU) BIST_DONE rose at 1440.4 ns,
 167 cycles after the edge that took BIST_START, with BIST_PASS high and READY high again at the end.
 
 ## Before a release

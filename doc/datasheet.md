@@ -158,7 +158,7 @@ overwrites the host's entries.
 The logic bench (CI `logic`, Icarus) runs the self-test on a behavioural array, where it passes, and with a row
 stuck at match or at miss, an open column, a column stuck at zero, a search line stuck low for either key bit, a
 compare stack open on either side, a cell that holds X and a stored X that compares as a 1, where it fails. On the
-transistor macro at tt (`make bist`, run of 2026-12-25 23:16 with device bypass, extracted slice on every matchline, whole-macro
+transistor macro at tt (`make bist`, run of 2026-12-26 01:50, extracted slice on every matchline, whole-macro
 controller build with a 35-cycle training period) BIST_DONE rose 167 cycles after BIST_START was taken, with
 BIST_PASS high, after four trainings inside the self-test.
 
