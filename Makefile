@@ -1,8 +1,8 @@
 IVERILOG ?= iverilog
 
 # A whole-macro ngspice run holds about 5.5 GB of model copies. glibc marks its heap for transparent huge pages
-# with this setting (where the kernel offers them on request), which cut a search run's CPU by about a tenth;
-# the figures are the same to the last digit.
+# with this setting (where the kernel offers them on request), which cut a search run's CPU by about a tenth
+# with the same figures.
 export GLIBC_TUNABLES := glibc.malloc.hugetlb=1
 BUILD    := build
 

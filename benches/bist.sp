@@ -1,4 +1,4 @@
-Sapcam self-test run: power-up training, then the self-test through two periodic trainings
+Sapcam self-test run: power-up training, then the self-test through four periodic trainings
 
 * MACRO
 .include $ROOT/spice/gates.spice

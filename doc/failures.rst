@@ -366,6 +366,13 @@ Self-test blind to a lost pull-down
    now come first (all X, all zeros with a walking one, all ones with a walking zero), and the logic bench
    carries these defects; with the old self-test its six new cases passed.
 
+Test gate back late after the self-test
+   TEST_EN was held off while the self-test was active, so it came back one edge after READY, and a test-mode
+   search taken at the first edge with READY high saw REF still moving from its precharge toward VREF_EXT
+   (about 1 ns time constant in the tester run of 2026-12-25 18:26). The review of the self-test found it in
+   Icarus. TEST_EN now rises with READY, and the logic bench checks that it is on in the cycle before every
+   test-mode search.
+
 Logic bench crashing in vvp
    The first scoreboard for the longer self-test returned a concatenation of two function calls straight from a
    function, and Icarus 13's vvp crashed with a segmentation fault before the first cycle. The functions now

@@ -122,13 +122,15 @@ each corner printed.
 | Full match above REF at the strobe, model | 40 mV min | 457 / 433 / 517 / 562 / 311 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
 | REF above a one-bit miss at the strobe, model | 40 mV min | 368 / 359 / 345 / 350 / 250 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus | CI, `logic` |
-| Routed controller: worst setup and hold slack, routing violations | 0 ns min, 0 ns min, 0 | 0.00 ns, 0.02 ns, 0 | slow and fast libraries, 5% derate | CI, `flow` |
+| Routed controller: worst setup and hold slack, routing violations | 0 ns min, 0 ns min, 0 | 0.00 ns, 0.03 ns, 0 | slow and fast libraries, 5% derate | CI, `flow` |
 
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
 corner (fs_hot). The drawn slice has a systematic untrained offset of about +10 to +16 mV on top of its 8 to 12
 mV sigma, which the training removes; the trained offset keeps a small mean, which the offset rows (a sigma) do
-not judge. The routed controller's setup slack of 0.00 ns is a latch input that borrows 0.28 ns of its
-4.39 ns window, so it is met with the latch's transparency to spare. The parts not built yet and the open items are listed with their reasons in
+not judge. The routed controller's setup slack of 0.00 ns is a key latch input that borrows 1.56 ns of its
+4.41 ns window at the slow library, so it is met with the latch's transparency to spare; the self-test's
+background keys, decoded from its entry count, made this path longer (0.28 ns borrowed in the CI run of
+2026-12-25 20:04). The parts not built yet and the open items are listed with their reasons in
 `signoff/pending`, which CI prints.
 
 Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was

@@ -64,7 +64,7 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
 | Inputs, hold after the rising CLK edge | 0.5 ns as run | every whole-macro bench |
-| Controller inputs and outputs, worst slack | setup 0.00 ns (a latch input borrowing 0.28 ns of its window), hold 0.02 ns, at 8 ns with a 5% derate | routed controller, CI `flow` |
+| Controller inputs and outputs, worst slack | setup 0.00 ns (a key latch input borrowing 1.56 ns of its 4.41 ns window), hold 0.03 ns, at 8 ns with a 5% derate | routed controller, CI `flow` of 2026-12-26 00:50 |
 | Search delay, search line 50% to CLSA output 90% | 0.905 / 1.367 / 0.717 / 0.776 / 1.143 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search`, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
 | READY low before a training | one cycle | controller |
@@ -75,7 +75,8 @@ timing must treat as clock latency of the macro's inputs.
 
 ## Electrical characteristics
 
-Whole-macro figures come from the CI run with the extracted sense slice on every matchline and the array,
+Whole-macro figures come from the CI run of 2026-12-26 00:50 (the same to the ninth digit as the CI run of
+2026-12-25 20:04, from which the plots were made), with the extracted sense slice on every matchline and the array,
 drivers, replica and step pulse generator as schematics with estimated wire loads. Offset figures come from one
 extracted slice with the controller, 30 mismatch samples at each offset corner.
 
