@@ -12,7 +12,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist logic-bench clean
+.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case logic-bench clean
 
 all: python rtl bench
 
@@ -198,22 +198,24 @@ training: all $(BUILD)/rtl/sapcam_ctrl_training.vvp $(EXTRACTED_SLICE)
 	python3 -m sapcam.training_check --raw $(TRAINING)/search.raw --expected $(TRAINING)/search_expected.json \
 	  | tee $(TRAINING)/check.log
 
-# The self-test on the whole macro at typical, outside CI, with the bench build's 35-cycle training period, so
-# that two trainings fall inside it.
-BIST_RUN := $(BUILD)/bist
+# The self-test on the whole macro at one corner (CORNER=tt, ss_cold, ff_hot, sf_hot or fs_hot, or a crossing's
+# name), outside CI, with the bench build's 35-cycle training period, so that four trainings fall inside it.
+CORNER ?= tt
+BIST_RUN := $(BUILD)/bist/$(CORNER)
 bist: rtl $(EXTRACTED_SLICE)
 	@mkdir -p $(BIST_RUN)
-	printf 'set ng_nomodcheck\nset num_threads=1\nset ngbehavior=hsa\nset norefvalue\n' > $(BIST_RUN)/.spiceinit
-	{ head -n 1 benches/bist.sp; \
-	  echo '.lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt'; \
-	  echo '.temp 27'; echo '.param vdd=1.8'; \
-	  for block in tcam_cell sl_driver replica step_pulse; do echo ".include $(CURDIR)/spice/$$block.spice"; done; \
-	  echo '.include $(CURDIR)/$(EXTRACTED_SLICE)'; \
-	  tail -n +2 benches/bist.sp | sed 's#\$$ROOT#$(CURDIR)#g'; } > $(BIST_RUN)/run.sp
-	cd $(BIST_RUN) && ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
-	@test $$(grep -cE '^(bist_done_end|bist_pass_end) = ' $(BIST_RUN)/run.log) -eq 2 \
+	python3 -m sapcam.corner_run --deck benches/bist.sp --corner $(CORNER) --out $(BIST_RUN) \
+	  --slice $(EXTRACTED_SLICE) > $(BIST_RUN).log || { tail -n 20 $(BIST_RUN)/run.log; exit 1; }
+	@test $$(grep -cE '^(bist_done_end|bist_pass_end) += ' $(BIST_RUN).log) -eq 2 \
 	  || { tail -n 20 $(BIST_RUN)/run.log; echo "bist: no result"; exit 1; }
-	@grep -E '^(bist_done_end|bist_pass_end|ready_end) = |^bist_done_at' $(BIST_RUN)/run.log
+	@grep -E '^\* |^(bist_done_end|bist_pass_end|ready_end|bist_done_at) += ' $(BIST_RUN).log
+
+# The replica's enable over back-to-back searches and after a write, with 16 extracted slices on REF and SEN,
+# at one corner (CORNER as above).
+REPLICA_CASE := $(BUILD)/cases/replica_enable/$(CORNER)
+replica-case: $(EXTRACTED_SLICE)
+	python3 -m sapcam.corner_run --deck tests/cases/replica_enable.sp --corner $(CORNER) --out $(REPLICA_CASE) \
+	  --slice $(EXTRACTED_SLICE) | grep -E '^\* |_search[0-9]+ = '
 
 # The crossing runs: each block's shortest bench at the process, supply and passive combinations that the
 # corners leave out, judged against the specification's rows.

@@ -393,10 +393,38 @@ CI over its CPU budget
    after the periodic training saw REF as before, but every later one saw it 32 to 197 mV higher than the run
    without bypass, so full matches read as misses. We take it that the reference path's slow nodes at -40 C
    move by less than the relative tolerance (about 1.6 mV) a step, so their devices were not evaluated again
-   and their currents went stale; the cause inside the replica was not traced, and bypass is used nowhere.
+   and their currents went stale. The same runs without bypass later showed REF high in back-to-back searches
+   too, by less (see "Reference not armed in back-to-back searches"), so bypass worsened a fault of the
+   replica's enable rather than causing it alone; bypass is used nowhere, and it was not tried again on the
+   mended replica.
    Huge pages did nothing for the offset runs, whose runs hold 100 MB, and pinning each run's two
    threads (ngspice and Icarus) to one core saved 17% of an offset run on an idle machine but nothing with
    four runs on four cores.
    The CI run of 2026-12-26 00:50 with the huge pages alone took 190.0 CPU-minutes, with the same figures as
    the run of 2026-12-25 20:04 to the ninth digit. The offset bench's 90 runs took 96 to 108 minutes in the
    last three CI runs, so the margin is a few percent.
+
+Reference not armed in back-to-back searches
+   At ss_cold the reference did not fall in a search that followed another search. The replica's enable for its
+   reference misses is cleared when SEN rises and set again in the precharge through a stack of three pfets,
+   against the hold latch's 0.42/1.0 keeper nfet. At -40 C and 1.62 V the stack won only part of the way: the
+   case deck ``tests/cases/replica_enable.sp`` (the replica behind its key gate and clock buffers, 16 extracted
+   slices on REF and SEN, ``make replica-case CORNER=ss_cold``, run of 2026-12-26 06:22) left the enable at 0.78 V
+   at the end of every precharge that followed a search, so REF stood at 1.637 V when SEN rose, against 1.232 V
+   in the first search, where the enable started high, and 1.250 V in the search after a write, which never
+   clears it. The CI search run at ss_cold had REF at 1.41 to 1.59 V at SEN in its back-to-back searches, and the
+   self-test on the transistor macro at ss_cold failed ten wildcard searches. Neither the sense bench, which
+   strobed only the first search after reset, nor the function rows, whose single matches cleared the thin
+   margin, saw it. The keeper's pull-down now goes through an nfet that PRE_B turns off in the precharge, so the
+   stack sets the enable unopposed: in the same case deck after the fix (runs of 2026-12-26 07:21) the enable is
+   at VDD before every search at the five corners and the four crossings, and REF at SEN lies within 4.5 mV over
+   the back-to-back searches and the search after the write at each of them. The sense bench now strobes a search after a write and a search
+   after a search, and the search bench prints REF at SEN for every search.
+
+Strobe slowed by the drawn slice's SEN wiring
+   The drawn slice puts about 9 fF of wiring on SEN, 143 fF over the 16 slices, and the single SEN buffer stage
+   kept its schematic size. At ss_cold SEN rose in 530 to 546 ps (10 to 90%) in the case deck, and the reference
+   misses, stopped from the loaded rail, stopped 204 ps after SEN's mid-point while REF kept falling during the
+   decision. The buffer is now three stages of fan-out about 3 (SEN rises in 187 to 191 ps at ss_cold and 115 to
+   171 ps at the other corners and crossings), and the misses stop from a small copy of the last stage, so the
+   enable falls through mid-supply 16 to 34 ps after SEN does at the five corners.

@@ -13,21 +13,24 @@ xgd5 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 xgd6 VSS slr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ compare gate dummy
 
 * REFERENCE DISCHARGE ENABLE
-* The reference misses stop once SEN rises and stay off until the next precharge, so REF holds its strobe
-* level and the net is not drained to VSS after every search. A REF that kept falling during the strobe
-* starved the losing side of a missing row, whose pull-down runs through the REF input device.
+* The reference misses stop when SEN reaches the slices and stay off until the next precharge. A REF that
+* kept falling during the strobe starved the losing side of a missing row, whose pull-down runs through the
+* REF input device.
 xgon_test refgo TEST_REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ test mode is static
-xgon_sen refgo SEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ 8 miss gates and 64 um within 50 ps
-xgop_test refgo_top TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.13 $ stack of three, sets the enable within the 4 ns precharge
+xgon_sen refgo sen_stop VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ 8 miss gates and 64 um, timed with xstop
+xgop_test refgo_top TEST_REF VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.2436 pd=3.94 ps=1.13 $ stack of three, sets the enable early in the precharge
 xgop_pre refgo_mid PRE_B refgo_top VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.2436 pd=1.13 ps=1.13 $ stack of three
-xgop_sen refgo SEN refgo_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.13 ps=3.94 $ SEN in the stack avoids a fight in TRAIN, where PRE_B stays low
+xgop_sen refgo sen_stop refgo_mid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.2436 as=0.4872 pd=1.13 ps=3.94 $ the strobe in the stack avoids a fight in TRAIN, where PRE_B stays low
 cw_refgo refgo VSS 9.6f $ 64 um of met1 along the eight lines
 
 * ENABLE HOLD
-* A weak latch holds the enable through the evaluate phase, high until SEN and low after it.
+* A weak latch holds the enable through the evaluate phase, high until SEN and low after it. Its pull-down
+* is cut while PRE_B is low: against the stack at ss_cold it held the enable at 0.78 V through the
+* precharge, and the next search's misses barely conducted.
 xhold_n refgo_b refgo VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xhold_p refgo_b refgo VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xkeep_n refgo refgo_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, loses to the stack
+xkeep_n refgo refgo_b keep_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ long channel
+xkeep_clk keep_n PRE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ off in the precharge
 xkeep_p refgo refgo_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, loses to xgon_sen
 
 * REFERENCE LINES
@@ -64,16 +67,28 @@ xdl3 dly3 dly4 VDD VSS replica_delay
 xdl4 dly4 ended VDD VSS replica_delay
 
 * STROBE OR TRAIN STROBE
-xaon1 senb fire    nx  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=1.79 $ series pair, fan-out 3 into the buffer
-xaon2 nx   ended   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ series pair, fan-out 3 into the buffer
+xaon1 senb fire    nx  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=1.79 $ series pair
+xaon2 nx   ended   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ series pair
 xaon3 senb TSTROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ training edge is not critical
 xaop1 py   TSTROBE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ series with the pair below
 xaop2 senb fire    py  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ ends the strobe
 xaop3 senb ended   py  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ ends the strobe
 
 * SENSE ENABLE BUFFER
-xsbp SEN senb VDD VDD sky130_fd_pr__pfet_01v8 w=9.0 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fan-out 6 into 16 sense amplifiers and 70 um
-xsbn SEN senb VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ fan-out 6 into 16 sense amplifiers and 70 um
+* Three stages of fan-out about 3 into 16 slices and their wiring, about 270 fF in all.
+xsb1p sen1 senb VDD VDD sky130_fd_pr__pfet_01v8 w=2.7 l=0.15 ad=0.783 as=0.783 pd=5.98 ps=5.98 $ fan-out 3
+xsb1n sen1 senb VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 $ fan-out 3
+xsb2p sen2 sen1 VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fan-out 3
+xsb2n sen2 sen1 VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fan-out 3
+xsb3p SEN sen2 VDD VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 16 slices and their 143 fF of wiring, 190 ps rise at ss_cold
+xsb3n SEN sen2 VSS VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 16 slices and their 143 fF of wiring
+
+* REFERENCE STOP
+* A small inverter beside the last stage drives the enable, so the enable falls as SEN crosses mid-supply at
+* the slices. Taken from the loaded rail it fell 200 ps late at ss_cold, and REF fell on while the latches
+* decided.
+xstopp sen_stop sen2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ leads SEN by about the enable's own fall
+xstopn sen_stop sen2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 .ends replica
 
