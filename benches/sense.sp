@@ -1,4 +1,4 @@
-Sapcam sense bench: one mixed search on a preloaded array
+Sapcam sense bench: a write and two mixed searches back to back on a preloaded array
 
 * MACRO
 .include $ROOT/spice/gates.spice

@@ -29,11 +29,11 @@ def printed(log):
 
 
 def strobe(raw, expected, out):
-    """A full match, a one-bit miss and REF around the strobe of the sense bench's search."""
+    """A full match, a one-bit miss and REF around the strobe of the sense bench's search after a search."""
     vectors = rawfile.read(raw)
     description = json.loads(Path(expected).read_text())
-    edge = description["operations"][0]["edge"]
-    vector = description["match_after_cycle"][-1]
+    edge = [op["edge"] for op in description["operations"] if op["kind"] == "search"][-1]
+    vector = description["match_after_cycle"][edge]
     start = (description["first_edge_ns"] + description["period_ns"] * edge) * 1e-9
     time = vectors["time"]
     window = (time > start - 0.5e-9) & (time < start + 3e-9)

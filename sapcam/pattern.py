@@ -58,7 +58,8 @@ def entries():
 
 
 def operations():
-    """Writes, then full-match keys (each a one-bit miss of its neighbours), one extra miss, wildcards and the extreme keys."""
+    """Writes, then full-match keys (each a one-bit miss of its neighbours) with a wildcard after every fourth, one
+    extra miss and the extreme keys."""
     table = entries()
     writes = []
     for row, (value, mask) in enumerate(table):
@@ -66,15 +67,18 @@ def operations():
     # SEARCH with WRITE performs the write alone and leaves MATCH as it was
     writes[-1].kind = "write_search"
 
+    # Each wildcard matches four or more rows and follows another search, so a reference that the previous
+    # search left high shows as wrong match bits.
     searches = []
     for row, (value, _) in enumerate(table):
         note = f"full match {row}" + (f", one-bit miss {row + 1} at bit {row}" if row < ENTRIES - 1 else "")
         searches.append(Operation("search", 0, value, 0, note))
+        if row % 4 == 3:
+            first = row - 3
+            wildcard = ((1 << 4) - 1) << first
+            searches.append(Operation("search", 0, table[first][0], wildcard, f"wildcard bits {first}..{first + 3}"))
     value0 = table[0][0]
     searches.append(Operation("search", 0, value0 ^ (1 << (WIDTH - 1)), 0, "one-bit miss 0 at bit 15"))
-    for first in range(0, ENTRIES, 4):
-        wildcard = ((1 << 4) - 1) << first
-        searches.append(Operation("search", 0, table[first][0], wildcard, f"wildcard bits {first}..{first + 3}"))
     searches.append(Operation("search", 0, FULL, 0, "all-ones key"))
     searches.append(Operation("search", 0, 0, 0, "all-zeros key"))
     # Every key bit masked raises no search line, and every entry matches.
@@ -281,12 +285,22 @@ def sense_entries():
     return table
 
 
+SENSE_REWRITTEN = 1   # the row of the cell that saves() keeps
+
+
 def sense_plan():
-    """Reset with TRAIN_OFF, so the macro is ready after DISCHARGE, then one mixed search."""
+    """Reset with TRAIN_OFF, so the macro is ready after DISCHARGE, then a write and two mixed searches back to back.
+
+    The write stores what the entry already holds, so both searches expect the same vector.
+    """
     start = RESET_RELEASE_EDGE + SYNC_EDGES + 2 + MARGIN_CYCLES + 1
     plan = Schedule(trainings=[RESET_RELEASE_EDGE + SYNC_EDGES], train_off=True, vdd_ramp=False)
-    plan.edges[start] = Operation("search", 0, SENSE_KEY, 0, "eight full matches, eight one-bit misses")
-    plan.last_edge = start + 1
+    value, mask = sense_entries()[SENSE_REWRITTEN]
+    plan.edges[start] = Operation("write", SENSE_REWRITTEN, value, mask, f"entry {SENSE_REWRITTEN} as preloaded")
+    for index, after in enumerate(("a write", "a search"), 1):
+        plan.edges[start + index] = Operation("search", 0, SENSE_KEY, 0,
+                                              f"eight full matches, eight one-bit misses, right after {after}")
+    plan.last_edge = max(plan.edges) + 1
     return plan
 
 

@@ -1,4 +1,4 @@
-"""Match vectors and search delay of the whole-macro search bench."""
+"""Match vectors, search delay and REF at the strobe of the whole-macro search bench."""
 
 import argparse
 import json
@@ -22,6 +22,32 @@ def net(vectors, name):
     raise KeyError(f"vector {name} is missing from the raw file")
 
 
+def strobe_references(vectors, description, prefix="xmacro."):
+    """REF at SEN's rise in each search's high phase, by edge; None where SEN did not rise."""
+    time = vectors["time"]
+    vdd = float(net(vectors, "vdd")[-1])
+    period = description["period_ns"] * 1e-9
+    first = description["first_edge_ns"] * 1e-9
+    sen = net(vectors, f"{prefix}sen")
+    reference = net(vectors, f"{prefix}ref")
+    levels = {}
+    for op in description["operations"]:
+        if op["kind"] != "search":
+            continue
+        start = first + period * op["edge"]
+        strobe = waves.crossing(time, sen, vdd / 2, True, start, start + period / 2)
+        levels[op["edge"]] = None if strobe is None else waves.sample(time, reference, strobe)
+    return levels
+
+
+def reference_figures(levels):
+    """Lowest and highest REF at SEN and their spread in mV; None unless SEN rose in every search."""
+    if not levels or None in levels.values():
+        return None
+    low, high = min(levels.values()), max(levels.values())
+    return {"ref_at_sen_min_v": low, "ref_at_sen_max_v": high, "ref_spread_mv": (high - low) * 1e3}
+
+
 def check(vectors, description, prefix="xmacro."):
     time = vectors["time"]
     vdd = float(net(vectors, "vdd")[-1])
@@ -42,6 +68,7 @@ def check(vectors, description, prefix="xmacro."):
     lines += [net(vectors, f"{prefix}slb{bit}") for bit in range(WIDTH)]
     outs = [net(vectors, f"{prefix}out{row}") for row in range(WIDTH)]
     outbs = [net(vectors, f"{prefix}outb{row}") for row in range(WIDTH)]
+    references = strobe_references(vectors, description, prefix)
 
     report = []
     errors = 0
@@ -99,9 +126,16 @@ def check(vectors, description, prefix="xmacro."):
             worst_delay = slowest if worst_delay is None else max(worst_delay, slowest)
         else:
             unresolved += 1
+        # The replica fires in every search, even one that raises no search line.
+        reference = references[cycle]
+        if reference is None:
+            errors += 1
+            reference_text = "SEN did not rise"
+        else:
+            reference_text = f"REF at SEN {reference:.4f} V"
         verdict = "ok" if wrong == 0 else f"{wrong} wrong"
         report.append(f"search at edge {cycle}: key {op['value']:04x} mask {op['mask']:04x} "
-                      f"match {got:04x} expected {want:04x} {verdict}, {delay_text} ({op['note']})")
+                      f"match {got:04x} expected {want:04x} {verdict}, {delay_text}, {reference_text} ({op['note']})")
     return errors, worst_delay, unresolved, report
 
 
@@ -123,6 +157,13 @@ def main(argv=None):
     for line in report:
         print(line)
     print(f"errors = {errors}")
+    figures = reference_figures(strobe_references(vectors, description, args.prefix))
+    if figures is None:
+        print("REF at SEN not measured: SEN did not rise in every search")
+    else:
+        print(f"ref_at_sen_min_v = {figures['ref_at_sen_min_v']:.4f}")
+        print(f"ref_at_sen_max_v = {figures['ref_at_sen_max_v']:.4f}")
+        print(f"ref_spread_mv = {figures['ref_spread_mv']:.2f}")
     # A CLSA output that never reaches 90% of its swing leaves the delay undefined, so none is printed.
     if unresolved or worst_delay is None:
         print(f"search delay not measured: {unresolved} rows or searches did not reach 90% of the swing")

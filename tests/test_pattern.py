@@ -118,3 +118,28 @@ def test_extreme_keys_are_searched():
     keys = {(op.value, op.mask) for op in searched(pattern.schedule())}
     assert {(FULL, 0), (0, 0), (0, FULL)} <= keys
     assert pattern.expected(pattern.schedule())[-1] == FULL
+
+
+def test_wildcards_with_several_matches_follow_a_search_on_both_sides_of_the_training():
+    plan = pattern.schedule()
+    vectors = pattern.expected(plan)
+    following = []
+    for edge, op in plan.edges.items():
+        before = plan.edges.get(edge - 1)
+        if op.kind == "search" and 0 < op.mask < FULL and before is not None and before.kind == "search":
+            if bin(vectors[edge]).count("1") >= 3:
+                following.append(edge)
+    second = plan.trainings[1]
+    assert any(edge < second for edge in following) and any(edge > second for edge in following)
+
+
+def test_sense_plan_writes_then_searches_back_to_back():
+    plan = pattern.sense_plan()
+    edges = sorted(plan.edges)
+    assert [plan.edges[edge].kind for edge in edges] == ["write", "search", "search"]
+    assert edges == list(range(edges[0], edges[0] + 3))
+    assert plan.last_edge == edges[-1] + 1
+    written = plan.edges[edges[0]]
+    assert (written.value, written.mask) == pattern.sense_entries()[written.address]
+    vectors = pattern.expected(plan, pattern.sense_entries())
+    assert vectors[edges[1]] == vectors[edges[2]] == 0x00FF

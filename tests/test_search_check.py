@@ -17,11 +17,24 @@ def step(time, at, rising):
     return VDD * (share if rising else 1 - share)
 
 
-def build(delays, match_after, sl_rise=0.3e-9, change_at=None, quiet=()):
-    """Two searches at edges 2 and 3; delays[search][row] is the CLSA fall after the search-line edge."""
+def build(delays, match_after, sl_rise=0.3e-9, change_at=None, quiet=(), references=(1.60, 1.60), no_strobe=()):
+    """Two searches at edges 2 and 3; delays[search][row] is the CLSA fall after the search-line edge.
+
+    SEN rises 1 ns after each edge, where REF reaches references[search]; REF falls 100 mV more until SEN falls.
+    """
     time = np.arange(0, edge(5), 10e-12)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     searches = [2, 3]
+    sen = np.zeros_like(time)
+    points = [(0.0, VDD)]
+    for cycle, level in zip(searches, references):
+        strobe = edge(cycle) + 1e-9
+        if cycle not in no_strobe:
+            sen += step(time, strobe - 25e-12, True) - step(time, strobe + 1.2e-9, True)
+        points += [(edge(cycle), VDD), (strobe, level), (strobe + 1.2e-9, level - 0.1),
+                   (edge(cycle) + 4e-9, level - 0.1), (edge(cycle) + 4.2e-9, VDD)]
+    vectors["v(xmacro.sen)"] = sen
+    vectors["v(xmacro.ref)"] = np.interp(time, *zip(*points))
     for bit in range(16):
         line = np.zeros_like(time)
         for cycle in searches:
@@ -139,3 +152,45 @@ def test_pattern_that_starts_with_a_search():
     description["operations"] = description["operations"][1:]
     errors, _, unresolved, _ = search_check.check(vectors, description)
     assert errors == 0 and unresolved == 0
+
+
+def test_reference_at_each_strobe():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002], references=(1.62, 1.58))
+    assert search_check.strobe_references(vectors, description) == {2: pytest.approx(1.62, abs=2e-4),
+                                                                    3: pytest.approx(1.58, abs=2e-4)}
+    errors, _, _, report = search_check.check(vectors, description)
+    assert errors == 0
+    assert any("edge 2" in line and "REF at SEN 1.6200 V" in line for line in report)
+    assert any("edge 3" in line and "REF at SEN 1.5800 V" in line for line in report)
+
+
+@pytest.mark.parametrize("references", [(1.62, 1.58), (1.58, 1.62)])
+def test_reference_spread_in_either_order(references):
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002], references=references)
+    figures = search_check.reference_figures(search_check.strobe_references(vectors, description))
+    assert figures["ref_at_sen_min_v"] == pytest.approx(1.58, abs=2e-4)
+    assert figures["ref_at_sen_max_v"] == pytest.approx(1.62, abs=2e-4)
+    assert figures["ref_spread_mv"] == pytest.approx(40, abs=0.3)
+
+
+def test_all_masked_search_has_a_reference():
+    vectors, description = masked_second_search(quiet=(3,))
+    assert search_check.strobe_references(vectors, description)[3] == pytest.approx(1.60, abs=2e-4)
+
+
+@pytest.mark.parametrize("cycle", [2, 3])
+def test_search_without_a_strobe_is_an_error(cycle):
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002], no_strobe=(cycle,))
+    levels = search_check.strobe_references(vectors, description)
+    assert levels[cycle] is None
+    assert search_check.reference_figures(levels) is None
+    errors, _, _, report = search_check.check(vectors, description)
+    assert errors == 1
+    assert any(f"edge {cycle}" in line and "SEN did not rise" in line for line in report)
+
+
+def test_missing_reference_vector_fails():
+    vectors, description = build([[0.8e-9] * 16] * 2, [0x0001, 0x0002])
+    del vectors["v(xmacro.ref)"]
+    with pytest.raises(KeyError):
+        search_check.check(vectors, description)
