@@ -285,3 +285,62 @@ self-test starts, drops and doubles no request and keeps READY low; BIST_START h
 training or beside a pending host search; RST_N at 18 points of the run; TEST_REF high through the self-test; and a
 row stuck at match or miss, a search line stuck high, a key or write mask ignored or always on, bridged MATCH bits
 and a stuck address bit, which the first self-test already caught.
+
+Fifth review
+------------
+
+The landing with the drawn slice was read against its own netlists and rerun: the strobe path at ss_cold with the
+schematic, resized and extracted slices, the search bench's waveforms search by search, and the self-test on the
+transistor macro at ss_cold and fs_hot. Four of its findings belong to the reference and the strobe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - RV9
+     - The drawn slice puts about 9 fF of wiring on SEN, 143 fF over the 16 slices, and the single SEN buffer
+       stage kept its schematic size. SEN rose in 560 ps at ss_cold instead of 200 ps, and the worst search
+       delay went from 0.85 to 1.37 ns. The reference misses were stopped from the loaded rail, so REF fell on
+       during the decision.
+     - serious
+     - A three-stage SEN buffer of fan-out about 3 (last stage 24/12). The misses are stopped from a small
+       inverter beside the last stage (RV19).
+     - ``sense`` bench prints SEN's 10 to 90% rise at every corner, and the ``search`` bench the search delay;
+       both in the README's results. In the case deck of RV20 SEN rises in 187 to 191 ps at ss_cold and 115 to
+       171 ps at the other corners and the crossings (530 to 546 ps before).
+   * - RV14
+     - RV4's saving was quoted from the schematic slice, and the README and the replica's comment said that
+       REF holds its strobe level, which it did not while the misses stopped late.
+     - minor
+     - The energy bench rerun on the mended replica and the text corrected: REF moves with the strobe's kick
+       as the matchlines do once the misses stop.
+     - ``energy`` at tt, 12.17 pJ in ``signoff sim`` of 2026-12-26 07:00 (11.99 pJ before); the CI figure is in
+       the README.
+   * - RV19
+     - REF's raw fall during the decision includes the common-mode kick, so a row on it would fail a correct
+       circuit or be too loose to see a miss left on. Stopping the misses at the SEN buffer's input would
+       freeze REF one buffer delay early, above the midpoint.
+     - serious
+     - The enable's pull-down is driven by a small inverter beside SEN's last stage, sized so that the
+       enable falls through mid-supply as SEN does at the slices (16 to 34 ps after it at the five corners in
+       the case deck). The sense bench prints REF minus the mean matching line from SEN's mid-point to the
+       slowest row's decision, and the project row ``decision_drift`` holds it to a quarter of the smaller
+       margin of the same search.
+     - ``sense`` bench at every corner (``decision_drift``).
+   * - RV20
+     - At ss_cold the reference did not fall in a search that followed a search: its enable, cleared at SEN,
+       was set again in the precharge through three pfets against the hold latch's keeper nfet and reached
+       only 0.78 V. REF stood at 1.41 to 1.59 V at SEN in the CI search run's back-to-back searches, and the
+       self-test on the transistor macro at ss_cold failed ten wildcard searches.
+     - serious
+     - The keeper's pull-down is cut by an nfet that PRE_B turns off in the precharge, so the stack sets the
+       enable unopposed. The sense bench strobes a search after a write and a search after a search and takes
+       the worst of each figure; the search bench prints REF at SEN for every search and its pattern puts
+       wildcard searches with four or five matches right after a search.
+     - Case deck ``tests/cases/replica_enable.sp`` (``make replica-case``) at the five corners and four
+       crossings; ``sense`` and ``search`` benches at every corner; ``make bist`` at the five corners.

@@ -50,9 +50,12 @@ While CLK is low the matchlines, the replica lines and the CLSA outputs are prec
 rising edge releases the precharge and each unmasked key bit raises SL (key 1) or SLB (key 0). A cell that
 stores the opposite value pulls its matchline down through a two-transistor stack (data device next to the
 matchline). The reference net, eight replica lines of twice a matchline's capacitance with one miss each, falls
-at half the rate of a one-bit miss. A timing line with one miss starts SEN, a self-timed pulse of about 1.2 ns,
-and each CLSA compares its matchline with REF. The reference misses then stay off until the next precharge, so REF
-holds its strobe level. A latch per row, enabled only in search cycles, holds MATCH.
+at half the rate of a one-bit miss. A timing line with one miss starts SEN, a self-timed pulse of about 1.2 ns
+that a three-stage buffer drives onto the 16 slices, and each CLSA compares its matchline with REF. A small
+inverter beside the buffer's last stage stops the reference misses as SEN crosses mid-supply at the slices, and
+they stay off until the next precharge, so REF then moves with the strobe's kick as the matchlines do. The
+precharge sets their enable again before every search, whether the cycle before was a search, a write or idle.
+A latch per row, enabled only in search cycles, holds MATCH.
 
 At reset and every 1250 cycles the controller runs a training: two DISCHARGE cycles reset both body nodes of
 every CLSA to VSS, then 40 TRAIN cycles strobe the CLSAs with both inputs at VDD. In each TRAIN cycle a charge
@@ -167,7 +170,7 @@ whole-macro run with the same figures (failure notes). The margin is thin: the s
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
 | `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 649 to 721 s | 57.8 min |
-| `sense` | preloaded macro, reset with TRAIN_OFF, one mixed search (11 cycles) | 5, and 10 for the two circuit faults | 83 to 96 s (clean runs) | about 22 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5, and 10 for the two circuit faults | 83 to 96 s (clean runs) | about 22 min |
 | `energy` | preloaded macro, training, three all-miss searches | 1 | 210 s | 3.5 min |
 | `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 57 to 75 s | 96.3 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 9 s | 0.5 min |
@@ -374,11 +377,49 @@ causes. Four mismatch samples at tt on the product path (run of 2026-12-25 17:22
 junction) trained to +5.98, +3.90, +3.31 and +5.83 mV, a sigma of 1.35 mV against the stand-in bench's 1.28 mV
 on 30 samples, and read +10.44, +6.39, +2.24 and +19.79 mV untrained.
 
-**Self-test on the whole macro.** `make bist` runs the whole macro at tt (extracted slice on every matchline)
-from a VDD ramp through the power-up training and then the self-test, with the whole-macro benches' controller
-build, so four periodic trainings fall inside the self-test and its match vectors come back through the MATCH
-input buffers. In the run of 2026-12-26 01:50 (31.6 min of CPU) BIST_DONE rose at 1440.4 ns,
-167 cycles after the edge that took BIST_START, with BIST_PASS high and READY high again at the end.
+**Reference enable.** `make replica-case CORNER=...` runs `tests/cases/replica_enable.sp`: the replica behind its
+key gate and clock buffers with 16 extracted slices on REF and SEN and every row matching, searching at 4, 12 and
+20 ns, idle through a write cycle at 28 ns and searching again at 36 and 44 ns. It prints the enable of the
+reference misses just before each search, REF at SEN's mid-point, SEN's 10 to 90% rise and the time from SEN's
+mid-point to the enable's. In the runs of 2026-12-26 07:21 (schematic replica, extracted slices) the enable was
+at VDD before every search at the five corners and at the four crossings of supply against process and
+temperature:
+
+| Corner | SEN rise | Enable falls after SEN | REF at SEN, second to fifth search |
+|---|---|---|---|
+| tt | 133 to 135 ps | 21 to 22 ps | 1.438 to 1.441 V |
+| ss_cold | 187 to 191 ps | 29 ps | 1.281 to 1.286 V |
+| ff_hot | 119 to 121 ps | 16 ps | 1.559 to 1.561 V |
+| sf_hot | 137 to 139 ps | 18 ps | 1.528 to 1.530 V |
+| fs_hot | 138 to 141 ps | 33 to 34 ps | 1.375 to 1.378 V |
+| ss, -40 C, 1.98 V, high res and cap | 131 to 134 ps | 21 ps | 1.590 to 1.593 V |
+| ff, 85 C, 1.62 V, low res and cap | 142 to 143 ps | 22 to 23 ps | 1.270 to 1.273 V |
+| sf, 85 C, 1.62 V, low res and cap | 169 to 171 ps | 24 ps | 1.224 to 1.227 V |
+| fs, 85 C, 1.98 V, high res and cap | 115 to 116 ps | 24 ps | 1.668 to 1.670 V |
+
+The search after the write reads 1.6 to 4.5 mV below the back-to-back searches. The first search starts from the
+deck's operating point and reads 8 to 21 mV lower still. Before the hold latch's pull-down was cut in the
+precharge, the same deck at ss_cold (run of 2026-12-26 06:22) left the enable at 0.78 V before every search that
+followed a search, REF stood at 1.637 V at SEN against 1.232 V in the first search, and SEN rose in 530 to 546 ps.
+
+**Self-test on the whole macro.** `make bist CORNER=...` runs the whole macro at one corner (extracted slice on
+every matchline) from a VDD ramp through the power-up training and then the self-test, with the whole-macro
+benches' controller build, so four periodic trainings fall inside the self-test and its match vectors come back
+through the MATCH input buffers. The corner sets the kit's process, supply, temperature and res and cap cards as
+signoff's corners do. In the runs of 2026-12-26 06:33 to 08:07 BIST_PASS was high at the end at all five
+corners, with BIST_DONE at 1440.3 to 1440.5 ns, 167 cycles after the edge that took BIST_START, and READY high
+again:
+
+| Corner | BIST_DONE | BIST_PASS | CPU |
+|---|---|---|---|
+| tt | 1440.4 ns | high | 34.2 min |
+| ss_cold | 1440.5 ns | high | 34.5 min |
+| ff_hot | 1440.3 ns | high | 35.1 min |
+| sf_hot | 1440.4 ns | high | 34.5 min |
+| fs_hot | 1440.4 ns | high | 31.5 min |
+
+Before the replica's enable was mended, the self-test at ss_cold (kit ss models at -40 C and 1.62 V, typical res
+and cap) ended with BIST_PASS low, with ten wildcard searches returning too few matches (design review, RV20).
 
 ## Before a release
 
@@ -389,9 +430,8 @@ These items stand between the macro and a release; the first is on the pending l
   at nominal), a cause not yet separated from the test-mode kick.
 - Only the sense slice is drawn. The array, the drivers, the replica, the periphery and the step pulse generator
   are schematics with estimated wire loads, and the macro has no layout, abstract or timing view.
-- The self-test has run on the transistor macro at tt only; its backgrounds, where every row misses at once
-  through one column, have no run at the slow corners, and the test-mode search right after a self-test, where
-  TEST_EN now rises with READY, has been checked in the logic bench only.
+- The test-mode search right after a self-test, where TEST_EN now rises with READY, has been checked in the logic
+  bench only.
 - The routed controller is timed at the kit's 1.60 V and 1.95 V libraries, not at 1.62 V and 1.98 V, with one
   nominal RC set, and its hold slack is about 25 ps. Its clock tree adds about 1.8 ns behind CLK at the slow
   corner, which the chip must budget as input latency.
