@@ -168,7 +168,8 @@ extracted slice.
      - The CI run of 2026-12-25 13:46 on a clean clone: 191.0 CPU-minutes in all (49 minutes on four
        workers). The CI run of 2026-12-25 20:04, which adds the model, logic and flow benches and their faults,
        took 205.8 CPU-minutes, over the budget. The CI run of 2026-12-26 00:50, with the huge pages, took
-       190.0 CPU-minutes; per-bench times in the README.
+       190.0 CPU-minutes, and that of 2026-12-26 08:15, with the replica's faults on the model bench, 181.4;
+       per-bench times in the README.
    * - RV4
      - The reference misses turned on again when SEN fell, and the reference net was drained to VSS before
        CLK fell in every search (about 2 pJ).
@@ -310,17 +311,18 @@ transistor macro at ss_cold and fs_hot. Four of its findings belong to the refer
      - serious
      - A three-stage SEN buffer of fan-out about 3 (last stage 24/12). The misses are stopped from a small
        inverter beside the last stage (RV19).
-     - ``sense`` bench prints SEN's 10 to 90% rise at every corner, and the ``search`` bench the search delay;
-       both in the README's results. In the case deck of RV20 SEN rises in 187 to 191 ps at ss_cold and 115 to
-       171 ps at the other corners and the crossings (530 to 546 ps before).
+     - ``sense`` bench prints SEN's 10 to 90% rise at every corner, and the ``search`` bench the search delay. In
+       the CI run of 2026-12-26 08:15 SEN rose in 151 / 209 / 128 / 144 / 166 ps and the worst search delay was
+       0.787 / 1.074 / 0.639 / 0.708 / 1.041 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot (1.367 ns at ss_cold
+       before). In the case deck of RV20 SEN rises in 187 to 191 ps at ss_cold (530 to 546 ps before).
    * - RV14
      - RV4's saving was quoted from the schematic slice, and the README and the replica's comment said that
        REF holds its strobe level, which it did not while the misses stopped late.
      - minor
      - The energy bench rerun on the mended replica and the text corrected: REF moves with the strobe's kick
        as the matchlines do once the misses stop.
-     - ``energy`` at tt, 12.17 pJ in ``signoff sim`` of 2026-12-26 07:00 (11.99 pJ before); the CI figure is in
-       the README.
+     - ``energy`` at tt: 12.17 pJ in the CI run of 2026-12-26 08:15, against 11.99 pJ in the CI run of 00:50
+       before the larger SEN buffer.
    * - RV19
      - REF's raw fall during the decision includes the common-mode kick, so a row on it would fail a correct
        circuit or be too loose to see a miss left on. Stopping the misses at the SEN buffer's input would
@@ -331,7 +333,10 @@ transistor macro at ss_cold and fs_hot. Four of its findings belong to the refer
        the case deck). The sense bench prints REF minus the mean matching line from SEN's mid-point to the
        slowest row's decision, and the project row ``decision_drift`` holds it to a quarter of the smaller
        margin of the same search.
-     - ``sense`` bench at every corner (``decision_drift``).
+     - ``sense`` bench at every corner (``decision_drift``): 10.2 / 9.6 / 11.4 / 14.3 / 4.7% of the smaller margin
+       (+41 / +37 / +45 / +56 / +12 mV, REF moving toward the matching lines, most of it while the latches
+       regenerate) in the CI run of 2026-12-26 08:15, and 6.2 to 13.2% at the six crossings
+       (``make crossings`` of 08:08).
    * - RV20
      - At ss_cold the reference did not fall in a search that followed a search: its enable, cleared at SEN,
        was set again in the precharge through three pfets against the hold latch's keeper nfet and reached
@@ -342,5 +347,10 @@ transistor macro at ss_cold and fs_hot. Four of its findings belong to the refer
        enable unopposed. The sense bench strobes a search after a write and a search after a search and takes
        the worst of each figure; the search bench prints REF at SEN for every search and its pattern puts
        wildcard searches with four or five matches right after a search.
-     - Case deck ``tests/cases/replica_enable.sp`` (``make replica-case``) at the five corners and four
-       crossings; ``sense`` and ``search`` benches at every corner; ``make bist`` at the five corners.
+     - Case deck ``tests/cases/replica_enable.sp`` (``make replica-case``, runs of 2026-12-26 07:21): the
+       enable at VDD before every search and REF at SEN within 4.5 mV over the searches after a search and
+       after a write, at the five corners and four crossings. CI run of 2026-12-26 08:15: every match vector
+       right; the sense margins at least 266 mV over both searches; REF at SEN spread by 13.5 to 34.7 mV over the
+       pattern, most of it the strobe's scatter at the bench's time-step tolerance (failure notes), held by the
+       project row ``reference_spread`` at 50 mV. ``make bist`` at the five corners (runs of 06:33 to 08:07):
+       BIST_PASS high at each.

@@ -428,3 +428,14 @@ Strobe slowed by the drawn slice's SEN wiring
    decision. The buffer is now three stages of fan-out about 3 (SEN rises in 187 to 191 ps at ss_cold and 115 to
    171 ps at the other corners and crossings), and the misses stop from a small copy of the last stage, so the
    enable falls through mid-supply 16 to 34 ps after SEN does at the five corners.
+
+REF at SEN scattered by the time steps
+   The search bench's first run on the mended replica (``signoff sim`` at tt, 2026-12-26 06:42) put REF at SEN
+   between 1.388 and 1.422 V over the pattern's 24 searches, 34.7 mV, against the 10 mV first drafted for the
+   spread row, while REF at a fixed 450 ps after the search clock spread by about 9 mV. The strobe itself had
+   moved: SEN's mid-point came 567 to 596 ps after the search clock. The same deck over its first ten searches
+   at ngspice's tightest time-step tolerance (1 instead of 7) put the strobe within 3.7 ps and REF at SEN within
+   8.6 mV, with 1.8 times the time points, so the scatter is the time-step control's, not the circuit's. The
+   bench keeps its tolerance for CPU, and the spread row's limit is a fifth of the smallest margin at any corner
+   (50 mV), which the scatter of 14 to 35 mV at the five corners meets and the unarmed reference (130 to 370 mV)
+   does not. The sense bench's margins carry the same scatter, a few millivolts against 260 mV or more.

@@ -92,55 +92,69 @@ is caught, as is a stuck row.
 
 ## Results
 
-"CI" is the `.ci/run` that started at 00:50 on 2026-12-26 in a clean clone of commit acf727b (60 minutes
-on four workers); the figures are read from its `build/signoff/` folders. Its analog figures equal those of the
-CI run of 2026-12-25 20:04 (commit 8227af4), from which the datasheet's plots were made, to the ninth digit;
-the routed controller's hold slack moved from 0.023 to 0.025 ns with the longer self-test. Every whole-macro bench ran the
-extracted sense slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the
-replica and the step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows
-"met on the schematic". The offset and decision benches run the extracted slice alone, and the model bench runs
-its block decks and its own transistor reference on the same netlists. The trained and untrained offset sigmas
-and means at each corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of
-each corner printed.
+"CI" is the `.ci/run` that started at 08:15 on 2026-12-26 in a clean clone of commit 51995ef (54 minutes on four
+workers); the figures are read from its `build/signoff/` folders. Every whole-macro bench ran the extracted sense
+slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the replica and the
+step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows "met on the
+schematic". The offset and decision benches run the extracted slice alone, and the model bench runs its block
+decks and its own transistor reference on the same netlists. The trained and untrained offset sigmas and means
+at each corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of each corner
+printed; the offset bench does not contain the replica, and its figures equal those of the CI run of 2026-12-26
+00:50. Each sense figure is the worse of the sense bench's two searches, one right after a write and one right
+after a search.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | Wrong match bits over the test pattern | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `search` |
-| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.905 / 1.367 / 0.717 / 0.776 / 1.143 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Energy per all-miss search | 15 pJ max | 11.99 pJ | tt | CI, `energy` |
-| Full match minus one-bit miss at the strobe | 120 mV min | 797 / 804 / 848 / 889 / 547 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| Full match above REF at the strobe | 40 mV min | 418 / 421 / 472 / 503 / 290 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF above a one-bit miss at the strobe | 40 mV min | 379 / 383 / 376 / 386 / 257 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | -34 / -39 / -5 / +2 / -35 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.787 / 1.074 / 0.639 / 0.708 / 1.041 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 34.7 / 20.2 / 13.5 / 34.3 / 24.1 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Energy per all-miss search | 15 pJ max | 12.17 pJ | tt | CI, `energy` |
+| Full match minus one-bit miss at the strobe | 120 mV min | 796 / 770 / 849 / 864 / 540 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Full match above REF at the strobe | 40 mV min | 399 / 377 / 448 / 467 / 275 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF above a one-bit miss at the strobe | 40 mV min | 397 / 392 / 399 / 393 / 266 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF against the matching lines from SEN to the slowest decision, share of the smaller margin | 25% max (project row) | 10.2 / 9.6 / 11.4 / 14.3 / 4.7 % (+41 / +37 / +45 / +56 / +12 mV) | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | +39 / +30 / +54 / +61 / +12 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| SEN rise, 10 to 90% | printed | 151 / 209 / 128 / 144 / 166 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Offset sigma, training on | 5 mV max (3 mV stretch) | 1.29 / 0.93 / 1.02 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
 | Offset mean, training on | no limit | -1.76 / -1.54 / +0.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
 | Offset sigma, training off | no limit | 8.82 / 10.29 / 8.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
 | Offset mean, training off | no limit | +10.87 / +8.45 / +15.57 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Untrained over trained sigma | 2 min | 6.82 | tt | CI, `offset` |
+| Untrained over trained sigma | 2 min | 6.81 | tt | CI, `offset` |
 | Highest stored body bias | 0.3 V max | 0.179 / 0.189 / 0.188 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Lowest stored body bias | -0.5 V min | -0.067 / -0.050 / -0.085 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Trainings between the first one and the end of the trained search | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
 | Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `decision` (slice configuration) |
-| Model's match minus one-bit miss against its transistor reference | 15% max | 1.94 / 1.89 / 0.23 / 2.86 / 3.71 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| Full match above REF at the strobe, model | 40 mV min | 457 / 433 / 517 / 562 / 311 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| REF above a one-bit miss at the strobe, model | 40 mV min | 368 / 359 / 345 / 350 / 250 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Model's match minus one-bit miss against its transistor reference | 15% max | 2.11 / 1.93 / 0.32 / 0.58 / 3.67 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Full match above REF at the strobe, model | 40 mV min (project row) | 432 / 408 / 487 / 523 / 299 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| REF above a one-bit miss at the strobe, model | 40 mV min (project row) | 351 / 339 / 345 / 337 / 240 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Full match above REF at the strobe, the model bench's transistor reference | 40 mV min (project row) | 403 / 381 / 447 / 481 / 278 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| REF above a one-bit miss at the strobe, the model bench's transistor reference | 40 mV min (project row) | 364 / 352 / 382 / 385 / 242 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus | CI, `logic` |
 | Routed controller: worst setup and hold slack, routing violations | 0 ns min, 0 ns min, 0 | 0.00 ns, 0.03 ns, 0 | slow and fast libraries, 5% derate | CI, `flow` |
 
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
-corner (fs_hot). The drawn slice has a systematic untrained offset of about +10 to +16 mV on top of its 8 to 12
-mV sigma, which the training removes; the trained offset keeps a small mean, which the offset rows (a sigma) do
-not judge. The routed controller's setup slack of 0.00 ns is a key latch input that borrows 1.56 ns of its
-4.41 ns window at the slow library, so it is met with the latch's transparency to spare; the self-test's
-background keys, decoded from its entry count, made this path longer (0.28 ns borrowed in the CI run of
-2026-12-25 20:04). The parts not built yet and the open items are listed with their reasons in
-`signoff/pending`, which CI prints.
+corner (fs_hot), in a search right after a write and in one right after a search alike. The three-stage SEN buffer
+and the reference misses stopped as SEN reaches the slices took the worst search delay from 1.367 to 1.074 ns
+(ss_cold). With REF no longer falling after the strobe, REF now steps 12 to 61 mV less than a matching line over
+the 200 ps after SEN, most of it while the latches regenerate (at ss_cold 1.5 mV of REF-against-match movement in
+the first 50 ps, 30 mV from 50 to 250 ps); before, REF's own late fall outweighed it (-39 to +2 mV). The spread of
+REF at SEN over the pattern comes mostly from the strobe's scatter of about 15 ps between searches at the bench's
+time-step tolerance (failure notes). The drawn slice has a systematic untrained offset of about +10 to +16 mV on
+top of its 8 to 12 mV sigma, which the training removes; the trained offset keeps a small mean, which the offset
+rows (a sigma) do not judge. The routed controller's setup slack of 0.00 ns is a key latch input that borrows
+1.56 ns of its 4.41 ns window at the slow library, so it is met with the latch's transparency to spare. The parts
+not built yet and the open items are listed with their reasons in `signoff/pending`, which CI prints.
 
 Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
-caught in the CI run: two in circuits that the sense bench judges, one in a circuit that the model judges, one in the layout and one in the logic. With two reference misses on each reference line (one per CLSA instead of one per two) the
-REF-above-miss margin fell to 29.4 mV at fs_hot (50 to 58 mV at the other corners). With the reference misses
-enabled by the inverted strobe the full match level sat only 5.5 to 15.4 mV above REF. With the two p-wells of
-the drawn slice merged, LVS found the two bodies joined.
+caught in the CI run: two in the replica and one in the cell, which the model bench judges, one in the layout
+and one in the logic. The replica's faults are aimed at the model bench, whose transistor reference holds the
+replica, the product's strobe and 16 extracted slices in one search from rest at about a third of the sense
+bench's CPU. With two reference misses on each reference line (one per CLSA instead of one per two) the model's
+REF-above-miss margin fell to -49.7 / -68.5 / -28.7 / -63.7 / -49.7 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot,
+and `model_miss_margin` failed at every corner (the transistor reference's own margin fell to 34 to 64 mV). With the
+reference misses enabled by the inverted strobe the transistor reference's full match sat only 2.0 to 3.4 mV
+above REF, and `reference_match_margin` failed at every corner. With the two p-wells of the drawn slice merged,
+LVS found the two bodies joined.
 
 The controller and self-test have their own bench in Icarus (`benches/logic/`, run by `make logic-bench` and by
 signoff as the `logic` bench), around a behavioural array and sense path that can carry a row, column,
@@ -161,22 +175,24 @@ fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on witho
 ## CPU time
 
 One thread a run. A whole-macro run holds about 5.5 GB, so CI runs signoff on as many CPUs as memory allows
-(four on a 24 GB machine). The CI run above took 190.0 CPU-minutes in all (user and system time, printed at the
+(four on a 24 GB machine). The CI run above took 181.4 CPU-minutes in all (user and system time, printed at the
 end of `.ci/run`), against the budget of 200; the table gives each run's wall time in that run, which is close to
-its CPU time. The Makefile asks glibc for transparent huge pages on its heap, which took about a tenth off each
-whole-macro run with the same figures (failure notes). The margin is thin: the same offset bench's 90 runs took 96 to
-108 minutes in the last three CI runs, so a slower machine may pass 200.
+its CPU time except in the fault runs, where signoff ran a fault's five corners at once on the four CPUs. The
+Makefile asks glibc for transparent huge pages on its heap, which took about a tenth off each whole-macro run with
+the same figures (failure notes). The two replica faults moved from the sense bench (ten runs of about 90 s) to
+the model bench (about 30 s a run), which paid for the sense bench's second search and write. The offset bench's
+90 runs took 93 to 108 minutes in the last four CI runs, so at its slowest the total would be about 196.
 
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 649 to 721 s | 57.8 min |
-| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5, and 10 for the two circuit faults | 83 to 96 s (clean runs) | about 22 min |
-| `energy` | preloaded macro, training, three all-miss searches | 1 | 210 s | 3.5 min |
-| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 57 to 75 s | 96.3 min |
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 603 to 753 s | 59.7 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 95 to 109 s | 8.4 min |
+| `energy` | preloaded macro, training, three all-miss searches | 1 | 232 s | 3.9 min |
+| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 55 to 69 s | 93.0 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 9 s | 0.5 min |
-| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 5 for its circuit fault | 23 to 48 s (clean runs) | about 6 min |
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 22 to 33 s (clean runs), 27 to 68 s (fault runs) | 2.3 min, and 14.2 min for the faults |
 | `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
-| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 336 s | 5.6 min |
+| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 334 s | 5.6 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -219,18 +235,18 @@ the last two rows are the model's own).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| SL to SEN, ns | 0.405 | 0.613 | 0.315 | 0.356 | 0.511 |
+| SL to SEN, ns | 0.384 | 0.580 | 0.296 | 0.332 | 0.491 |
 | Matchline capacitance at VDD - 0.4 V, fF | 47.3 | 46.7 | 46.8 | 46.2 | 48.5 |
 | One-miss current at VDD - 0.4 V, uA | 104.5 | 67.1 | 147.2 | 138.9 | 57.7 |
 | Trim step, gate-referred, mV | 3.74 | 3.10 | 4.50 | 4.48 | 3.29 |
 | Body droop over 10 us, gate-referred, mV | 0.006 | 0.005 | 0.28 | 0.30 | 0.21 |
 | CLSA noise (estimate), mV rms | 0.62 | 0.54 | 0.69 | 0.70 | 0.77 |
-| Match minus one-bit miss, model / transistors, mV | 824 / 809 | 792 / 778 | 863 / 861 | 913 / 887 | 561 / 541 |
-| log10 of the macro's miss and false-match rates | -98022, -60784 | -114731, -75591 | -104478, -42929 | -119336, -42249 | -27203, -16409 |
+| Match minus one-bit miss, model / transistors, mV | 783 / 767 | 747 / 733 | 832 / 829 | 861 / 866 | 539 / 520 |
+| log10 of the macro's miss and false-match rates | -88068, -55326 | -102683, -67700 | -92528, -43383 | -103929, -39454 | -25068, -15013 |
 
-With margins of 250 mV or more against less than 1 mV of random error, the sense path itself does not err at
+With margins of 240 mV or more against less than 1 mV of random error, the sense path itself does not err at
 any corner; an error would need a circuit fault or an offset far outside what the kit's mismatch gives. The
-model's REF sits 20 to 26 mV below the transistors' at every corner, and its lines within 27 mV of theirs. Some
+model's REF sits 25 to 37 mV below the transistors' at every corner, and its lines within 22 mV of theirs. Some
 effects are left out or simplified, and we list them so that the rates are read with care:
 
 - The droop is simulated with the clock stopped. Searches kick the bodies through the input pair in every
@@ -243,10 +259,9 @@ effects are left out or simplified, and we list them so that the rates are read 
 
 Two project rows hold the model's margins to the specification's 40 mV. The planted fault
 `tests/faults/long_compare_device.patch` draws the search-line device of both compare stacks at L = 0.5 um. The
-one-miss current at fs_hot fell from 57.7 to 34.5 uA (a hand run of the model bench on a patched copy). In the
-CI run's fault run the model put its REF-above-miss margin at 42.5 / 105.8 / 7.7 / -3.7 / 24.8 mV (its transistor reference, in the hand run, 32.6 / 95.8 /
--2.3 / -7.9 / 13.6 mV) at tt / ss_cold / ff_hot / sf_hot / fs_hot, so `model_miss_margin` fails at three
-corners, and signoff's fault run in CI failed `model_miss_margin` with it.
+one-miss current at fs_hot fell from 57.7 to 34.5 uA. In the CI run's fault run the model put its REF-above-miss
+margin at 39.3 / 98.9 / 5.9 / -5.2 / 23.6 mV (its transistor reference 37.5 / 97.0 / 4.9 / -3.3 / 16.5 mV) at
+tt / ss_cold / ff_hot / sf_hot / fs_hot, so `model_miss_margin` failed at four corners.
 
 ## Sense slice layout
 
@@ -321,19 +336,18 @@ by only 0.36 mV over the 10 us of a training period.
 
 **Crossings.** `make crossings` runs the shortest bench of each block, `sense` for the macro and `decision` for
 the slice, on the extracted slice at the combinations the corners leave out, and compares each figure with its
-row. In the runs of 2026-12-25 13:08 to 13:19 every figure met its row:
+row. The sense bench takes the worse of its search after a write and its search after a search. In the runs of
+2026-12-26 08:08 to 08:15 (mended replica) every figure met its row, and the drift of REF against the matching
+lines during the decision stayed within 6 to 14% of the smaller margin, against the project row's 25%:
 
-| Crossing | Match minus miss | Match above REF | REF above miss | Kick | Slice decision errors |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.98 V, high res and cap | 870 mV | 457 mV | 413 mV | -15 mV | 0 |
-| ff, 85 C, 1.62 V, low res and cap | 747 mV | 403 mV | 344 mV | -34 mV | 0 |
-| sf, 85 C, 1.62 V, low res and cap | 809 mV | 453 mV | 356 mV | -30 mV | 0 |
-| fs, 85 C, 1.98 V, high res and cap | 667 mV | 356 mV | 311 mV | -38 mV | 0 |
-| ff, 85 C, 1.98 V, high res and cap | 850 mV | 467 mV | 383 mV | -3 mV | 0 |
-| ss, -40 C, 1.62 V, low res and cap | 775 mV | 407 mV | 368 mV | -43 mV | 0 |
-
-The sense crossings ran at the time-step tolerance of 1 that ngspice sets for XSPICE decks; the CI benches now
-run at 7.
+| Crossing | Match minus miss | Match above REF | REF above miss | Kick | Drift, share of margin | SEN rise | Slice decision errors |
+|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.98 V, high res and cap | 857 mV | 427 mV | 430 mV | +41 mV | 6.9% | 144 ps | 0 |
+| ff, 85 C, 1.62 V, low res and cap | 738 mV | 385 mV | 350 mV | +37 mV | 13.2% | 156 ps | 0 |
+| sf, 85 C, 1.62 V, low res and cap | 810 mV | 429 mV | 375 mV | +32 mV | 12.9% | 190 ps | 0 |
+| fs, 85 C, 1.98 V, high res and cap | 661 mV | 338 mV | 322 mV | +22 mV | 6.2% | 125 ps | 0 |
+| ff, 85 C, 1.98 V, high res and cap | 849 mV | 448 mV | 399 mV | +54 mV | 11.4% | 128 ps | 0 |
+| ss, -40 C, 1.62 V, low res and cap | 770 mV | 377 mV | 392 mV | +30 mV | 9.6% | 209 ps | 0 |
 
 **Training with the product's phases.** The whole-macro benches use a controller build with one step a phase.
 `make training` runs the whole macro at tt with the product's 20-step phases and a period shortened to 50
@@ -437,9 +451,9 @@ These items stand between the macro and a release; the first is on the pending l
   corner, which the chip must budget as input latency.
 - The well junction's capacitance keeps its typical value at every corner.
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
-  pair's alone, and its REF sits 20 to 26 mV below the transistors'.
+  pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- CI took 190.0 CPU-minutes in its last run against a budget of 200, with a run-to-run spread of several
+- CI took 181.4 CPU-minutes in its last run against a budget of 200, with a run-to-run spread of up to 15
   minutes in the offset bench alone.
 
 ## Files

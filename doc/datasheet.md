@@ -64,8 +64,8 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
 | Inputs, hold after the rising CLK edge | 0.5 ns as run | every whole-macro bench |
-| Controller inputs and outputs, worst slack | setup 0.00 ns (a key latch input borrowing 1.56 ns of its 4.41 ns window), hold 0.03 ns, at 8 ns with a 5% derate | routed controller, CI `flow` of 2026-12-26 00:50 |
-| Search delay, search line 50% to CLSA output 90% | 0.905 / 1.367 / 0.717 / 0.776 / 1.143 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search`, schematic with the extracted slice |
+| Controller inputs and outputs, worst slack | setup 0.00 ns (a key latch input borrowing 1.56 ns of its 4.41 ns window), hold 0.03 ns, at 8 ns with a 5% derate | routed controller, CI `flow` of 2026-12-26 08:15 |
+| Search delay, search line 50% to CLSA output 90% | 0.787 / 1.074 / 0.639 / 0.708 / 1.041 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-26 08:15, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
 | READY low before a training | one cycle | controller |
 | Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
@@ -75,30 +75,33 @@ timing must treat as clock latency of the macro's inputs.
 
 ## Electrical characteristics
 
-Whole-macro figures come from the CI run of 2026-12-26 00:50 (the same to the ninth digit as the CI run of
-2026-12-25 20:04, from which the plots were made), with the extracted sense slice on every matchline and the array,
-drivers, replica and step pulse generator as schematics with estimated wire loads. Offset figures come from one
+Whole-macro figures come from the CI run of 2026-12-26 08:15, with the extracted sense slice on every matchline
+and the array, drivers, replica and step pulse generator as schematics with estimated wire loads. The sense
+figures are the worse of a search right after a write and one right after a search. Offset figures come from one
 extracted slice with the controller, 30 mismatch samples at each offset corner.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Wrong match bits over the test pattern | 0 | 0 | 0 | 0 | 0 | 0 | CI `search`, extracted slice |
-| Search delay | 3.0 ns max (2.0 ns at tt) | 0.905 ns | 1.367 ns | 0.717 ns | 0.776 ns | 1.143 ns | CI `search`, extracted slice |
-| Full match minus one-bit miss at the strobe | 120 mV min | 797 mV | 804 mV | 848 mV | 889 mV | 547 mV | CI `sense`, extracted slice |
-| Full match above REF at the strobe | 40 mV min | 418 mV | 421 mV | 472 mV | 503 mV | 290 mV | CI `sense`, extracted slice |
-| REF above a one-bit miss at the strobe | 40 mV min | 379 mV | 383 mV | 376 mV | 386 mV | 257 mV | CI `sense`, extracted slice |
-| Energy per all-miss search | 15 pJ max | 11.99 pJ | | | | | CI `energy`, extracted slice |
+| Search delay | 3.0 ns max (2.0 ns at tt) | 0.787 ns | 1.074 ns | 0.639 ns | 0.708 ns | 1.041 ns | CI `search`, extracted slice |
+| Full match minus one-bit miss at the strobe | 120 mV min | 796 mV | 770 mV | 849 mV | 864 mV | 540 mV | CI `sense`, extracted slice |
+| Full match above REF at the strobe | 40 mV min | 399 mV | 377 mV | 448 mV | 467 mV | 275 mV | CI `sense`, extracted slice |
+| REF above a one-bit miss at the strobe | 40 mV min | 397 mV | 392 mV | 399 mV | 393 mV | 266 mV | CI `sense`, extracted slice |
+| SEN rise, 10 to 90% | | 151 ps | 209 ps | 128 ps | 144 ps | 166 ps | CI `sense`, extracted slice |
+| Spread of REF at SEN over the test pattern | | 34.7 mV | 20.2 mV | 13.5 mV | 34.3 mV | 24.1 mV | CI `search`, extracted slice |
+| Energy per all-miss search | 15 pJ max | 12.17 pJ | | | | | CI `energy`, extracted slice |
 | Offset sigma, training on, 10 us after training | 5 mV max | 1.29 mV | 0.93 mV | 1.02 mV | | | CI `offset`, extracted slice, 30 samples |
 | Offset sigma, training off | | 8.82 mV | 10.29 mV | 8.23 mV | | | CI `offset`, extracted slice, 30 samples |
 | Highest stored body bias | 0.3 V max | 0.179 V | 0.189 V | 0.188 V | | | CI `offset`, extracted slice |
 | Lowest stored body bias | -0.5 V min | -0.067 V | -0.050 V | -0.085 V | | | CI `offset`, extracted slice |
-| Model's match minus miss against transistors | 15% max | 1.94% | 1.89% | 0.23% | 2.86% | 3.71% | CI `model`, model |
-| Full match above REF, model | 40 mV min | 457 mV | 433 mV | 517 mV | 562 mV | 311 mV | CI `model`, model |
-| REF above a one-bit miss, model | 40 mV min | 368 mV | 359 mV | 345 mV | 350 mV | 250 mV | CI `model`, model |
+| Model's match minus miss against transistors | 15% max | 2.11% | 1.93% | 0.32% | 0.58% | 3.67% | CI `model`, model |
+| Full match above REF, model | 40 mV min | 432 mV | 408 mV | 487 mV | 523 mV | 299 mV | CI `model`, model |
+| REF above a one-bit miss, model | 40 mV min | 351 mV | 339 mV | 345 mV | 337 mV | 240 mV | CI `model`, model |
 
-The sense margins at fs_hot (slow nfet, 1.62 V, 85 C) are the smallest, with more than 200 mV to spare. On the
-same 30 seeds at tt, training cuts the offset sigma by 6.8 times against training disabled (the specification
-asks for 2).
+The sense margins at fs_hot (slow nfet, 1.62 V, 85 C) are the smallest, with more than 200 mV to spare. The
+spread of REF at SEN comes mostly from the strobe's scatter between searches at the benches' time-step tolerance;
+in a run of ten searches at the tightest tolerance REF at SEN stayed within 8.6 mV at tt. On the same 30 seeds at
+tt, training cuts the offset sigma by 6.8 times against training disabled (the specification asks for 2).
 
 ## Training
 
@@ -159,9 +162,9 @@ overwrites the host's entries.
 The logic bench (CI `logic`, Icarus) runs the self-test on a behavioural array, where it passes, and with a row
 stuck at match or at miss, an open column, a column stuck at zero, a search line stuck low for either key bit, a
 compare stack open on either side, a cell that holds X and a stored X that compares as a 1, where it fails. On the
-transistor macro at tt (`make bist`, run of 2026-12-26 01:50, extracted slice on every matchline, whole-macro
-controller build with a 35-cycle training period) BIST_DONE rose 167 cycles after BIST_START was taken, with
-BIST_PASS high, after four trainings inside the self-test.
+transistor macro at each of the five corners (`make bist CORNER=...`, runs of 2026-12-26 06:33 to 08:07,
+extracted slice on every matchline, whole-macro controller build with a 35-cycle training period) BIST_DONE rose
+167 cycles after BIST_START was taken, with BIST_PASS high, after four trainings inside the self-test.
 
 ## Error-and-noise model
 
@@ -175,22 +178,22 @@ silent in transient.
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| Strobe time, search line 50% to SEN 50% | 0.405 ns | 0.613 ns | 0.315 ns | 0.356 ns | 0.511 ns |
+| Strobe time, search line 50% to SEN 50% | 0.384 ns | 0.580 ns | 0.296 ns | 0.332 ns | 0.491 ns |
 | One-miss current at VDD - 0.4 V | 104.5 uA | 67.1 uA | 147.2 uA | 138.9 uA | 57.7 uA |
 | Trim step, gate-referred | 3.74 mV | 3.10 mV | 4.50 mV | 4.48 mV | 3.29 mV |
 | CLSA noise (estimate) | 0.62 mV | 0.54 mV | 0.69 mV | 0.70 mV | 0.77 mV |
-| log10 of the macro's miss rate per search | -98022 | -114731 | -104478 | -119336 | -27203 |
-| log10 of the macro's false-match rate per search | -60784 | -75591 | -42929 | -42249 | -16409 |
+| log10 of the macro's miss rate per search | -88068 | -102683 | -92528 | -103929 | -25068 |
+| log10 of the macro's false-match rate per search | -55326 | -67700 | -43383 | -39454 | -15013 |
 
-With margins of 250 mV or more against less than 1 mV of random error, the sense path does not err at any
+With margins of 240 mV or more against less than 1 mV of random error, the sense path does not err at any
 corner; an error needs a circuit fault or an offset far outside what the kit's mismatch gives. The rates are
 printed as logarithms because they lie far below the smallest number a double holds.
 
 ## Plots
 
-The plots are made by `doc/plots.py` (`make plots`) from the signoff folder of the CI run of 2026-12-25 20:04
-and from `signoff sim signoff/sapcam.toml sense --corner tt` of 20:05, which keeps its waves (extracted slice on
-every matchline).
+The plots are made by `doc/plots.py` (`make plots`) from the signoff folder of the CI run of 2026-12-26 08:15
+and from `signoff sim signoff/sapcam.toml sense --corner tt` of 06:37 on the same netlists, which keeps its waves
+(extracted slice on every matchline). The strobe plot shows the search that follows a search.
 
 ![Matchlines and REF around the strobe](plot_strobe.png)
 
