@@ -88,9 +88,10 @@ Miss outputs stalling at sf_hot
    At sf_hot and ss_cold the CLSA resolved every row correctly, but the falling output of a missing row stopped
    near 0.5 V, because its pull-down runs through the REF-side input device while REF itself kept falling
    toward 0.8 V. The match latch still read it, but the output never reached 90% of its swing, so the search
-   delay was undefined there. The reference misses are now gated by NOR(TEST_REF, SEN), so REF holds its
-   strobe level once SEN rises. In the sense bench at sf_hot the missing rows' outputs then fell to VSS
-   within about 0.5 ns, with the margins unchanged (831.6, 429.8 and 401.8 mV).
+   delay was undefined there. The reference misses were then gated by NOR(TEST_REF, SEN), so they stop once
+   SEN rises (how late they stop is in "Strobe slowed by the drawn slice's SEN wiring"). In the sense bench at
+   sf_hot the missing rows' outputs then fell to VSS within about 0.5 ns, with the margins unchanged (831.6,
+   429.8 and 401.8 mV).
 
 REF kick measured against a falling trend
    The sense bench's ``kick_mv`` first took REF's step 200 ps after SEN with REF's own falling trend
