@@ -311,7 +311,8 @@ transistor macro at ss_cold and fs_hot. Four of its findings belong to the refer
      - serious
      - A three-stage SEN buffer of fan-out about 3 (last stage 24/12). The misses are stopped from a small
        inverter beside the last stage (RV19).
-     - ``sense`` bench prints SEN's 10 to 90% rise at every corner, and the ``search`` bench the search delay. In
+     - ``sense`` bench prints SEN's 10 to 90% rise at every corner, held to 300 ps by the project row
+       ``sen_rise``, and the ``search`` bench the search delay. In
        the CI run of 2026-12-26 08:15 SEN rose in 151 / 209 / 128 / 144 / 166 ps and the worst search delay was
        0.787 / 1.074 / 0.639 / 0.708 / 1.041 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot (1.367 ns at ss_cold
        before). In the case deck of RV20 SEN rises in 187 to 191 ps at ss_cold (530 to 546 ps before).

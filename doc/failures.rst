@@ -427,8 +427,9 @@ Strobe slowed by the drawn slice's SEN wiring
    kept its schematic size. At ss_cold SEN rose in 530 to 546 ps (10 to 90%) in the case deck, and the reference
    misses, stopped from the loaded rail, stopped 204 ps after SEN's mid-point while REF kept falling during the
    decision. The buffer is now three stages of fan-out about 3 (SEN rises in 187 to 191 ps at ss_cold and 115 to
-   171 ps at the other corners and crossings), and the misses stop from a small copy of the last stage, so the
-   enable falls through mid-supply 16 to 34 ps after SEN does at the five corners.
+   171 ps at the other corners and crossings), and the misses stop from a small inverter beside the last stage, so
+   the enable falls through mid-supply 16 to 34 ps after SEN does at the five corners. A project row now holds
+   SEN's rise to 300 ps.
 
 REF at SEN scattered by the time steps
    The search bench's first run on the mended replica (``signoff sim`` at tt, 2026-12-26 06:42) put REF at SEN
@@ -438,5 +439,9 @@ REF at SEN scattered by the time steps
    at ngspice's tightest time-step tolerance (1 instead of 7) put the strobe within 3.7 ps and REF at SEN within
    8.6 mV, with 1.8 times the time points, so the scatter is the time-step control's, not the circuit's. The
    bench keeps its tolerance for CPU, and the spread row's limit is a fifth of the smallest margin at any corner
-   (50 mV), which the scatter of 14 to 35 mV at the five corners meets and the unarmed reference (130 to 370 mV)
-   does not. The sense bench's margins carry the same scatter, a few millivolts against 260 mV or more.
+   (50 mV), which the scatter of 14 to 35 mV at the five corners meets. The row sees the unarmed reference only
+   where that fault is large: at ss_cold the CI search run of 2026-12-26 00:50 had REF at SEN at 1.22 V after the
+   writes and 1.41 to 1.59 V in the back-to-back searches (design review, RV20), about 370 mV apart, while the old
+   replica at tt gave a spread of 18.1 mV with today's pattern (``signoff sim`` of 2026-12-26 06:27). The sense
+   bench's search after a search and the self-test catch that fault at tt as well. The sense bench's margins
+   carry the same scatter, a few millivolts against 260 mV or more.

@@ -114,7 +114,7 @@ after a search.
 | REF above a one-bit miss at the strobe | 40 mV min | 397 / 392 / 399 / 393 / 266 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF against the matching lines from SEN to the slowest decision, share of the smaller margin | 25% max (project row) | 10.2 / 9.6 / 11.4 / 14.3 / 4.7 % (+41 / +37 / +45 / +56 / +12 mV) | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | +39 / +30 / +54 / +61 / +12 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| SEN rise, 10 to 90% | printed | 151 / 209 / 128 / 144 / 166 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| SEN rise, 10 to 90% | 300 ps max (project row) | 151 / 209 / 128 / 144 / 166 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Offset sigma, training on | 5 mV max (3 mV stretch) | 1.29 / 0.93 / 1.02 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
 | Offset mean, training on | no limit | -1.76 / -1.54 / +0.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
 | Offset sigma, training off | no limit | 8.82 / 10.29 / 8.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
@@ -374,7 +374,9 @@ stand-ins, because the same bench on the product's replica, key gate, clock buff
 generator and output buffers (`benches/offset_product.sp`, the other 15 slices as current mirrors on each column
 line) takes about 550 s of CPU a run at tt, and its 90 runs would not fit CI's budget. `make strobe-path` runs
 both benches without mismatch at the three offset corners, and with `--samples` the product's bench on mismatch
-samples at tt. In the run of 2026-12-25 16:58 (Magic's extraction without the well junction):
+samples at tt. These runs predate the present replica (its reference enable, three-stage SEN buffer and
+reference stop) and have not been repeated on it. In the run of 2026-12-25 16:58 (Magic's extraction without
+the well junction):
 
 | Corner | Trained offset, stand-ins | Trained offset, product path | Untrained, stand-ins | Untrained, product path | Highest body, stand-ins / product |
 |---|---|---|---|---|---|

@@ -87,8 +87,8 @@ extracted slice with the controller, 30 mismatch samples at each offset corner.
 | Full match minus one-bit miss at the strobe | 120 mV min | 796 mV | 770 mV | 849 mV | 864 mV | 540 mV | CI `sense`, extracted slice |
 | Full match above REF at the strobe | 40 mV min | 399 mV | 377 mV | 448 mV | 467 mV | 275 mV | CI `sense`, extracted slice |
 | REF above a one-bit miss at the strobe | 40 mV min | 397 mV | 392 mV | 399 mV | 393 mV | 266 mV | CI `sense`, extracted slice |
-| SEN rise, 10 to 90% | | 151 ps | 209 ps | 128 ps | 144 ps | 166 ps | CI `sense`, extracted slice |
-| Spread of REF at SEN over the test pattern | | 34.7 mV | 20.2 mV | 13.5 mV | 34.3 mV | 24.1 mV | CI `search`, extracted slice |
+| SEN rise, 10 to 90% | 300 ps max (project row) | 151 ps | 209 ps | 128 ps | 144 ps | 166 ps | CI `sense`, extracted slice |
+| Spread of REF at SEN over the test pattern | 50 mV max (project row) | 34.7 mV | 20.2 mV | 13.5 mV | 34.3 mV | 24.1 mV | CI `search`, extracted slice |
 | Energy per all-miss search | 15 pJ max | 12.17 pJ | | | | | CI `energy`, extracted slice |
 | Offset sigma, training on, 10 us after training | 5 mV max | 1.29 mV | 0.93 mV | 1.02 mV | | | CI `offset`, extracted slice, 30 samples |
 | Offset sigma, training off | | 8.82 mV | 10.29 mV | 8.23 mV | | | CI `offset`, extracted slice, 30 samples |
@@ -100,7 +100,8 @@ extracted slice with the controller, 30 mismatch samples at each offset corner.
 
 The sense margins at fs_hot (slow nfet, 1.62 V, 85 C) are the smallest, with more than 200 mV to spare. The
 spread of REF at SEN comes mostly from the strobe's scatter between searches at the benches' time-step tolerance;
-in a run of ten searches at the tightest tolerance REF at SEN stayed within 8.6 mV at tt. On the same 30 seeds at
+in the first ten searches of the search bench at the tightest tolerance (a run of 2026-12-26 06:57 outside CI,
+schematic with the extracted slice) REF at SEN stayed within 8.6 mV at tt. On the same 30 seeds at
 tt, training cuts the offset sigma by 6.8 times against training disabled (the specification asks for 2).
 
 ## Training
@@ -174,7 +175,8 @@ currents, the strobe time from the replica, the trim step and the body droop), a
 the miss and false-match rates of a row and of the macro. The offset it uses is the training's residual within
 one step, the droop, and, for rows beyond the trim range, the untrained offset from the kit's matching
 constants. Noise is an estimate from `.noise` of the input pair at its strobe bias, since ngspice's devices are
-silent in transient.
+silent in transient. The figures below are from the CI run of 2026-12-26 08:15 (block runs on the schematic
+cells and the extracted slice; the rates are the model's own).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
