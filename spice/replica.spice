@@ -56,9 +56,16 @@ xtof  tl VSS tof VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 p
 xtofs tof VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 $ two stacks, data off
 ctl tl VSS 3f $ 20 um of met1
 
+* STROBE
+xstrobe tl TSTROBE SEN sen_stop VDD VSS replica_strobe
+
+.ends replica
+
+.subckt replica_strobe TL TSTROBE SEN SEN_STOP VDD VSS
+
 * STROBE PULSE
-xtrp fire tl VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point above VDD/2
-xtrn fire tl VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip point above VDD/2
+xtrp fire TL VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point above VDD/2
+xtrn fire TL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trip point above VDD/2
 xdlp dly1 fire VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the delay line off the strobe path
 xdln dly1 fire VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the delay line off the strobe path
 xdl1 dly1 dly2 VDD VSS replica_delay
@@ -87,10 +94,10 @@ xsb3n SEN sen2 VSS VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=
 * A small inverter beside the last stage drives the enable, so the enable falls as SEN crosses mid-supply at
 * the slices. Taken from the loaded rail it fell 200 ps late at ss_cold, and REF fell on while the latches
 * decided.
-xstopp sen_stop sen2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ leads SEN by about the enable's own fall
-xstopn sen_stop sen2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xstopp SEN_STOP sen2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ leads SEN by about the enable's own fall
+xstopn SEN_STOP sen2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-.ends replica
+.ends replica_strobe
 
 .subckt replica_line REF SLR PRE_B TEST_REF GO VDD VSS
 
