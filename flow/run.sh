@@ -34,7 +34,7 @@ if ! "${orfs[@]}" run RUN_SCRIPT="$root/flow/timing.tcl" RUN_LOG_NAME_STEM=7_tim
 fi
 
 status=0
-for figure in setup_slack_ns hold_slack_ns route_violations; do
+for figure in setup_slack_ns hold_slack_ns route_violations latch_borrow_share_pct; do
   line=$(grep -E "^$figure = -?[0-9]+(\.[0-9]+)?$" "$build/timing.log" || true)
   if [ "$(printf '%s' "$line" | grep -c .)" -ne 1 ]; then
     echo "flow: no single $figure in $build/timing.log" >&2

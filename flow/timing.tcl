@@ -60,3 +60,20 @@ proc route_violations {} {
 puts [format "setup_slack_ns = %.4f" [worst_slack max]]
 puts [format "hold_slack_ns = %.4f" [worst_slack min]]
 puts "route_violations = [route_violations]"
+
+# LATCH BORROW
+source [file join [file dirname [info script]] latch_borrow.tcl]
+set latch_pins [all_registers -level_sensitive -data_pins]
+if {[llength $latch_pins] == 0} {
+  error "no latch data pins"
+}
+set borrow_report $::env(REPORTS_DIR)/7_latch_borrow.rpt
+file delete $borrow_report
+foreach corner $::env(CORNERS) {
+  report_checks -corner $corner -path_delay max -to $latch_pins -group_path_count 1000 -endpoint_path_count 1 \
+    >> $borrow_report
+}
+set stream [open $borrow_report]
+set borrow_text [read $stream]
+close $stream
+puts [format "latch_borrow_share_pct = %.2f" [latch_borrow_share $borrow_text]]

@@ -69,6 +69,7 @@ def search_levels(vectors, start, stop, want, cycle, prefix="xmacro."):
     decided = decision(time, outputs, vdd, strobe, stop, cycle)
     drift = lead(decided) - lead(strobe)
     smaller_margin = min(min(matches) - ref_level, ref_level - max(misses))
+    kick_volts = kick(time, reference, strobe) - line_kick
     return {
         "edge": cycle,
         "strobe_ns": strobe * 1e9,
@@ -76,7 +77,8 @@ def search_levels(vectors, start, stop, want, cycle, prefix="xmacro."):
         "ml_diff_mv": (min(matches) - max(misses)) * 1e3,
         "match_margin_mv": (min(matches) - ref_level) * 1e3,
         "miss_margin_mv": (ref_level - max(misses)) * 1e3,
-        "kick_mv": (kick(time, reference, strobe) - line_kick) * 1e3,
+        "kick_mv": kick_volts * 1e3,
+        "kick_share_pct": abs(kick_volts) / smaller_margin * 100 if smaller_margin > 0 else math.inf,
         "decided_ns": decided * 1e9,
         "decision_drift_mv": drift * 1e3,
         # A margin at or below zero is a wrong decision, which the margin rows judge; the share is then void.
@@ -109,6 +111,7 @@ def levels(vectors, description, prefix="xmacro."):
              for name in ("ml_diff_mv", "match_margin_mv", "miss_margin_mv")}
     worst["kick_mv"] = largest([result["kick_mv"] for result in results])
     worst["decision_drift_mv"] = largest([result["decision_drift_mv"] for result in results])
+    worst["kick_share_pct"] = max(result["kick_share_pct"] for result in results)
     worst["decision_drift_share_pct"] = max(result["decision_drift_share_pct"] for result in results)
     worst["sen_rise_ps"] = max(result["sen_rise_ps"] for result in results)
     worst["searches"] = results
@@ -136,11 +139,12 @@ def main(argv=None):
               f"REF {search['ref_v']:.3f} V, expected match {search['expected']:04x}")
         print(f"  matchlines at the strobe (V, row 0 first): {rows}")
         print(f"  ml_diff {search['ml_diff_mv']:.2f} mV, match margin {search['match_margin_mv']:.2f} mV, "
-              f"miss margin {search['miss_margin_mv']:.2f} mV, kick {search['kick_mv']:.2f} mV, "
+              f"miss margin {search['miss_margin_mv']:.2f} mV, kick {search['kick_mv']:.2f} mV "
+              f"({search['kick_share_pct']:.1f}% of the smaller margin), "
               f"decision drift {search['decision_drift_mv']:.2f} mV at {search['decided_ns']:.3f} ns "
               f"({search['decision_drift_share_pct']:.1f}% of the smaller margin), "
               f"SEN rise {search['sen_rise_ps']:.1f} ps")
-    for name in ("ml_diff_mv", "match_margin_mv", "miss_margin_mv", "kick_mv", "decision_drift_mv",
+    for name in ("ml_diff_mv", "match_margin_mv", "miss_margin_mv", "kick_mv", "kick_share_pct", "decision_drift_mv",
                  "decision_drift_share_pct", "sen_rise_ps"):
         if not math.isfinite(result[name]):
             print(f"{name} not measured: a margin is at or below zero")

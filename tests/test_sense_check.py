@@ -6,8 +6,8 @@ from sapcam import sense_check
 VDD = 1.8
 PERIOD = 8e-9
 EDGES = [2, 3]
-FIGURES = ("ml_diff_mv", "match_margin_mv", "miss_margin_mv", "kick_mv", "decision_drift_mv", "decision_drift_share_pct",
-           "sen_rise_ps")
+FIGURES = ("ml_diff_mv", "match_margin_mv", "miss_margin_mv", "kick_mv", "kick_share_pct", "decision_drift_mv",
+           "decision_drift_share_pct", "sen_rise_ps")
 
 # Each search: lines fall linearly to their levels at the strobe and take a step over the next 100 ps; REF then
 # droops from 200 to 600 ps after the strobe. Outputs cross VDD/2 300 ps after the strobe, the slow row 100 ps later.
@@ -76,6 +76,7 @@ def test_known_figures_of_each_search():
     assert result["match_margin_mv"] == pytest.approx(140, abs=0.5)
     assert result["miss_margin_mv"] == pytest.approx(140, abs=0.5)
     assert result["kick_mv"] == pytest.approx(-6, abs=0.2)
+    assert result["kick_share_pct"] == pytest.approx(6 / 140 * 100, abs=0.2)
     # the kick difference of -6 mV and half the droop by the slow row's decision
     assert result["decision_drift_mv"] == pytest.approx(-10, abs=0.2)
     assert result["sen_rise_ps"] == pytest.approx(60, abs=1)
@@ -122,6 +123,18 @@ def test_largest_kick_and_drift_keep_their_sign(worse):
     changes[1 - worse] = {"ref_kick": 0.002}
     result = sense_check.levels(*build(*changes))
     assert result["decision_drift_mv"] == pytest.approx(-16 - 4, abs=0.2)
+
+
+@pytest.mark.parametrize("worse", [0, 1])
+def test_kick_share_takes_the_worst_search_against_its_own_margin(worse):
+    # the larger kick beside the wider margin, the smaller kick beside the narrow one
+    changes = [{}, {}]
+    changes[worse] = {"ref_kick": -0.020}
+    changes[1 - worse] = {"ref_kick": 0.002, "match": 1.70}
+    result = sense_check.levels(*build(*changes))
+    assert result["searches"][worse]["kick_share_pct"] == pytest.approx(16 / 140 * 100, abs=0.2)
+    assert result["searches"][1 - worse]["kick_share_pct"] == pytest.approx(6 / 60 * 100, abs=0.3)
+    assert result["kick_share_pct"] == pytest.approx(16 / 140 * 100, abs=0.2)
 
 
 def test_common_kick_cancels_in_the_drift():
