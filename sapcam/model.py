@@ -121,6 +121,8 @@ class Offset:
     untrained_sigma: float      # pair offset before training
     ktc_sigma: float            # kT/C on both body capacitors, gate-referred
     noise_sigma: float          # CLSA input noise, an estimate from .noise
+    mean: float = 0.0           # trained trip (REF - ML at balance), the lean that the training's end leaves
+    kick: float = 0.0           # REF - ML step after SEN, counted whole against the side that it moves toward
 
     def __post_init__(self):
         for name in ("step", "untrained_sigma"):
@@ -130,10 +132,18 @@ class Offset:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} must be finite and not negative")
+        for name in ("mean", "kick"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} must be finite")
 
     @property
     def random_sigma(self):
         return math.hypot(self.ktc_sigma, self.noise_sigma)
+
+    @property
+    def shift(self):
+        """Systematic input at the decision: the latch balances with REF this far above ML."""
+        return self.mean - self.kick
 
     @property
     def trim_range(self):
@@ -158,15 +168,15 @@ def residual_distribution(offset, points=401):
     return values, weights
 
 
-def log_error_rate(margin, offset):
+def log_error_rate(margin, offset, bias=0.0):
     """Natural log of the chance that a line with this margin to REF is read on the wrong side.
 
-    The CLSA errs when margin - droop - residual - noise < 0, with the droop taken against the margin and
-    the noise Gaussian (kT/C and CLSA noise).
+    The CLSA errs when margin - bias - droop - residual - noise < 0, with the systematic bias and the droop
+    taken against the margin and the noise Gaussian (kT/C and CLSA noise).
     """
     values, weights = residual_distribution(offset)
     sigma = offset.random_sigma
-    headroom = margin - offset.droop - values
+    headroom = margin - bias - offset.droop - values
     if sigma > 0:
         tails = norm.logsf(headroom / sigma)
     else:
@@ -222,10 +232,11 @@ def predict(vdd, strobe_time, match_line, miss_line, reference_line, offset, mis
     match_v = discharge(match_line, vdd + line_kick, strobe_time)
     miss_v = discharge(miss_line, vdd + line_kick, strobe_time, miss_stack)
     ref_v = discharge(reference_line, vdd + reference_kick, strobe_time, reference_stack)
-    # A matching row errs below REF; a missing row errs above it.
+    # A matching row errs below REF; a missing row errs above it. A positive shift needs REF further above
+    # ML to read a miss, so it counts against the miss margin and for the match margin.
     return Prediction(match_v, miss_v, ref_v,
-                      log_error_rate(match_v - ref_v, offset),
-                      log_error_rate(ref_v - miss_v, offset))
+                      log_error_rate(match_v - ref_v, offset, -offset.shift),
+                      log_error_rate(ref_v - miss_v, offset, offset.shift))
 
 
 def log10(natural):

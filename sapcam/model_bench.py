@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, rawfile, waves
+from . import model, rawfile, sense_check, waves
 
 WIDTH = 16
 KEY = 0x5A3D                # bit 0 is 1, so the missing bit is a cared 0 under a raised SL
@@ -516,13 +516,6 @@ def run(env):
     noise_output = simulate(folder, "noise", noise_deck(env, ref_guess))
     noise = printed(noise_output, "inoise_total")
 
-    offset = model.Offset(step=ratio * body_step, droop=ratio * droop_body,
-                          untrained_sigma=model.pair_offset_sigma(PAIR_WIDTH_UM, PAIR_LENGTH_UM),
-                          ktc_sigma=ratio * math.sqrt(2) * model.ktc_sigma(c_body, env["temp"]),
-                          noise_sigma=noise)
-    prediction = model.predict(vdd, strobe, match_line, miss_line, reference_line, offset, miss_stack,
-                               reference_stack, line_kick, reference_kick)
-
     # TRANSISTOR REFERENCE
     simulate(folder, "reference", reference_deck(env))
     reference = rawfile.read(folder / "reference.raw")
@@ -530,6 +523,19 @@ def run(env):
     r_sen = rising(rtime, reference["v(sen)"], vdd / 2, edge, "SEN in the reference")
     r_sl = rising(rtime, reference[f"v(sl{MISS_BIT})"], vdd / 2, edge, "the missing bit's search line")
     levels = {name: waves.sample(rtime, reference[f"v({name})"], r_sen) for name in ("ml0", "ml1", "ref")}
+    sen_kick = (sense_check.kick(rtime, reference["v(ref)"], r_sen)
+                - sense_check.kick(rtime, reference["v(ml0)"], r_sen))
+
+    # The ML side steps last in a training and stops as soon as it overtakes REF, so the trained trip leans
+    # toward ML by half a step on average.
+    step = ratio * body_step
+    offset = model.Offset(step=step, droop=ratio * droop_body,
+                          untrained_sigma=model.pair_offset_sigma(PAIR_WIDTH_UM, PAIR_LENGTH_UM),
+                          ktc_sigma=ratio * math.sqrt(2) * model.ktc_sigma(c_body, env["temp"]),
+                          noise_sigma=noise, mean=step / 2, kick=sen_kick)
+    prediction = model.predict(vdd, strobe, match_line, miss_line, reference_line, offset, miss_stack,
+                               reference_stack, line_kick, reference_kick)
+
     transistor_diff = levels["ml0"] - levels["ml1"]
     if transistor_diff <= 0:
         raise BenchError("the reference's full match is not above its one-bit miss")
@@ -554,6 +560,8 @@ def run(env):
         "untrained_sigma_mv": offset.untrained_sigma * 1e3,
         "ktc_sigma_mv": offset.ktc_sigma * 1e3,
         "noise_sigma_mv": offset.noise_sigma * 1e3,
+        "trained_mean_mv": offset.mean * 1e3,
+        "sen_kick_mv": offset.kick * 1e3,
         "match_v_model": prediction.match_v,
         "miss_v_model": prediction.miss_v,
         "ref_v_model": prediction.ref_v,

@@ -121,6 +121,25 @@ def test_swapped_sign_reads_the_wrong_side():
     assert math.exp(swapped.log_false_match_row) > 0.99
 
 
+@pytest.mark.parametrize("mean, kick", [(0.497, 0.0), (0.0, -0.497), (0.5 + 0.497, 0.5)])
+def test_positive_shift_counts_against_the_miss_margin(mean, kick):
+    # Margins of 0.5 V each; a shift of 0.497 V leaves 3 mV, 3 sigma, on the miss side alone.
+    offset = model.Offset(step=1e-6, droop=0.0, untrained_sigma=1e-7, ktc_sigma=0.0, noise_sigma=1e-3, mean=mean,
+                          kick=kick)
+    right = model.predict(VDD, 0.5e-9, flat_line(40e-15, 0.0), flat_line(40e-15, 80e-6), flat_line(80e-15, 80e-6),
+                          offset)
+    assert math.exp(right.log_false_match_row) == pytest.approx(1.3499e-3, rel=0.01)
+    assert right.log_miss_row < -1000
+
+
+def test_negative_shift_counts_against_the_match_margin():
+    offset = model.Offset(step=1e-6, droop=0.0, untrained_sigma=1e-7, ktc_sigma=0.0, noise_sigma=1e-3, kick=0.497)
+    right = model.predict(VDD, 0.5e-9, flat_line(40e-15, 0.0), flat_line(40e-15, 80e-6), flat_line(80e-15, 80e-6),
+                          offset)
+    assert math.exp(right.log_miss_row) == pytest.approx(1.3499e-3, rel=0.01)
+    assert right.log_false_match_row < -1000
+
+
 def test_pair_sigma_from_the_kit_coefficient():
     # 3.356 mV um / sqrt(2 um2) times 1.12, 1.02625 and 1.027, then sqrt(2) for the pair.
     assert model.pair_offset_sigma(4.0, 0.5) == pytest.approx(3.9616e-3, rel=1e-3)
@@ -139,6 +158,8 @@ def test_bad_model_inputs_fail():
         model.Offset(step=0.0, droop=0.0, untrained_sigma=4e-3, ktc_sigma=0.0, noise_sigma=0.0)
     with pytest.raises(ValueError):
         model.Offset(step=1e-3, droop=float("nan"), untrained_sigma=4e-3, ktc_sigma=0.0, noise_sigma=0.0)
+    with pytest.raises(ValueError):
+        model.Offset(step=1e-3, droop=0.0, untrained_sigma=4e-3, ktc_sigma=0.0, noise_sigma=0.0, kick=float("inf"))
 
 
 # BENCH MEASUREMENTS
