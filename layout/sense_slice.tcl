@@ -13,7 +13,7 @@ array set size {
     latch_n  {4.0 0.15}
     latch_p  {2.0 0.15}
     pre      {0.84 0.15}
-    chg_p    {0.84 0.15}
+    chg_p    {0.42 0.15}
     chg_n    {0.42 0.15}
     pkt_chg  {0.42 0.15}
     pkt_park {0.42 0.15}
@@ -104,14 +104,21 @@ proc generate {model w l gate_side} {
 # FLOORPLAN
 # A column holds a top-row device (pfets, and the pair in its p-well) over a bottom-row nfet, which face
 # each other's gates across the middle channel. A device is {name model size left gate right ?extension?}.
-# The left half is the REF side; the ML side is its mirror image.
+# The left half is the REF side; the ML side is its mirror image. The ends are drawn as mirror images too:
+# the REF end holds dummies of the ML end's precharge and keeper, with their gates on vdd_tie (VDD).
 set left_end {
     {space 0.2}
-    {dev {xchg_p pfet_01v8 chg_p VDD CHG chg_b} {xchg_n nfet_01v8 chg_n VSS CHG chg_b}}
-    {trunk chg_b}
+    {trunk vdd_tie}
+    {dev {xdummy_keep_sp pfet_01v8 keep_s VDD REF dummy_fb} {xdummy_keep_sn nfet_01v8 keep_s VSS REF dummy_fb}}
+    {trunk dummy_fb}
+    {dev {xdummy_keep_p pfet_01v8 keep_p VDD vdd_tie REF} {}}
+    {dev {xdummy_pre pfet_01v8 ml_pre VDD vdd_tie REF} {}}
+    {trunk REF}
 }
 set half {
-    {dev {xpkt_ref_chg pfet_01v8 pkt_chg VDD chg_b pkt_ref} {xshare_ref nfet_01v8 share body_ref share_ref pkt_ref}}
+    {dev {xchg_ref_p pfet_01v8 chg_p VDD CHG chg_b_ref} {xchg_ref_n nfet_01v8 chg_n VSS CHG chg_b_ref}}
+    {trunk chg_b_ref}
+    {dev {xpkt_ref_chg pfet_01v8 pkt_chg VDD chg_b_ref pkt_ref} {xshare_ref nfet_01v8 share body_ref share_ref pkt_ref}}
     {packet pkt_ref}
     {dev {} {xpkt_ref_park nfet_01v8 pkt_park pkt_ref PARK VSS packet}}
     {trunk share_ref}
@@ -142,13 +149,13 @@ set right_end {
     {dev {xkeep_p pfet_01v8 keep_p ML keep_fb VDD} {}}
     {trunk keep_fb}
     {dev {xkeep_sp pfet_01v8 keep_s keep_fb ML VDD} {xkeep_sn nfet_01v8 keep_s keep_fb ML VSS}}
-    {space 0.2}
+    {space 0.8}
 }
 
 # Mirror image of the REF side
 array set swap {
     REF ML OUT OUTB OUTB OUT xref xml body_ref body_ml STEP_REF STEP_ML pkt_ref pkt_ml share_ref share_ml
-    nand_ref nand_ml and_ref and_ml
+    nand_ref nand_ml and_ref and_ml chg_b_ref chg_b_ml
 }
 proc mirror_net {net} {
     global swap
@@ -241,6 +248,17 @@ foreach column $columns x $centers {
         tap { lappend pins(sd_top) [list [lindex $column 1] $x] }
     }
 }
+proc channel_xs {channel nets} {
+    global pins
+    set xs {}
+    foreach pin $pins($channel) {
+        if {[lindex $pin 0] in $nets} { lappend xs [lindex $pin 1] }
+    }
+    return $xs
+}
+# The dummy keeper's output runs in the middle channel as far as keep_fb, the keeper's gate, so that REF
+# passes the same wiring as ML.
+lappend pins(gate) [list dummy_fb [expr {-[tcl::mathfunc::min {*}[channel_xs gate keep_fb]]}]]
 foreach trunk $trunks {
     lassign $trunk net x
     foreach channel {sd_top gate sd_bottom} {
@@ -250,19 +268,8 @@ foreach trunk $trunks {
 # Each body track runs on to its capacitor strap beside the slice axis.
 set strap_offset 0.45
 lappend pins(sd_top) [list body_ref [expr {-$strap_offset}]] [list body_ml $strap_offset]
-# In the middle channel REF's track runs as far out as ML's, or to the cell's edge, so both inputs carry
-# alike wiring. DIS, quiet through searches and training strobes, runs the length of the latch outputs'
-# tracks to shield them alike from SEN.
-proc channel_xs {channel nets} {
-    global pins
-    set xs {}
-    foreach pin $pins($channel) {
-        if {[lindex $pin 0] in $nets} { lappend xs [lindex $pin 1] }
-    }
-    return $xs
-}
-set ml_far [tcl::mathfunc::max {*}[channel_xs gate ML]]
-lappend pins(gate) [list REF [expr {max(-$ml_far, $x_min + 0.4)}]]
+# DIS, quiet through searches and training strobes, runs the length of the latch outputs' tracks to shield
+# them alike from SEN.
 set outputs [channel_xs gate {OUT OUTB}]
 lappend pins(gate) [list DIS [tcl::mathfunc::min {*}$outputs]] [list DIS [tcl::mathfunc::max {*}$outputs]]
 
@@ -271,12 +278,18 @@ lappend pins(gate) [list DIS [tcl::mathfunc::min {*}$outputs]] [list DIS [tcl::m
 # to a row (the top row, for the middle channel). The groups below take tracks in turn, outward from the
 # row, and nets of one group share a track where they do not overlap. The order keeps the latch outputs
 # and the inputs between quiet nets (the bodies, PARK and DIS), away from SEN and from the training lines.
-set groups(gate) {{body_ref body_ml} {REF ML} {PARK} {OUT} {OUTB} {DIS} {SEN} {chg_b}
-    {keep_fb PRE_B nand_ref nand_ml STEP_REF STEP_ML share_ref share_ml} {CHG}}
+# A net and its mirror image stand together in a group, so that both take the same track.
+set groups(gate) {{body_ref body_ml} {REF ML} {PARK} {OUT OUTB} {DIS} {SEN} {chg_b_ref chg_b_ml}
+    {dummy_fb keep_fb vdd_tie PRE_B nand_ref nand_ml STEP_REF STEP_ML share_ref share_ml} {CHG}}
 set groups(sd_top) {{xref xml tail} {OUT OUTB} {share_ref share_ml nand_ref nand_ml}
-    {body_ref body_ml} {chg_b ML keep_fb}}
+    {body_ref body_ml} {chg_b_ref chg_b_ml REF ML dummy_fb keep_fb}}
 set groups(sd_bottom) {{and_ref and_ml} {share_ref share_ml nand_ref nand_ml}
-    {xref xml tail OUT OUTB} {body_ref body_ml} {chg_b keep_fb}}
+    {xref xml tail OUT OUTB} {body_ref body_ml} {chg_b_ref chg_b_ml dummy_fb keep_fb}}
+# The latch outputs cross both halves of the middle channel on two tracks, and swap them at the axis: OUT
+# takes the upper track on the REF side and the lower on the ML side, OUTB the reverse. On one track each,
+# OUT lay next to PARK and OUTB next to DIS (2.3 fF against 0.3 fF to PARK).
+set crossed(OUT) OUTB
+set crossed(OUTB) OUT
 set above {}
 foreach column $columns {
     if {[lindex $column 0] ne "dev" || [lindex $column 1] eq {} || [lindex $column 2] eq {}} { continue }
@@ -323,6 +336,7 @@ foreach channel {sd_top gate sd_bottom} {
     }
     set track_count($channel) [llength $used]
 }
+if {$track_of(gate,OUTB) != $track_of(gate,OUT) + 1} { error "the latch outputs are not on adjacent tracks" }
 
 # A top gate above a different bottom gate must take the higher track: track 0 of the middle channel is
 # its highest.
@@ -383,9 +397,11 @@ set height [expr {ceil($height / $row_pitch - 1e-6) * $row_pitch}]
 set bottom_diff_low [grid $bottom_diff_low]
 set top_diff_high [grid $top_diff_high]
 
-proc track_y {channel net} {
-    global track_of gate_tracks_top bottom_tracks_top top_tracks_base track_pitch
+# Track of a net at x; a crossed net of the middle channel takes its partner's track right of the axis.
+proc track_y {channel net {x 0}} {
+    global track_of gate_tracks_top bottom_tracks_top top_tracks_base track_pitch crossed
     set track $track_of($channel,$net)
+    if {$channel eq "gate" && [info exists crossed($net)] && $x > 0} { set track $track_of(gate,$crossed($net)) }
     switch $channel {
         sd_top { return [grid [expr {$top_tracks_base + $track * $track_pitch}]] }
         gate { return [grid [expr {$gate_tracks_top - $track * $track_pitch}]] }
@@ -406,7 +422,7 @@ proc stub_to {channel net x y_from} {
     } elseif {$net eq "VSS"} {
         stub $x $y_from [expr {$rail_width / 2}]
     } else {
-        set y [track_y $channel $net]
+        set y [track_y $channel $net $x]
         set end [expr {$y > $y_from ? $y + 0.16 : $y - 0.16}]
         stub $x $y_from $end
         via1 $x $y
@@ -414,10 +430,11 @@ proc stub_to {channel net x y_from} {
 }
 
 # The packet switches sit at the middle channel's edges rather than at the rails, so that their shared
-# node crosses only the channel. So does the matchline precharge: its gate stub ran 5 um beside the ML
-# trunk, and the 0.34 fF to PRE_B lifted ML 5 mV against REF when the precharge let go.
+# node crosses only the channel. So does the matchline precharge, with its dummy: its gate stub ran 5 um
+# beside the ML trunk, and the 0.34 fF to PRE_B lifted ML 5 mV against REF when the precharge let go.
 set packets {}
 set at_channel(xml_pre) 1
+set at_channel(xdummy_pre) 1
 foreach column $columns {
     if {[lindex $column 0] ne "dev"} { continue }
     foreach device [lrange $column 1 2] {
@@ -542,12 +559,20 @@ foreach packet $packets {
 }
 
 # TRUNKS
-# A net in more than one channel joins its tracks by a first-metal column through the rows.
+# A net in more than one channel joins its tracks by a first-metal column through the rows. The dummies'
+# gate track runs up to the VDD rail instead.
 foreach trunk $trunks {
     lassign $trunk net x
+    if {$net eq "vdd_tie"} {
+        set y [track_y gate $net]
+        stub $x [expr {$y - 0.16}] [expr {$height - $rail_width / 2}]
+        via1 $x $y
+        lappend trunk_nets $net
+        continue
+    }
     set levels {}
     foreach channel {sd_top gate sd_bottom} {
-        if {[info exists track_of($channel,$net)]} { lappend levels [track_y $channel $net] }
+        if {[info exists track_of($channel,$net)]} { lappend levels [track_y $channel $net $x] }
     }
     if {[llength $levels] < 2} { error "trunk $net reaches [llength $levels] channel" }
     stub $x [expr {[tcl::mathfunc::min {*}$levels] - 0.16}] [expr {[tcl::mathfunc::max {*}$levels] + 0.16}]
@@ -563,16 +588,21 @@ foreach net [array names channels_of] {
 }
 
 # TRACKS DRAWN
+proc track {y low high} {
+    global track_width
+    rect metal2 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
+}
 foreach key [array names track_of] {
     lassign [split $key ,] channel net
+    if {$channel eq "gate" && [info exists crossed($net)]} { continue }
     lassign $span($key) low high
-    set y [track_y $channel $net]
-    rect metal2 [expr {$low - 0.2}] [expr {$y - $track_width / 2}] [expr {$high + 0.2}] [expr {$y + $track_width / 2}]
+    track [track_y $channel $net] [expr {$low - 0.2}] [expr {$high + 0.2}]
 }
 foreach trunk $trunks {
     lassign $trunk net x
     foreach channel {sd_top gate sd_bottom} {
         if {![info exists track_of($channel,$net)]} { continue }
+        if {$channel eq "gate" && [info exists crossed($net)]} { continue }
         lassign $span($channel,$net) low high
         set y [track_y $channel $net]
         rect metal2 [expr {min($low, $x) - 0.2}] [expr {$y - $track_width / 2}] \
@@ -580,11 +610,36 @@ foreach trunk $trunks {
     }
 }
 
+# LATCH OUTPUT CROSSING
+# OUT steps down to the lower track through a local-interconnect jog on the axis; OUTB rises to the upper
+# track over it on third metal. A first-metal jog took 0.05 fF more from the tail trunks than OUTB did,
+# which moved the held-input trip by 1.2 mV.
+set upper [track_y gate OUT -1]
+set lower [track_y gate OUTB -1]
+set bridge 0.6
+lassign $span(gate,OUT) low high
+track $upper [expr {$low - 0.2}] 0.2
+track $lower -0.2 [expr {$high + 0.2}]
+foreach y [list $upper $lower] {
+    via1 0 $y
+    rect viali -0.085 [expr {$y - 0.085}] 0.085 [expr {$y + 0.085}]
+}
+rect locali -0.085 [expr {$lower - 0.165}] 0.085 [expr {$upper + 0.165}]
+lassign $span(gate,OUTB) low high
+track $lower [expr {$low - 0.2}] [expr {0.2 - $bridge}]
+track $upper [expr {$bridge - 0.2}] [expr {$high + 0.2}]
+via2 [expr {-$bridge}] $lower
+via2 $bridge $upper
+rect metal3 [expr {-$bridge - 0.25}] [expr {$lower - 0.25}] [expr {-$bridge + 0.25}] $upper
+rect metal3 [expr {-$bridge - 0.25}] [expr {$upper - 0.25}] [expr {$bridge + 0.25}] [expr {$upper + 0.25}]
+
 # RAILS AND TAPS
 rect metal1 $x_min 0 $x_max $rail_width
 rect metal1 $x_min [expr {$height - $rail_width}] $x_max $height
 rect psd [expr {$x_min + 0.15}] 0.15 [expr {$x_max - 0.15}] [expr {$rail_width - 0.1}]
-rect psc [expr {$x_min + 0.2}] 0.215 [expr {$x_max - 0.2}] 0.385
+# The contact strip stops 0.15 um short of the tap's ends; at 0.05 um Magic placed an end cut within
+# 0.12 um of the tap's edge (licon.7) at some cell widths.
+rect psc [expr {$x_min + 0.3}] 0.215 [expr {$x_max - 0.3}] 0.385
 rect locali [expr {$x_min + 0.1}] 0.135 [expr {$x_max - 0.1}] 0.465
 rect viali [expr {$x_min + 0.25}] 0.215 [expr {$x_max - 0.25}] 0.385
 set ntap_low [expr {$height - $rail_width + 0.05}]
@@ -714,8 +769,8 @@ foreach net $ports {
         foreach channel {gate sd_top sd_bottom} {
             if {[info exists track_of($channel,$net)]} { break }
         }
-        set y [track_y $channel $net]
         set low [lindex $span($channel,$net) 0]
+        set y [track_y $channel $net $low]
         box [um [expr {$low - 0.2}]] [um [expr {$y - 0.15}]] [um [expr {$low + 0.1}]] [um [expr {$y + 0.15}]]
         label $net c metal2
     }

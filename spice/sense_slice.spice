@@ -8,6 +8,14 @@ xkeep_sn keep_fb ML VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xkeep_sp keep_fb ML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum sense inverter
 xkeep_p ML keep_fb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, under 1 uA near VDD and 2% of a miss
 
+* REF DUMMIES
+* REF carries the same drains and gates as ML. The pfets are held off, since in test mode the tester sets
+* REF through a 2 kohm switch, which a pull-up in each of the 16 slices would fight.
+xdummy_pre REF VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xml_pre; gate off, so only its capacitance acts
+xdummy_keep_sn dummy_fb REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_sn; its output drives nothing
+xdummy_keep_sp dummy_fb REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_sp; its output drives nothing
+xdummy_keep_p REF VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_p; gate off, so only its capacitance acts
+
 * INPUT PAIR
 * Each device sits alone in an isolated p-well over the shared deep n-well, so its p-well is its body node.
 xin_ref xref REF tail body_ref sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 mV pair sigma, and gain over the latch's own mismatch
@@ -26,12 +34,11 @@ xlatch_pml OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 xpre_ref OUT SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ restores OUT within the 4 ns low phase
 xpre_ml OUTB SEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ mirror of xpre_ref
 
-* PACKET CHARGE ENABLE
-xchg_p chg_b CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives two packet pfet gates
-xchg_n chg_b CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; drives two packet pfet gates
-
 * REF SIDE TRIM
-xpkt_ref_chg pkt_ref chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; charges the packet within the 4 ns low phase
+* Each side has its own packet charge enable, so that its wiring is the mirror image of the other side's.
+xchg_ref_p chg_b_ref CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; drives one packet pfet gate
+xchg_ref_n chg_b_ref CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpkt_ref_chg pkt_ref chg_b_ref VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; charges the packet within the 4 ns low phase
 xpkt_ref_park pkt_ref PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.15 as=0.1218 pd=4.73 ps=1.42 $ minimum; its drain stands for the packet node, diffusion and wiring as drawn
 xshare_ref pkt_ref share_ref body_ref VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
 * A single switch gated by STEP AND the side's output. Two switches in series left a node between them
@@ -53,7 +60,9 @@ xcap_ref body_ref VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ drawn over the pair; 
 * as cwell_ref and cwell_ml, linear at 1.8 V of reverse bias (11.4 fF each).
 
 * ML SIDE TRIM
-xpkt_ml_chg pkt_ml chg_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; charges the packet within the 4 ns low phase
+xchg_ml_p chg_b_ml CHG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xchg_ref_p
+xchg_ml_n chg_b_ml CHG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror of xchg_ref_n
+xpkt_ml_chg pkt_ml chg_b_ml VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; charges the packet within the 4 ns low phase
 xpkt_ml_park pkt_ml PARK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=1.15 as=0.1218 pd=4.73 ps=1.42 $ minimum; its drain stands for the packet node, diffusion and wiring as drawn
 xshare_ml pkt_ml share_ml body_ml VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; leaks the body toward the parked packet
 * A single switch gated by STEP AND the side's output. Two switches in series left a node between them
