@@ -137,6 +137,10 @@ $(EXTRACTED_SLICE): $(MAGIC_SLICE) $(BUILD)/layout/sense_slice.gds spice/sense_s
 	python3 -m sapcam.well_junction --extraction $(MAGIC_SLICE) --gds $(BUILD)/layout/sense_slice.gds \
 	  --schematic spice/sense_slice.spice --out $@
 
+# The extracted capacitance of each REF-side node against its ML-side mirror.
+mirror-caps: $(MAGIC_SLICE)
+	python3 -m sapcam.mirror_caps --extraction $(MAGIC_SLICE)
+
 # LOGIC FLOW
 FLOW_TOP   := sapcam_ctrl
 FLOW_BUILD := $(BUILD)/flow
