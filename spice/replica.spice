@@ -123,7 +123,7 @@ xon  REF VDD son VSS sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.7758 as=1.8879 
 xons son VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=1.8879 as=3.7758 pd=22.01 ps=44.02 $ 31 stacks, data on
 xof  REF VSS sof VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=1.9488 pd=45.44 ps=22.72 $ 32 stacks, data off
 xofs sof VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=1.9488 as=3.8976 pd=22.72 ps=45.44 $ 32 stacks, data off
-cwire REF VSS 36f $ two 120 um matchline runs of met1
+cwire REF VSS 30.5f $ two 120 um matchline runs of met1 (36 fF), trimmed so that the line and its two slices' REF inputs carry two matchlines at tt
 
 .ends replica_line
 
