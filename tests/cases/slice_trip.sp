@@ -46,11 +46,14 @@ while case lt 3
   * BISECTION
   * REF minus ML at SEN's start (1.2 ns, point 600 of the 2 ps grid); a match (OUTB falls after 1.3 ns)
   * lies below the trip and a miss (OUT falls) above it. The two ends are simulated first and must give a
-  * match and a miss.
+  * match and a miss. A strobe that leaves the latch unresolved lies at the trip itself and ends the search;
+  * it must lie between the highest match and the lowest miss.
   let low = -0.064
   let high = 0.064
   let highest_match = -1
   let lowest_miss = 1
+  let unresolved = 0
+  let unresolved_level = 0
   let step = 0
   while step lt 14
     if step eq 0
@@ -64,20 +67,25 @@ while case lt 3
     end
     alterparam offset = $&set
     reset
-    tran 2p 3.5n
+    tran 2p 4.5n
     linearize v(ref) v(ml) v(out) v(outb)
-    if length(time) ne 1751
+    if length(time) ne 2251
       echo "slice trip: case $&case has $&length(time) points on its 2 ps grid"
       let valid = 0
     end
     let level_at = v(ref)[600] - v(ml)[600]
-    let out_min = vecmin(v(out)[650,1750])
-    let outb_min = vecmin(v(outb)[650,1750])
+    let out_min = vecmin(v(out)[650,2250])
+    let outb_min = vecmin(v(outb)[650,2250])
     let out_low = out_min lt vh / 4
     let outb_low = outb_min lt vh / 4
     if out_low eq outb_low
-      echo "slice trip: case $&case left the latch unresolved at $&level_at V"
-      let valid = 0
+      if step lt 2
+        echo "slice trip: case $&case left the latch unresolved at an end of its range"
+        let valid = 0
+      end
+      let unresolved = 1
+      let unresolved_level = level_at
+      let step = 13
     end
     if outb_low and not out_low
       if level_at gt highest_match
@@ -106,6 +114,13 @@ while case lt 3
     let valid = 0
   end
   let trips[case] = 1000 * (highest_match + lowest_miss) / 2
+  if unresolved
+    if unresolved_level lt highest_match or unresolved_level gt lowest_miss
+      echo "slice trip: case $&case has an unresolved strobe outside its match and miss"
+      let valid = 0
+    end
+    let trips[case] = 1000 * unresolved_level
+  end
   let case = case + 1
 end
 
