@@ -153,8 +153,9 @@ def table(text):
 def report(rows):
     lines = [f"{'pair':<18}{'capacitance':<16}{'REF side fF':>12}{'ML side fF':>12}{'difference fF':>15}"]
     for label, what, ref_side, ml_side in rows:
-        lines.append(f"{label:<18}{what:<16}{ref_side * 1e15:>12.3f}{ml_side * 1e15:>12.3f}"
-                     f"{(ref_side - ml_side) * 1e15:>+15.3f}")
+        # Rounded first, so that a difference of a few attofarads prints as +0.000 and not as -0.000.
+        difference = round((ref_side - ml_side) * 1e15, 3) + 0.0
+        lines.append(f"{label:<18}{what:<16}{ref_side * 1e15:>12.3f}{ml_side * 1e15:>12.3f}{difference:>+15.3f}")
     return "\n".join(lines)
 
 
