@@ -548,6 +548,8 @@ def run(env):
         "reference_kick_mv": reference_kick * 1e3,
         "ml_capacitance_ff": np.interp(vdd - 0.4, volts, c_ml) * 1e15,
         "ref_capacitance_ff": REFERENCE_LINES * np.interp(vdd - 0.4, volts, reference_line.capacitance) * 1e15,
+        "line_to_matchline_ratio": (np.interp(vdd - 0.4, volts, reference_line.capacitance)
+                                    / np.interp(vdd - 0.4, volts, c_ml)),
         "one_miss_current_ua": miss_stack.at(vdd - 0.4, search_edge[0][-1]) * 1e6,
         "keeper_current_ua": -np.interp(vdd - 0.4, volts, i_slice) * 1e6,
         "row_leakage_na": i_row[top] * 1e9,
