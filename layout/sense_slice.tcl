@@ -8,6 +8,7 @@ array set size {
     ml_pre   {1.0 0.15}
     keep_s   {0.42 0.15}
     keep_p   {0.42 4.0}
+    keep_cap {0.42 1.07}
     in       {4.0 0.5}
     tail     {2.0 0.15}
     latch_n  {4.0 0.15}
@@ -103,15 +104,17 @@ proc generate {model w l gate_side} {
 
 # FLOORPLAN
 # A column holds a top-row device (pfets, and the pair in its p-well) over a bottom-row nfet, which face
-# each other's gates across the middle channel. A device is {name model size left gate right ?extension?}.
-# The left half is the REF side; the ML side is its mirror image. The ends are drawn as mirror images too:
-# the REF end holds dummies of the ML end's precharge and keeper, with their gates on vdd_tie (VDD).
+# each other's gates across the middle channel. A device is {name model size left gate right ?extension?},
+# and a column may end with the size key of a wider device whose width it keeps. The left half is the REF
+# side; the ML side is its mirror image. The ends are drawn as mirror images too: the REF end holds dummies
+# of the ML end's precharge, gate on vdd_tie (VDD), and keeper. The keeper's long pfet is copied as a
+# shorter pfet with its gate on dummy_fb and both terminals on REF, in a column as wide as the keeper's.
 set left_end {
     {space 0.2}
     {trunk vdd_tie}
     {dev {xdummy_keep_sp pfet_01v8 keep_s VDD REF dummy_fb} {xdummy_keep_sn nfet_01v8 keep_s VSS REF dummy_fb}}
     {trunk dummy_fb}
-    {dev {xdummy_keep_p pfet_01v8 keep_p VDD vdd_tie REF} {}}
+    {dev {xdummy_keep_p pfet_01v8 keep_cap REF dummy_fb REF} {} keep_p}
     {dev {xdummy_pre pfet_01v8 ml_pre VDD vdd_tie REF} {}}
     {trunk REF}
 }
@@ -205,6 +208,10 @@ foreach column $columns {
                 lassign $generated([lindex $device 0]) cell diff
                 set width [expr {max($width, [lindex $diff 2] - [lindex $diff 0])}]
             }
+            if {[llength $column] > 3} {
+                set key [lindex $column 1 2]
+                set width [expr {$width + [lindex $size([lindex $column 3]) 1] - [lindex $size($key) 1]}]
+            }
             lappend widths [expr {$width + $column_gap}]
         }
         trunk { lappend widths $trunk_column }
@@ -256,9 +263,6 @@ proc channel_xs {channel nets} {
     }
     return $xs
 }
-# The dummy keeper's output runs in the middle channel as far as keep_fb, the keeper's gate, so that REF
-# passes the same wiring as ML.
-lappend pins(gate) [list dummy_fb [expr {-[tcl::mathfunc::min {*}[channel_xs gate keep_fb]]}]]
 foreach trunk $trunks {
     lassign $trunk net x
     foreach channel {sd_top gate sd_bottom} {
@@ -559,8 +563,8 @@ foreach packet $packets {
 }
 
 # TRUNKS
-# A net in more than one channel joins its tracks by a first-metal column through the rows. The dummies'
-# gate track runs up to the VDD rail instead.
+# A net in more than one channel joins its tracks by a first-metal column through the rows. The precharge
+# dummy's gate track runs up to the VDD rail instead.
 foreach trunk $trunks {
     lassign $trunk net x
     if {$net eq "vdd_tie"} {

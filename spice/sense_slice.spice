@@ -9,12 +9,12 @@ xkeep_sp keep_fb ML VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xkeep_p ML keep_fb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long channel, under 1 uA near VDD and 2% of a miss
 
 * REF DUMMIES
-* REF carries the same drains and gates as ML. The pfets are held off, since in test mode the tester sets
+* REF carries the same drains and gates as ML. Nothing pulls REF up, since in test mode the tester sets
 * REF through a 2 kohm switch, which a pull-up in each of the 16 slices would fight.
 xdummy_pre REF VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xml_pre; gate off, so only its capacitance acts
-xdummy_keep_sn dummy_fb REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_sn; its output drives nothing
-xdummy_keep_sp dummy_fb REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_sp; its output drives nothing
-xdummy_keep_p REF VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_p; gate off, so only its capacitance acts
+xdummy_keep_sn dummy_fb REF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_sn; drives only the capacitor below
+xdummy_keep_sp dummy_fb REF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of xkeep_sp; drives only the capacitor below
+xdummy_keep_p REF dummy_fb REF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ MOS capacitor for the on keeper's channel load on ML, with no path to VDD; 1.07 um nulls the floating trip at all five corners
 
 * INPUT PAIR
 * Each device sits alone in an isolated p-well over the shared deep n-well, so its p-well is its body node.
