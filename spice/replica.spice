@@ -118,12 +118,14 @@ xmd REF GO mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=
 xms mid SLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ same stack as a cell miss
 
 * DUMMY STACKS
-* Two matchlines' stacks less the miss, lumped into one wide pair per data state with their summed width, areas and perimeters.
-xon  REF VDD son VSS sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.7758 as=1.8879 pd=44.02 ps=22.01 $ 31 stacks, data on
-xons son VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=1.8879 as=3.7758 pd=22.01 ps=44.02 $ 31 stacks, data on
-xof  REF VSS sof VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=3.8976 as=1.9488 pd=45.44 ps=22.72 $ 32 stacks, data off
-xofs sof VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 ad=1.9488 as=3.8976 pd=22.72 ps=45.44 $ 32 stacks, data off
-cwire REF VSS 30.5f $ two 120 um matchline runs of met1 (36 fF), trimmed so that the line and its two slices' REF inputs carry two matchlines at tt
+* Stacks lumped into one wide pair per data state, with their summed width, areas and perimeters. Two matchlines
+* less the miss hold 63. The line has 73, mostly data off, and less wire, because the slices' REF capacitors lose
+* capacitance at low supply and cold while these junctions gain it. The line then stays at sixteen matchlines at every corner.
+xon  REF VDD son VSS sky130_fd_pr__nfet_01v8 w=4.62 l=0.15 ad=1.3398 as=0.6699 pd=15.62 ps=7.81 $ 11 stacks, data on
+xons son VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4.62 l=0.15 ad=0.6699 as=1.3398 pd=7.81 ps=15.62 $ 11 stacks, data on
+xof  REF VSS sof VSS sky130_fd_pr__nfet_01v8 w=26.04 l=0.15 ad=7.5516 as=3.7758 pd=88.04 ps=44.02 $ 62 stacks, data off
+xofs sof VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26.04 l=0.15 ad=3.7758 as=7.5516 pd=44.02 ps=88.04 $ 62 stacks, data off
+cwire REF VSS 19.05f $ two 120 um matchline runs of met1 (36 fF), trimmed with the stacks so that the line and its two slices' REF inputs carry two matchlines
 
 .ends replica_line
 
