@@ -114,3 +114,28 @@ def test_netlist_refuses_other_ports():
     with pytest.raises(WellError, match="no net body_ml"):
         well_junction.netlist(EXTRACTION, ["A", "body_ref", "VDD", "VSS"],
                               {"body_ref": (1e-15, 1, 1), "body_ml": (1e-15, 1, 1)}, "x")
+
+
+# SHORTED JUNCTIONS
+
+@pytest.mark.parametrize("drain, source", [("ad=0.1218 pd=1.42", "as=0.5336 ps=5.42"),
+                                           ("ad=0.5336 pd=5.42", "as=0.1218 ps=1.42")])
+def test_shorted_device_takes_its_own_junction_on_both_sides(drain, source):
+    statement = f"X5 REF dummy_fb REF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 {drain} {source}"
+    changed, done = well_junction.shorted_junction(statement)
+    assert done
+    assert "ad=0.1218" in changed and "as=0.1218" in changed
+    assert "pd=1.42" in changed and "ps=1.42" in changed
+
+
+@pytest.mark.parametrize("statement", [
+    "X6 OUT OUTB xref VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.58",
+    "X7 VDD vdd_tie VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.9 pd=2.58 ps=7.2",
+    "C1 REF VSS 1f"])
+def test_other_devices_are_left_alone(statement):
+    assert well_junction.shorted_junction(statement) == (statement, False)
+
+
+def test_shorted_device_without_a_perimeter_fails():
+    with pytest.raises(well_junction.WellError):
+        well_junction.shorted_junction("X5 REF g REF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1 as=0.5 pd=1.4")
