@@ -445,3 +445,41 @@ REF at SEN scattered by the time steps
    replica at tt gave a spread of 18.1 mV with today's pattern (``signoff sim`` of 2026-12-26 06:27). The sense
    bench's search after a search and the self-test catch that fault at tt as well. The sense bench's margins
    carry the same scatter, a few millivolts against 260 mV or more.
+
+Matchline input heavier than REF inside the drawn slice
+   The first drawing put the matchline precharge and keeper on ML alone, so Magic's extraction gave ML 9.6 fF
+   of wiring against REF's 4.5 fF, and the control tracks coupled unequally onto the two halves (OUT to PARK
+   2.28 fF against OUTB to PARK 0.27 fF). With the pair's kick at SEN this left a systematic untrained trip:
+   in ``tests/cases/slice_trip.sp`` (now ``benches/slice_trip.sp``) +9.4 mV at tt with both inputs floating
+   after the dummies of the first step, and +33.2 mV before them. REF now carries dummies of the precharge and
+   keeper, the slice is drawn as two mirror halves with one packet charge inverter a side, and OUT and OUTB
+   cross at the axis, so each takes the upper track on one half. ``make mirror-caps`` lists the pairs: every
+   coupling of the two halves to PARK, DIS, CHG and SEN now agrees within 0.06 fF, and REF totals 10.24 fF
+   against ML's 9.73 fF (runs of 2026-12-26 11:23).
+
+An off dummy keeper left REF light by the keeper's channel
+   With its gate tied to VDD the dummy keeper was off, while the matchline keeper is on whenever ML is high,
+   so its channel couples ML to keep_fb. At 100 MHz REF's input capacitance was 16.3 fF against ML's 20.9 fF,
+   and the floating trip stayed at +7 to +12 mV at the five corners. The dummy is now a pfet capacitor with
+   source and drain on REF and its gate on its own inverter's output, low while REF is high as keep_fb is, so
+   it conducts nothing in test mode. At l = 1.07 um the floating trip is within 0.25 mV of zero at all five
+   corners and the trip with both inputs 0.4 V below VDD is +0.2 to +2.9 mV (runs of 2026-12-26 11:23 to 11:26).
+
+Extraction counted a shorted device's junctions twice
+   Magic writes the whole net's diffusion on one terminal of a device whose drain and source share a net. On
+   the new dummy keeper that moved the floating trip by -1.4 mV at tt. ``sapcam/well_junction.py`` gives such
+   a device its own junction on both terminals and says so in the generated netlist.
+
+Reference lines double-counting the slices' new REF load
+   Each reference line carries its own precharge and two keepers, and its two slices now carry their dummies
+   too, so with the old wire the net held 16.8 matchlines. Trimming the wire alone gave 16.0 at tt but 15.8 at
+   ss_cold, because the junction capacitance of the stacks and dummies falls at slow-cold while the wire does not.
+   The line now has 73 dummy stacks, 62 of them data off, and 19.05 fF of wire, which keeps the net at 15.90 to
+   16.10 matchlines at the five corners (model bench runs of 2026-12-26 11:42 to 11:51).
+
+First-metal jog of OUT across the slice axis
+   Where OUT and OUTB swap tracks at the axis, a jog of OUT on first metal took 0.05 fF more of the tail node
+   than OUTB did, which gave a held trip of -1.86 mV at tt (about 24 mV per fF). The jog is on local
+   interconnect, and the held trip is -0.27 mV. Two DRC errors on the way were a contact strip ending 0.2 um
+   from the cell edge on the widened VSS tap (licon.7) and a notch in the third-metal bridge; the strip now
+   stops 0.3 um from each edge and the bridge is one solid L.
