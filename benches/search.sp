@@ -15,6 +15,17 @@ Sapcam search bench: power-up training, writes, test pattern, periodic training
 .include $ROOT/build/bench/search_stimulus.spice
 .include $ROOT/build/bench/saves.spice
 
+* TRIMMED BODIES
+* Read by the check for the step of the power-up training.
+.save v(xmacro.xsense0.body_ref) v(xmacro.xsense0.body_ml) v(xmacro.xsense1.body_ref) v(xmacro.xsense1.body_ml)
+.save v(xmacro.xsense2.body_ref) v(xmacro.xsense2.body_ml) v(xmacro.xsense3.body_ref) v(xmacro.xsense3.body_ml)
+.save v(xmacro.xsense4.body_ref) v(xmacro.xsense4.body_ml) v(xmacro.xsense5.body_ref) v(xmacro.xsense5.body_ml)
+.save v(xmacro.xsense6.body_ref) v(xmacro.xsense6.body_ml) v(xmacro.xsense7.body_ref) v(xmacro.xsense7.body_ml)
+.save v(xmacro.xsense8.body_ref) v(xmacro.xsense8.body_ml) v(xmacro.xsense9.body_ref) v(xmacro.xsense9.body_ml)
+.save v(xmacro.xsense10.body_ref) v(xmacro.xsense10.body_ml) v(xmacro.xsense11.body_ref) v(xmacro.xsense11.body_ml)
+.save v(xmacro.xsense12.body_ref) v(xmacro.xsense12.body_ml) v(xmacro.xsense13.body_ref) v(xmacro.xsense13.body_ml)
+.save v(xmacro.xsense14.body_ref) v(xmacro.xsense14.body_ml) v(xmacro.xsense15.body_ref) v(xmacro.xsense15.body_ml)
+
 xmacro vdd 0 clk rst_n search write train_off test_ref bist_start vref_ext
 + key0 key1 key2 key3 key4 key5 key6 key7 key8 key9
 + key10 key11 key12 key13 key14 key15 kmask0 kmask1 kmask2 kmask3

@@ -13,6 +13,8 @@ FULL = (1 << WIDTH) - 1
 HIGH_SHARE = 0.7
 LOW_SHARE = 0.3
 OUTPUT_RESOLVED_SHARE = 0.1   # a CLSA output at 90% of its fall
+DISCHARGE_CYCLES = 2
+PHASE_CYCLES = 1              # the bench build of the controller
 
 
 def net(vectors, name):
@@ -46,6 +48,30 @@ def reference_figures(levels):
         return None
     low, high = min(levels.values()), max(levels.values())
     return {"ref_at_sen_min_v": low, "ref_at_sen_max_v": high, "ref_spread_mv": (high - low) * 1e3}
+
+
+def training_steps(vectors, description, prefix="xmacro."):
+    """Body step of each slice in the power-up training, in mV: the larger of phase A's and phase B's.
+
+    A phase's step is the rise of its own side's body less that of the other side over the phase, read just
+    before the edges that open and close it. The strobe kicks both bodies alike, about -15 mV after the
+    first TRAIN strobe, so a side's rise alone would lose most of a step to it.
+    """
+    trainings = description["trainings"]
+    if not trainings:
+        raise ValueError("the pattern has no training")
+    time = vectors["time"]
+    period = description["period_ns"] * 1e-9
+    first = description["first_edge_ns"] * 1e-9
+    before = description["sample_before_edge_ns"] * 1e-9
+    bounds = [trainings[0] + DISCHARGE_CYCLES + phase * PHASE_CYCLES for phase in range(3)]
+    reads = [first + period * bound - before for bound in bounds]
+    steps = []
+    for row in range(WIDTH):
+        ref, ml = (net(vectors, f"{prefix}xsense{row}.body_{side}") for side in ("ref", "ml"))
+        lean = [waves.sample(time, ref, at) - waves.sample(time, ml, at) for at in reads]
+        steps.append(1000 * max(lean[1] - lean[0], lean[1] - lean[2]))
+    return steps
 
 
 def check(vectors, description, prefix="xmacro."):
@@ -164,6 +190,9 @@ def main(argv=None):
         print(f"ref_at_sen_min_v = {figures['ref_at_sen_min_v']:.4f}")
         print(f"ref_at_sen_max_v = {figures['ref_at_sen_max_v']:.4f}")
         print(f"ref_spread_mv = {figures['ref_spread_mv']:.2f}")
+    steps = training_steps(vectors, description, args.prefix)
+    print("power-up training, body step of each slice (mV): " + " ".join(f"{step:.1f}" for step in steps))
+    print(f"train_step_min_mv = {min(steps):.2f}")
     # A CLSA output that never reaches 90% of its swing leaves the delay undefined, so none is printed.
     if unresolved or worst_delay is None:
         print(f"search delay not measured: {unresolved} rows or searches did not reach 90% of the swing")

@@ -194,3 +194,71 @@ def test_missing_reference_vector_fails():
     del vectors["v(xmacro.ref)"]
     with pytest.raises(KeyError):
         search_check.check(vectors, description)
+
+
+
+def trained(ref_steps, ml_steps, kick=-0.015, start=(0.0, 0.0)):
+    """Bodies over a power-up training that begins at edge 1: DISCHARGE at edges 1 and 2, phase A at 3, phase B at 4.
+
+    Row r's REF body rises by ref_steps[r] mV in phase A and its ML body by ml_steps[r] mV in phase B. Both bodies
+    take the strobe's kick in the first TRAIN cycle and start from the levels in start.
+    """
+    time = np.arange(0, edge(6), 10e-12)
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+
+    def ramp(at, width):
+        return np.clip((time - at) / width, 0, 1)
+
+    for row in range(16):
+        kick = kick * ramp(edge(3) + 0.5e-9, 100e-12)
+        vectors[f"v(xmacro.xsense{row}.body_ref)"] = (start[0] + kick
+                                                      + 1e-3 * ref_steps[row] * ramp(edge(3) + 1.5e-9, 300e-12))
+        vectors[f"v(xmacro.xsense{row}.body_ml)"] = (start[1] + kick
+                                                     + 1e-3 * ml_steps[row] * ramp(edge(4) + 1.5e-9, 300e-12))
+    description = {"period_ns": 8.0, "first_edge_ns": 16.0, "sample_before_edge_ns": 0.3, "trainings": [1]}
+    return vectors, description
+
+
+def test_training_step_known_answer():
+    ref_steps = [22.0 - row / 4 if row % 2 else 0.0 for row in range(16)]
+    ml_steps = [0.0 if row % 2 else 17.0 + row / 8 for row in range(16)]
+    vectors, description = trained(ref_steps, ml_steps)
+    found = search_check.training_steps(vectors, description)
+    assert found == pytest.approx([max(pair) for pair in zip(ref_steps, ml_steps)], abs=0.01)
+    assert min(found) == pytest.approx(17.0, abs=0.01)
+
+
+def test_training_step_of_slices_that_stepped_on_both_sides():
+    vectors, description = trained([21.0] * 16, [19.0] * 16, start=(0.004, -0.002))
+    assert search_check.training_steps(vectors, description) == pytest.approx([21.0] * 16, abs=0.01)
+
+
+def test_slice_that_did_not_step_reads_zero_despite_the_kick():
+    ref_steps = [20.0] * 16
+    ref_steps[9] = 0.0
+    vectors, description = trained(ref_steps, [0.0] * 16)
+    found = search_check.training_steps(vectors, description)
+    assert min(found) == pytest.approx(0.0, abs=0.01)
+    assert found.index(min(found)) == 9
+
+
+def test_missing_body_vector_fails():
+    vectors, description = trained([20.0] * 16, [0.0] * 16)
+    del vectors["v(xmacro.xsense11.body_ml)"]
+    with pytest.raises(KeyError):
+        search_check.training_steps(vectors, description)
+
+
+def test_run_that_stops_inside_the_training_fails():
+    vectors, description = trained([20.0] * 16, [0.0] * 16)
+    keep = vectors["time"] < edge(4)
+    vectors = {name: wave[keep] for name, wave in vectors.items()}
+    with pytest.raises(ValueError):
+        search_check.training_steps(vectors, description)
+
+
+def test_pattern_without_a_training_fails():
+    vectors, description = trained([20.0] * 16, [0.0] * 16)
+    description["trainings"] = []
+    with pytest.raises(ValueError):
+        search_check.training_steps(vectors, description)
