@@ -66,12 +66,12 @@ xstrobe tl TSTROBE SEN sen_stop VDD VSS replica_strobe
 * STROBE PULSE
 * TSTROBE raises fire as the timing line does, so a training strobe rises through the same pair and buffer
 * as a search, and the bodies are trimmed against the edge that a search gives.
-xtsi tstrobe_b TSTROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the 2 um pfet below
+xtsi tstrobe_b TSTROBE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xtsn tstrobe_b TSTROBE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xtrp fire TL VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 $ trip point above VDD/2
-xtsp fire tstrobe_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ raises fire as fast as xtrp
-xtrn fire TL ntl VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.1218 pd=2.26 ps=1.13 $ twice 0.42 in the stack keeps the trip point
-xtsm ntl tstrobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.2436 pd=1.13 ps=2.26 $ twice 0.42 in the stack keeps the trip point
+xtrp fire TL VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trip point above VDD/2
+xtsp fire tstrobe_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small, keeps its drain off the search's fire
+xtrn fire TL ntl VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ trip point above VDD/2, no more load on TL
+xtsm ntl tstrobe_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.0609 as=0.4872 pd=0.71 ps=3.94 $ four times xtrn, so the stack trips about as xtrn alone
 xdlp dly1 fire VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the delay line off the strobe path
 xdln dly1 fire VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, keeps the delay line off the strobe path
 xdl1 dly1 dly2 VDD VSS replica_delay
@@ -82,10 +82,10 @@ xdl4 dly4 ended VDD VSS replica_delay
 * STROBE OR TRAIN STROBE
 xaon1 senb fire    nx  VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.2175 pd=3.58 ps=1.79 $ series pair
 xaon2 nx   ended   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.2175 as=0.435 pd=1.79 ps=3.58 $ series pair
-* The hold pair keeps SEN high for the rest of TSTROBE once the delay line ends the pulse. It waits for
-* dly2, so it takes no part in the edge.
+* The hold pair keeps SEN high for the rest of TSTROBE once the delay line ends the pulse. It waits for SEN
+* itself, so it takes no part in the edge and loads no stage of the delay line.
 xaon3 senb TSTROBE nh  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ hold only, senb is already low
-xaon4 nh   dly2    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ hold only, senb is already low
+xaon4 nh   SEN     VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42 $ hold only, senb is already low
 xaop1 py   TSTROBE VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29 $ series with the pair below
 xaop2 senb fire    py  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ ends the strobe
 xaop3 senb ended   py  VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.435 as=0.435 pd=3.29 ps=3.29 $ ends the strobe
