@@ -12,7 +12,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case logic-bench clean
+.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case training-case mirror-caps logic-bench clean
 
 all: python rtl bench
 
@@ -222,14 +222,10 @@ replica-case: $(EXTRACTED_SLICE)
 	  --slice $(EXTRACTED_SLICE) | grep -E '^\* |_search[0-9]+ = '
 
 # The power-up training through the product's replica and step pulse generator, one slice and the mirrored
-# load of the other 15, at one corner (CORNER as above). STEP=long takes the generator with the longer width
-# chain from tests/cases/step_pulse_long.spice.
-TRAINING_CASE := $(BUILD)/cases/train_strobe/$(CORNER)$(if $(STEP),_$(STEP))
+# load of the other 15, at one corner (CORNER as above).
+TRAINING_CASE := $(BUILD)/cases/train_strobe/$(CORNER)
 training-case: $(EXTRACTED_SLICE)
-	@mkdir -p $(TRAINING_CASE)
-	sed $(if $(filter long,$(STEP)),-e 's/vdd 0 step_pulse$$/vdd 0 step_pulse_long/',-e '') tests/cases/train_strobe.sp \
-	  > $(TRAINING_CASE)/deck.sp
-	python3 -m sapcam.corner_run --deck $(TRAINING_CASE)/deck.sp --corner $(CORNER) --out $(TRAINING_CASE) \
+	python3 -m sapcam.corner_run --deck tests/cases/train_strobe.sp --corner $(CORNER) --out $(TRAINING_CASE) \
 	  --slice $(EXTRACTED_SLICE) | grep -E '^\* |^(steps_ref|steps_ml|lost_without_step|step_max_mv|body_[a-z_]+_v|sen_rise_ps) = '
 
 # The crossing runs: each block's shortest bench at the process, supply and passive combinations that the

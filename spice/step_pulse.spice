@@ -10,9 +10,14 @@ xstart3 start2 start3 VDD VSS step_pulse_slow
 xstart4 start3 start VDD VSS step_pulse_fast
 
 * WIDTH DELAY
+* Four slow stages, so that STEP reaches VDD on its 16 slices' load and holds while the packet shares. With two,
+* STEP peaked at 1.25 V at ss_cold and no share switch opened. A training SEN stays high to the end of TSTROBE,
+* so the longer pulse still ends well inside it.
 xwidth1 start width1 VDD VSS step_pulse_slow
 xwidth2 width1 width2 VDD VSS step_pulse_slow
-xwidth3 width2 stop_b VDD VSS step_pulse_fast
+xwidth3 width2 width3 VDD VSS step_pulse_slow
+xwidth4 width3 width4 VDD VSS step_pulse_slow
+xwidth5 width4 stop_b VDD VSS step_pulse_fast
 
 * PHASE GATING
 xgate_ref start stop_b PHA ref_b VDD VSS step_pulse_nand3

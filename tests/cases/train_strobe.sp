@@ -4,7 +4,6 @@ Training through the product's strobe path: replica, step pulse generator and on
 .include $ROOT/spice/gates.spice
 .include $ROOT/spice/periphery.spice
 .include $ROOT/spice/logic.spice
-.include $ROOT/tests/cases/step_pulse_long.spice
 
 .param tcycle=8n
 .param phase_cycles=20
@@ -49,7 +48,6 @@ xout_test_en test_en_dac test_en vdd 0 output_buffer_x4
 xprecharge sclk pre_b vdd 0 clock_buffer
 xkey_replica sclk vdd 0 slr_in slr_unused vdd 0 key_gate
 xreplica slr_in test_en pre_b ref sen tstrobe vdd 0 replica
-* The training-case target swaps in step_pulse_long on this line when asked to.
 xstep sen pha phb step_ref step_ml vdd 0 step_pulse
 xtest vref_ext ref test_en vdd 0 test_gate
 rvref_ext vref_ext vdd 1k
