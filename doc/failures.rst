@@ -483,3 +483,28 @@ First-metal jog of OUT across the slice axis
    interconnect, and the held trip is -0.27 mV. Two DRC errors on the way were a contact strip ending 0.2 um
    from the cell edge on the widened VSS tap (licon.7) and a notch in the third-metal bridge; the strip now
    stops 0.3 um from each edge and the bridge is one solid L.
+
+Training did not step at ss_cold on the product's step pulse
+   The step pulse generator drives the AND gates of 16 slices and 10 fF of wire with a pulse whose width was
+   two slow stages. At ss_cold STEP peaked at 1.25 V for about 0.45 ns, the share switch's gate reached 0.1 V,
+   and no packet reached a body: on the product's strobe path the training left both bodies within 2 mV of VSS
+   (``make training-case CORNER=ss_cold``, 20 losing strobes without a step), and the whole-macro search run at
+   ss_cold read no step on any slice. At tt STEP peaked at 1.39 V and the share depended on the time step (11.3
+   mV at a 1 ns ceiling, 22.3 mV at 50 ps or less). The earlier reading of this fault, that the training strobe
+   rose through a weaker branch than a search's, was tested and is not the cause: SEN rose in 177 ps through the
+   old branch against 187 to 191 ps in a search. The width chain now has four slow stages. The pulse still ends
+   inside a training SEN, which stays high to the end of TSTROBE, and the same case steps the losing body at
+   every corner (18.4 mV at ss_cold, 21.9 mV at tt in the runs of 2026-12-26 12:38 on the symmetric slice).
+   A project row now holds the smallest step in the search bench's power-up training to half a packet.
+
+Training strobe through the search path slowed the search strobe
+   The first version of the training strobe through the search strobe's devices put TSTROBE's gate on the
+   timing line's trip inverter and on the delay line, so SEN came 12 to 20 ps later after the search line
+   and the strobe was 35 to 57 ps wider. TSTROBE now reaches ``fire`` through a NAND with the timing line whose
+   series device is wide, and the hold that keeps SEN high through TSTROBE waits for SEN itself, so it takes no
+   part in the edge. On a deck with a fixed timing-line ramp SEN now rises within 2.4 ps of its old time.
+
+Body step read against the DISCHARGE level
+   The first search-bench figure for the training's step took the higher body's rise from its level at the end
+   of DISCHARGE. Every strobe kicks both bodies down by about 15 mV through the tail node, so a real 18.4 mV step
+   read 3.2 mV at fs_hot. The figure is now one side's rise less the other's over each phase.
