@@ -45,10 +45,13 @@ $(BUILD)/rtl/sapcam_ctrl_training.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s sapcam_ctrl -o $@ -P sapcam_ctrl.PERIOD=50 -P sapcam_ctrl.PHASE_CYCLES=20 $(RTL_SOURCES)
 
-# The offset bench's host: the controller in test mode and the tester's trip search.
-$(BUILD)/rtl/offset_host.vvp: $(RTL_SOURCES) benches/offset_host.sv
+# The offset bench's host: the controller in test mode and the tester's trip search. The second image searches
+# in normal mode before the trip search, for benches/offset_traffic.sp.
+$(BUILD)/rtl/offset_host.vvp: $(RTL_SOURCES) benches/offset_host.sv benches/offset_traffic_host.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ -s offset_host $(RTL_SOURCES) benches/offset_host.sv
+	$(IVERILOG) -g2012 -o $(@D)/offset_traffic_host.vvp -s offset_traffic_host $(RTL_SOURCES) benches/offset_host.sv \
+	  benches/offset_traffic_host.sv
 
 # The tester procedure's build: the product's phases, and a period that puts a training inside a sweep.
 $(BUILD)/rtl/sapcam_ctrl_tester.vvp: $(RTL_SOURCES)

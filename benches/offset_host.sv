@@ -1,12 +1,14 @@
-// Offset bench host: the controller in test mode with an all-masked search every cycle, and the tester's
-// successive-approximation search of VREF_EXT for the slice's trip point.
+// Offset bench host: the controller searching every cycle, and the tester's successive-approximation search of
+// VREF_EXT in test mode for the slice's trip point.
 `timescale 1ns/1ps
 
 module offset_host #(
   parameter int PERIOD   = 1600,
   parameter int TRIP_ON  = 1300,  // first strobe of the search after training
   parameter int TRIP_OFF = 1326,  // first strobe of the search with TRAIN_OFF
-  parameter int BITS     = 9
+  parameter int BITS     = 9,
+  parameter int SETTLE   = 2,     // test-mode cycles before the first trip search, for REF to reach VREF_EXT
+  parameter bit TRAFFIC  = 1'b0   // normal-mode searches until then, else test mode throughout
 ) (
   input  logic            clk,
   input  logic            rst_n,
@@ -28,12 +30,13 @@ module offset_host #(
   localparam logic [BITS-1:0] MIDDLE = 1 << (BITS - 1);
 
   // CONTROLLER
+  logic test_ref = !TRAFFIC;
   logic unused_ready, unused_wclk, unused_bist_done, unused_bist_pass;
   logic [15:0] unused_key, unused_kmask, unused_wdata, unused_wmask;
   logic [3:0]  unused_addr;
 
   sapcam_ctrl #(.PERIOD(PERIOD), .PHASE_CYCLES(20)) controller (
-    .clk, .rst_n, .search(1'b1), .write(1'b0), .train_off, .test_ref(1'b1), .bist_start(1'b0),
+    .clk, .rst_n, .search(1'b1), .write(1'b0), .train_off, .test_ref, .bist_start(1'b0),
     .key('0), .kmask('1), .addr('0), .wdata('0), .wmask('0), .match('0),
     .ready(unused_ready), .sclk, .wclk(unused_wclk), .tstrobe, .chg, .park, .dis, .pha, .phb, .test_en,
     .bist_done(unused_bist_done), .bist_pass(unused_bist_pass),
@@ -45,6 +48,10 @@ module offset_host #(
   // Cycle k has CLK high from its rising edge; the count starts with the first edge and ignores reset.
   int cycle = -1;
   always @(posedge clk) cycle <= cycle + 1;
+
+  // TEST MODE
+  // With TRAFFIC the host searches in normal mode until shortly before the trip search.
+  always @(posedge clk) test_ref <= !TRAFFIC || cycle + 1 >= TRIP_ON - SETTLE - 1;
 
   // DECISIONS
   // OUTB falls on a match and OUT on a miss; each strobe is read over its whole high phase.
