@@ -2,6 +2,8 @@ Sapcam offset bench: one sense slice on the product's strobe, step pulse and tes
 
 .include $ROOT/spice/gates.spice
 .include $ROOT/spice/periphery.spice
+* The strobe is a subcircuit of the replica cell's file, which signoff supplies only to decks that use the replica.
+.include $ROOT/spice/replica.spice
 
 .param tcycle=8n
 .param trip_on_start=1300
