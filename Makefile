@@ -12,7 +12,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case training-case mirror-caps logic-bench clean
+.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case training-case mirror-caps offset-traffic logic-bench clean
 
 all: python rtl bench
 
@@ -257,6 +257,14 @@ plots: all layout extracted
 # output buffers, without mismatch at the three offset corners.
 strobe-path: all $(EXTRACTED_SLICE)
 	python3 -m sapcam.strobe_path --out $(BUILD)/strobe_path --slice $(EXTRACTED_SLICE)
+
+# The offset rows judged on benches/offset_traffic.sp, the slice on the product's strobe, step pulse and test gate
+# with search traffic in the hold, at one corner (CORNER as above) on SAMPLES mismatch samples (0 for none), two
+# runs at a time. It takes about twice the CI bench's CPU, so it runs outside CI.
+SAMPLES ?= 0
+offset-traffic: all layout extracted
+	signoff sim signoff/sapcam.toml offset -D offset_deck=offset_traffic --corner $(CORNER) --samples $(SAMPLES) -j 2 \
+	  --out $(BUILD)/offset_traffic/$(CORNER)
 
 test: all layout extracted
 	python3 -m pytest -q tests
