@@ -355,3 +355,92 @@ transistor macro at ss_cold and fs_hot. Four of its findings belong to the refer
        pattern, most of it the strobe's scatter at the bench's time-step tolerance (failure notes), held by the
        project row ``reference_spread`` at 50 mV. ``make bist`` at the five corners (runs of 06:33 to 08:07):
        BIST_PASS high at each.
+
+Sixth review
+------------
+
+The landing with the drawn slice on every matchline was read against its netlists and its extraction, and parts
+of it were rerun, first for its offset and then for the CPU that the repairs would need. Seven findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - RV10
+     - Inside the extracted slice the matchline input carried 9.6 fF and REF 4.5 fF, since the precharge and
+       keeper sat on ML alone, and the control tracks coupled unequally onto the two halves. With the pair's kick
+       at SEN the untrained trip without mismatch was +15 mV with both inputs held and +19 mV floating at tt.
+     - serious
+     - REF carries dummies of the precharge and keeper: the precharge's gate is tied off, and the keeper's
+       long pfet is a capacitor with source and drain on REF and its gate on its own inverter, low while REF is
+       high, so REF has the on keeper's channel without a path to VDD. The slice is drawn as two mirror halves
+       with one packet charge inverter a side, and OUT and OUTB cross at the axis. The reference lines were
+       refit to sixteen matchlines with the new load (73 dummy stacks, 62 of them data off, and 19.05 fF of
+       wire).
+     - ``make mirror-caps``: REF 10.24 fF against ML 9.73 fF, every coupling to PARK, DIS, CHG and SEN alike
+       within 0.06 fF (REF 4.49 against ML 9.59 fF before). Slice bench ``trip`` (rows ``slice_trip_held``,
+       ``slice_trip_floating``, ``slice_trip_decision_level``): CI_TRIP. Model bench row
+       ``reference_line_ratio``: CI_RATIO.
+   * - RV11
+     - The offset rows measure in test mode with both inputs near VDD, while the product decides with REF
+       about 0.4 V below VDD and the matchline moving, and the model's residual was zero-mean without the
+       SEN-time kick.
+     - serious
+     - ``make decision-point`` finds each trained slice's trip in normal mode, with REF falling as in a search
+       and the matchline falling as a one-bit miss does, on the product's strobe. The model takes the trained
+       trip's lean (half a step toward ML, which steps last) and the REF-minus-ML kick at SEN, measured on its
+       transistor reference and counted whole against the side that it favours.
+     - DECISION_POINT. Model bench at tt (``signoff sim`` of 2026-12-26 13:00): lean +1.88 mV, kick +53.2 mV.
+   * - RV12
+     - The REF-minus-ML kick, the trained offset's mean and the controller's latch borrow were printed with no
+       limit.
+     - serious
+     - Project rows ``strobe_kick`` (the kick within a quarter of the smaller margin of the same search),
+       ``offset_trained_bound`` (trained mean plus and minus 3 sigma inside the specification's 5 mV at the
+       offset corners) and ``latch_borrow`` (at most half of what the latch can lend).
+     - CI_RV12
+   * - RV13
+     - The 10 us hold before the trip search was all-masked searches in test mode, so ML and REF stayed near
+       VDD and the rows judged a gentler case than the product's.
+     - serious
+     - ``benches/offset_traffic.sp`` holds with the sampled row matching and missing in turn and REF swinging
+       as in a search, on the product's strobe, step pulse and test gate. It does not fit CI (RV15), so the CI
+       bench keeps its test-mode hold and the item is open.
+     - 30 samples at tt (``make offset-traffic``, run of 2026-12-26 11:19 to 12:44, before the symmetric
+       slice and the step pulse fix): trained sigma 1.41 mV, mean -1.14 mV, untrained sigma 6.40 mV, every
+       offset row met. TRAFFIC_NOW
+   * - RV15
+     - An offset bench on the product's strobe path costs more per run than CI's budget leaves for 90 runs.
+     - serious
+     - Probed before replacing the CI bench: 100 hold cycles with traffic took 239 time points and 0.49 s of
+       CPU a cycle at the XSPICE tolerance, 128 and 0.33 s at the analog one. Three attempts brought a run to
+       276 s against the CI bench's 147 s on the same loaded machine (about 2.2 times; pending list), since its
+       129 devices against 43 set the cost. The CI bench is kept.
+     - Pending item ``offset_sen_stand_in``; CPU per bench in the README from the CI run of CI_DATE.
+   * - RV16
+     - With the other slices as capacitors REF carried a sixteenth of its kick while ML carried a whole one.
+     - serious
+     - In the traffic bench REF's node holds a sixteenth of the reference net: half a replica line's header,
+       precharge and keeper, half a reference miss behind the product's enable, and the rest as a capacitor,
+       43.0 fF against ML's 47.3 fF at VDD - 0.4 V as the model bench gives at tt.
+     - Kick at tt: 37.9 mV in the traffic bench (``signoff sim`` of 2026-12-26 11:03) against 39.5 mV in the
+       sense bench's search after a write (10:16), both before the symmetric slice. ML falls about 1.1 mV/ps
+       at SEN, so the placement of time points alone moves this figure by about 10 mV.
+   * - RV17
+     - On the product's strobe path the training did not move the bodies at ss_cold. The cause was not the
+       training strobe's branch but the step pulse: its two-stage width let STEP peak at 1.25 V on its 16
+       slices' load, and no share switch opened.
+     - serious
+     - The step pulse's width chain has four slow stages. A training SEN now rises through the search
+       strobe's pair and buffer (TSTROBE raises ``fire`` through a NAND with the timing line) and is held to
+       the end of TSTROBE. The search bench prints the smallest step of the losing body over the 16 slices in
+       the power-up training, held to half a packet by the row ``search_training_step``. The half-size last
+       packet that would centre the training's end needs a new slice device and column line and is not
+       built; the trained mean's row is open.
+     - ``make training-case`` (runs of 2026-12-26 12:38): the losing body steps at ss_cold (18.4 mV) and tt
+       (21.9 mV), where before the fix 20 losing strobes at ss_cold gave no step. CI_STEP
