@@ -248,6 +248,16 @@ plots: all layout extracted
 strobe-path: all $(EXTRACTED_SLICE)
 	python3 -m sapcam.strobe_path --out $(BUILD)/strobe_path --slice $(EXTRACTED_SLICE)
 
+# The trained and untrained trips where the product decides: normal-mode trip searches after a hold of search
+# traffic, on the offset bench's 30 mismatch seeds at tt and without mismatch at the three offset corners.
+$(BUILD)/rtl/decision_point_host.vvp: $(RTL_SOURCES) benches/decision_point_host.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s decision_point_host $(RTL_SOURCES) benches/decision_point_host.sv
+
+.PHONY: decision-point
+decision-point: $(BUILD)/rtl/decision_point_host.vvp $(EXTRACTED_SLICE)
+	python3 -m sapcam.decision_point --out $(BUILD)/decision_point --slice $(EXTRACTED_SLICE)
+
 test: all layout extracted
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
