@@ -2,8 +2,6 @@ Sapcam decision-point bench: one sense slice on the product's strobe, step pulse
 
 .include $ROOT/spice/gates.spice
 .include $ROOT/spice/periphery.spice
-* The strobe is a subcircuit of the replica cell's file, which signoff supplies only to decks that use the replica.
-.include $ROOT/spice/replica.spice
 
 .param tcycle=8n
 .param trip_on_start=300
@@ -32,11 +30,13 @@ Sapcam decision-point bench: one sense slice on the product's strobe, step pulse
 .param tl_rise_edge={corner_tt*280p + corner_ss*424p + corner_ff*209p}
 
 * TESTER RANGE
-* The sampled row's search line rises in a trip strobe to sl_low plus the code's share of sl_span, 0.5 mV a
-* step. The range is centred on the level at which the row trips without mismatch (1.140, 1.165 and 1.112 V at
-* tt, ss_cold and ff_hot, runs of 2026-12-26 12:19), where REF - ML at SEN moves about 1 mV for each mV of SL.
-.param sl_span=0.256
-.param sl_low={corner_tt*1.012 + corner_ss*1.037 + corner_ff*0.984}
+* The sampled row's search line rises in a trip strobe to sl_low plus the code's share of sl_span, 1 mV a step.
+* The range is centred on the level at which the row trips without mismatch (1.140, 1.165 and 1.112 V at tt,
+* ss_cold and ff_hot, runs of 2026-12-26 12:19), where REF - ML at SEN moves about 1 mV for each mV of SL.
+* It is this wide because the level at the trip spread from 1.04 to over 1.26 V on the first 15 seeds at tt,
+* while REF - ML at SEN stayed within 20 mV.
+.param sl_span=0.512
+.param sl_low={corner_tt*0.884 + corner_ss*0.909 + corner_ff*0.856}
 
 * HOST AND CONTROLLER
 * The host requests a search every cycle with TEST_REF low. Until the trip search the sampled row matches and
