@@ -12,7 +12,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case training-case mirror-caps offset-traffic logic-bench clean
+.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case training-case mirror-caps offset-traffic decision-point logic-bench clean
 
 all: python rtl bench
 
@@ -265,6 +265,15 @@ SAMPLES ?= 0
 offset-traffic: all layout extracted
 	signoff sim signoff/sapcam.toml offset -D offset_deck=offset_traffic --corner $(CORNER) --samples $(SAMPLES) -j 2 \
 	  --out $(BUILD)/offset_traffic/$(CORNER)
+
+# The trained and untrained trips where the product decides: normal-mode trip searches after a hold of search
+# traffic, on the offset bench's 30 mismatch seeds at tt and without mismatch at the three offset corners.
+$(BUILD)/rtl/decision_point_host.vvp: $(RTL_SOURCES) benches/decision_point_host.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s decision_point_host $(RTL_SOURCES) benches/decision_point_host.sv
+
+decision-point: $(BUILD)/rtl/decision_point_host.vvp $(EXTRACTED_SLICE)
+	python3 -m sapcam.decision_point --out $(BUILD)/decision_point --slice $(EXTRACTED_SLICE)
 
 test: all layout extracted
 	python3 -m pytest -q tests

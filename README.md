@@ -355,7 +355,16 @@ cycles, so that a periodic training falls inside a run of 102 cycles: reset trai
 training, and the same two searches. In the run of 2026-12-25 13:08 to 13:43 (extracted slice, 32 min of CPU)
 all four match vectors were right, MATCH held through the training, and every slice's bodies ended the second
 training within 0.67 mV of where the first left them (body_ref about -12 mV and body_ml about -42 mV, read when
-CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no mismatch).
+CLK falls in the last TRAIN cycle, alike on all 16 slices since this run has no mismatch). Bodies ending below
+VSS mean that no packet reached them: this run had the step pulse that was later found too short for its load
+(failure notes), and it has not been repeated since.
+
+**Training on the product's strobe.** `make training-case CORNER=...` runs `tests/cases/train_strobe.sp`: the
+reset training with the product's 20-step phases through the replica, the step pulse generator and one extracted
+slice, with the other 15 slices' load on SEN and the step lines. It prints the steps of each side, the losing
+strobes that passed no packet and the largest step. In the runs of 2026-12-26 12:38 (symmetric slice, four-stage
+step width) the losing body stepped in every losing strobe, 18.4 mV a step at ss_cold and 21.9 mV at tt; with the
+two-stage width, 20 losing strobes at ss_cold passed no packet (runs of 11:31 to 11:39).
 
 **Tester procedure.** `make tester` runs the tester's procedure on the whole macro at tt (extracted slice on every
 matchline, the kit's mismatch with seed 1, the product's 20-step training, a 108-cycle training period): TEST_REF
