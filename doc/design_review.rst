@@ -384,8 +384,9 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
        wire).
      - ``make mirror-caps``: REF 10.24 fF against ML 9.73 fF, every coupling to PARK, DIS, CHG and SEN alike
        within 0.06 fF (REF 4.49 against ML 9.59 fF before). Slice bench ``trip`` (rows ``slice_trip_held``,
-       ``slice_trip_floating``, ``slice_trip_decision_level``): CI_TRIP. Model bench row
-       ``reference_line_ratio``: CI_RATIO.
+       ``slice_trip_floating``, ``slice_trip_decision_level``) in ``signoff run signoff/slice.toml`` of 2026-12-26 12:54: -0.27, -0.02, +1.70 / -0.30, -0.25, +0.16 / -0.08, +0.23, +2.02 / -0.14, -0.05, +1.12 / -0.39, +0.17, +2.88 mV (held,
+       floating, floating 0.4 V low) at tt / ss_cold / ff_hot / sf_hot / fs_hot. Model bench row
+       ``reference_line_ratio`` in the same run: 2.004 / 1.988 / 2.005 / 1.997 / 2.012.
    * - RV11
      - The offset rows measure in test mode with both inputs near VDD, while the product decides with REF
        about 0.4 V below VDD and the matchline moving, and the model's residual was zero-mean without the
@@ -395,7 +396,15 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
        and the matchline falling as a one-bit miss does, on the product's strobe. The model takes the trained
        trip's lean (half a step toward ML, which steps last) and the REF-minus-ML kick at SEN, measured on its
        transistor reference and counted whole against the side that it favours.
-     - DECISION_POINT. Model bench at tt (``signoff sim`` of 2026-12-26 13:00): lean +1.88 mV, kick +53.2 mV.
+     - ``make decision-point`` (run of 2026-12-26 12:36 to 13:11, 30 seeds at tt, 169 s of CPU a run): REF - ML
+       at SEN's mid-point at the trip is -121.6 mV trained (sigma 6.0 mV) and -115.4 mV untrained (sigma
+       9.0 mV), and -119.2 and -116.8 mV without mismatch. Read at SEN the trip carries a large systematic
+       term, since ML still falls about 1 mV/ps while the latch decides and REF has stopped. Against the
+       trip without mismatch the trained mean is -2.4 mV and the untrained +1.8 mV. The seeds also draw the
+       mismatch of the strobe, the reference share and the step pulse, which the product shares across its
+       rows, and REF at SEN alone correlates 0.85 with the trained trip. The ss_cold run without mismatch gave
+       no figure (failure notes). Model bench at tt (``signoff sim`` of 2026-12-26 12:53): lean +1.88 mV,
+       kick +53.2 mV, the kick counted whole.
    * - RV12
      - The REF-minus-ML kick, the trained offset's mean and the controller's latch borrow were printed with no
        limit.
@@ -403,7 +412,9 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - Project rows ``strobe_kick`` (the kick within a quarter of the smaller margin of the same search),
        ``offset_trained_bound`` (trained mean plus and minus 3 sigma inside the specification's 5 mV at the
        offset corners) and ``latch_borrow`` (at most half of what the latch can lend).
-     - CI_RV12
+     - CI run of 2026-12-26 13:12: kick 11.7 / 9.6 / 12.5 / 13.3 / 7.9% of the smaller margin at the five corners, latch
+       borrow at most 37.6%, trained offset mean -4.83 / -2.04 / -5.44 mV with sigma 1.20 / 0.99 / 1.16 mV at tt / ss_cold /
+       ff_hot. The mean's row is missed and stays on the pending list with its three attempts.
    * - RV13
      - The 10 us hold before the trip search was all-masked searches in test mode, so ML and REF stayed near
        VDD and the rows judged a gentler case than the product's.
@@ -413,7 +424,10 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
        bench keeps its test-mode hold and the item is open.
      - 30 samples at tt (``make offset-traffic``, run of 2026-12-26 11:19 to 12:44, before the symmetric
        slice and the step pulse fix): trained sigma 1.41 mV, mean -1.14 mV, untrained sigma 6.40 mV, every
-       offset row met. TRAFFIC_NOW
+       offset row met. Without mismatch on the symmetric slice and the
+       four-stage step width (``make offset-traffic``, runs of 2026-12-26 12:53 to 13:03): trained -7.45 /
+       -4.86 / -7.61 mV, untrained -10.02 / -7.84 / -11.70 mV and kick 56.3 / 55.7 / 63.0 mV at tt / ss_cold /
+       ff_hot, no stray training.
    * - RV15
      - An offset bench on the product's strobe path costs more per run than CI's budget leaves for 90 runs.
      - serious
@@ -421,7 +435,7 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
        CPU a cycle at the XSPICE tolerance, 128 and 0.33 s at the analog one. Three attempts brought a run to
        276 s against the CI bench's 147 s on the same loaded machine (about 2.2 times; pending list), since its
        129 devices against 43 set the cost. The CI bench is kept.
-     - Pending item ``offset_sen_stand_in``; CPU per bench in the README from the CI run of CI_DATE.
+     - Pending item ``offset_sen_stand_in``; CPU per bench in the README from the CI run of 2026-12-26 13:12.
    * - RV16
      - With the other slices as capacitors REF carried a sixteenth of its kick while ML carried a whole one.
      - serious
@@ -443,4 +457,5 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
        packet that would centre the training's end needs a new slice device and column line and is not
        built; the trained mean's row is open.
      - ``make training-case`` (runs of 2026-12-26 12:38): the losing body steps at ss_cold (18.4 mV) and tt
-       (21.9 mV), where before the fix 20 losing strobes at ss_cold gave no step. CI_STEP
+       (21.9 mV), where before the fix 20 losing strobes at ss_cold gave no step. CI run of 2026-12-26 13:12: ``search_training_step``
+       17.9 / 18.4 / 19.9 / 22.7 / 20.2 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot.

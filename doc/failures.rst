@@ -508,3 +508,31 @@ Body step read against the DISCHARGE level
    The first search-bench figure for the training's step took the higher body's rise from its level at the end
    of DISCHARGE. Every strobe kicks both bodies down by about 15 mV through the tail node, so a real 18.4 mV step
    read 3.2 mV at fs_hot. The figure is now one side's rise less the other's over each phase.
+
+Offset bench on the product's circuits too slow for CI
+   The offset bench rebuilt on the product's strobe, step pulse and test gate, with search traffic in the hold
+   (``benches/offset_traffic.sp``), took 455 s of CPU a run at tt at the XSPICE time-step tolerance. A
+   100-cycle probe of its hold gave 239 time points and 0.49 s a cycle. The tolerance of 7 over the whole run
+   (275 s) moved the trips by 0.5 and 1.5 mV and was dropped; over the hold alone (297 s) and with the CI
+   bench's pulse clock (276 s) the trips stayed within 0.05 mV. That is still about 2.2 times the CI bench on
+   the same machine, since each time point evaluates 129 devices against the CI bench's 43, so the CI bench
+   keeps its stand-ins and the traffic bench runs outside CI (``make offset-traffic``). On the way, the hold's
+   miss enable glitched with SCLK when it was set at the rising edge and is now set in the low phase, and
+   ``option trtol`` in a running simulation changed nothing where ``set xtrtol`` before ``resume`` did.
+
+Decision-point trip outside the tester's range
+   The first decision-point run swept the sampled row's search line over 0.256 V, and seed 4 missed in every
+   strobe down to 1.013 V: across the seeds the search-line level at the trip spread from 1.04 to over
+   1.26 V while REF - ML at SEN stayed within about 20 mV, because the seeds also draw the mismatch of the
+   strobe, the reference share and the step pulse. The range is now 0.512 V at 1 mV a step, and all 30 seeds
+   find the trip. The ss_cold run without mismatch still fails its own check: its middle code lands on the
+   trip, the first and last strobes stay unresolved above every match, and the run sees no definite miss. It
+   has no figure.
+
+Offset samples without a figure at ss_cold
+   In the CI run of 2026-12-26 13:12, 4 of the 30 ss_cold samples of the offset bench printed no figure. In
+   samples 14 and 26 the trained trip search left the latch unresolved at a level below a strobe that read a
+   match, and in samples 24 and 25 the untrained search found no miss inside the tester's range; the bench's
+   own checks refuse both. The other 26 samples and both other corners gave figures. The cause has not been
+   worked out yet (the runs' waves were not kept), so the offset rows at ss_cold lack four values and the run is
+   not signed off. The limit stays as it is.

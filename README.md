@@ -57,11 +57,12 @@ they stay off until the next precharge, so REF then moves with the strobe's kick
 precharge sets their enable again before every search, whether the cycle before was a search, a write or idle.
 A latch per row, enabled only in search cycles, holds MATCH.
 
-At reset and every 1250 cycles the controller runs a training: two DISCHARGE cycles reset both body nodes of
-every CLSA to VSS, then 40 TRAIN cycles strobe the CLSAs with both inputs at VDD. In each TRAIN cycle a charge
-packet of about 2 fF (a body step of about 22 mV at tt) is shared onto the body of the losing side, REF side for
-the first 20 cycles and ML side for the next 20. Each body also has a reverse-biased n+ diode to VSS, so with
-the clock stopped the bodies rest a few millivolts above VSS.
+At reset and every 1250 cycles the controller runs a training: two DISCHARGE cycles reset both body nodes of every
+CLSA to VSS, then 40 TRAIN cycles strobe the CLSAs with both inputs at VDD. TSTROBE raises SEN through the same
+strobe pair and buffer as a search, and SEN is held high to the end of TSTROBE. In each TRAIN cycle a charge packet
+of about 2 fF (a body step of about 22 mV at tt) is shared onto the body of the losing side, REF side for the first
+20 cycles and ML side for the next 20. Each body also has a reverse-biased n+ diode to VSS, so with the clock
+stopped the bodies rest a few millivolts above VSS.
 
 A rising BIST_START starts the self-test, which is part of the controller (`rtl/sapcam_bist.sv`). READY falls
 at once, and host requests are dropped until BIST_DONE rises. The self-test first writes three backgrounds into
@@ -92,58 +93,62 @@ is caught, as is a stuck row.
 
 ## Results
 
-"CI" is the `.ci/run` that started at 08:15 on 2026-12-26 in a clean clone of commit 51995ef (54 minutes on four
-workers); the figures are read from its `build/signoff/` folders. Every whole-macro bench ran the extracted sense
-slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the replica and the
-step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows "met on the
-schematic". The offset and decision benches run the extracted slice alone, and the model bench runs its block
-decks and its own transistor reference on the same netlists. The trained and untrained offset sigmas and means
-at each corner were computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of each corner
-printed; the offset bench does not contain the replica, and its figures equal those of the CI run of 2026-12-26
-00:50. Each sense figure is the worse of the sense bench's two searches, one right after a write and one right
-after a search.
+"CI" is the `.ci/run` that started at 13:12 on 2026-12-26 in a clean clone of commit 905f631 (about 100 minutes
+on four workers); the figures are read from its `build/signoff/` folders. That run failed: 4 of the 30 ss_cold
+offset samples printed no figure (failure notes), so the five offset rows failed at ss_cold, and `make test`
+stopped before the slice configuration, whose figures come from `signoff run signoff/slice.toml` of 12:54 on the
+same slice. Every whole-macro bench ran the extracted
+sense slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the replica and
+the step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows "met on the
+schematic". The offset, decision and trip benches run the extracted slice alone, and the model bench runs its
+block decks and its own transistor reference on the same netlists. The offset means and the untrained sigmas were
+computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of each corner printed. Each sense
+figure is the worse of the sense bench's two searches, one right after a write and one right after a search.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | Wrong match bits over the test pattern | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `search` |
-| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.787 / 1.074 / 0.639 / 0.708 / 1.041 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 34.7 / 20.2 / 13.5 / 34.3 / 24.1 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Energy per all-miss search | 15 pJ max | 12.17 pJ | tt | CI, `energy` |
-| Full match minus one-bit miss at the strobe | 120 mV min | 796 / 770 / 849 / 864 / 540 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| Full match above REF at the strobe | 40 mV min | 399 / 377 / 448 / 467 / 275 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF above a one-bit miss at the strobe | 40 mV min | 397 / 392 / 399 / 393 / 266 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF against the matching lines from SEN to the slowest decision, share of the smaller margin | 25% max (project row) | 10.2 / 9.6 / 11.4 / 14.3 / 4.7 % (+41 / +37 / +45 / +56 / +12 mV) | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF kick minus matchline kick, 200 ps after SEN | printed beside the margins | +39 / +30 / +54 / +61 / +12 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| SEN rise, 10 to 90% | 300 ps max (project row) | 151 / 209 / 128 / 144 / 166 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| Offset sigma, training on | 5 mV max (3 mV stretch) | 1.29 / 0.93 / 1.02 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
-| Offset mean, training on | no limit | -1.76 / -1.54 / +0.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset sigma, training off | no limit | 8.82 / 10.29 / 8.23 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset mean, training off | no limit | +10.87 / +8.45 / +15.57 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Untrained over trained sigma | 2 min | 6.81 | tt | CI, `offset` |
-| Highest stored body bias | 0.3 V max | 0.179 / 0.189 / 0.188 V | tt / ss_cold / ff_hot | CI, `offset` |
-| Lowest stored body bias | -0.5 V min | -0.067 / -0.050 / -0.085 V | tt / ss_cold / ff_hot | CI, `offset` |
+| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.754 / 1.051 / 0.623 / 0.687 / 1.016 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Smallest step of a losing body over the 16 slices, power-up training | 8.8 mV min (project row) | 17.9 / 18.4 / 19.9 / 22.7 / 20.2 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 37.2 / 22.6 / 11.1 / 37.8 / 22.5 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Energy per all-miss search | 15 pJ max | 12.16 pJ | tt | CI, `energy` |
+| Full match minus one-bit miss at the strobe | 120 mV min | 794 / 775 / 844 / 861 / 534 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Full match above REF at the strobe | 40 mV min | 366 / 348 / 407 / 425 / 248 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF above a one-bit miss at the strobe | 40 mV min | 429 / 426 / 437 / 434 / 286 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF against the matching lines from SEN to the slowest decision, share of the smaller margin | 25% max (project row) | 11.2 / 10.1 / 9.6 / 11.2 / 8.5 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF kick minus matchline kick over 200 ps after SEN, share of the smaller margin | 25% max (project row) | 11.7 / 9.6 / 12.5 / 13.3 / 7.9 % (+43 / +34 / +52 / +58 / +20 mV) | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| SEN rise, 10 to 90% | 300 ps max (project row) | 139 / 200 / 119 / 135 / 155 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Offset sigma, training on | 5 mV max (3 mV stretch) | 1.20 / 0.99 / 1.16 mV | tt / ss_cold / ff_hot (30 samples each; at ss_cold the 26 that printed a figure, failure notes) | CI, `offset` |
+| Offset mean, training on | mean plus and minus 3 sigma within 5 mV (project row, pending) | -4.83 / -2.04 / -5.44 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset sigma, training off | no limit | 8.28 / 9.54 / 8.38 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset mean, training off | no limit | -6.34 / -2.53 / -7.54 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Untrained over trained sigma | 2 min | 6.88 | tt | CI, `offset` |
+| Highest stored body bias | 0.3 V max | 0.160 / 0.166 / 0.154 V | tt / ss_cold / ff_hot | CI, `offset` |
+| Lowest stored body bias | -0.5 V min | -0.064 / -0.050 / -0.081 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Trainings between the first one and the end of the trained search | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
-| Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `decision` (slice configuration) |
-| Model's match minus one-bit miss against its transistor reference | 15% max | 2.11 / 1.93 / 0.32 / 0.58 / 3.67 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| Full match above REF at the strobe, model | 40 mV min (project row) | 432 / 408 / 487 / 523 / 299 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| REF above a one-bit miss at the strobe, model | 40 mV min (project row) | 351 / 339 / 345 / 337 / 240 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| Full match above REF at the strobe, the model bench's transistor reference | 40 mV min (project row) | 403 / 381 / 447 / 481 / 278 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| REF above a one-bit miss at the strobe, the model bench's transistor reference | 40 mV min (project row) | 364 / 352 / 382 / 385 / 242 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | `signoff run signoff/slice.toml` of 12:54, `decision` |
+| Untrained trip of one slice without mismatch: inputs held, floating at VDD, floating at VDD - 0.4 V | 2, 2 and 5 mV max magnitude (project rows) | -0.27, -0.02, +1.70 / -0.30, -0.25, +0.16 / -0.08, +0.23, +2.02 / -0.14, -0.05, +1.12 / -0.39, +0.17, +2.88 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | `signoff run signoff/slice.toml` of 12:54, `trip` |
+| Model's match minus one-bit miss against its transistor reference | 15% max | 2.15 / 1.97 / 0.40 / 0.82 / 3.65 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Full match above REF at the strobe, model | 40 mV min (project row) | 390 / 367 / 438 / 471 / 271 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| REF above a one-bit miss at the strobe, model | 40 mV min (project row) | 387 / 373 / 389 / 385 / 265 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Full match above REF at the strobe, the model bench's transistor reference | 40 mV min (project row) | 366 / 345 / 407 / 438 / 253 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| REF above a one-bit miss at the strobe, the model bench's transistor reference | 40 mV min (project row) | 395 / 381 / 417 / 425 / 264 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| A reference line's capacitance against a matchline's | 1.975 to 2.025 (project row) | 2.004 / 1.988 / 2.005 / 1.997 / 2.012 | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus | CI, `logic` |
 | Routed controller: worst setup and hold slack, routing violations | 0 ns min, 0 ns min, 0 | 0.00 ns, 0.03 ns, 0 | slow and fast libraries, 5% derate | CI, `flow` |
+| Routed controller: largest borrowed share of a latch's lending window | 50% max (project row) | 37.6 % | slow and fast libraries | CI, `flow` |
 
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
-corner (fs_hot), in a search right after a write and in one right after a search alike. The three-stage SEN buffer
-and the reference misses stopped as SEN reaches the slices took the worst search delay from 1.367 to 1.074 ns
-(ss_cold). With REF no longer falling after the strobe, REF now steps 12 to 61 mV less than a matching line over
-the 200 ps after SEN, most of it while the latches regenerate (at ss_cold 1.5 mV of REF-against-match movement in
-the first 50 ps, 30 mV from 50 to 250 ps); before, REF's own late fall outweighed it (-39 to +2 mV). The spread of
-REF at SEN over the pattern comes mostly from the strobe's scatter of about 15 ps between searches at the bench's
-time-step tolerance (failure notes). The drawn slice has a systematic untrained offset of about +10 to +16 mV on
-top of its 8 to 12 mV sigma, which the training removes; the trained offset keeps a small mean, which the offset
-rows (a sigma) do not judge. The routed controller's setup slack of 0.00 ns is a key latch input that borrows
-1.56 ns of its 4.41 ns window at the slow library, so it is met with the latch's transparency to spare. The parts
-not built yet and the open items are listed with their reasons in `signoff/pending`, which CI prints.
+corner (fs_hot), in a search right after a write and in one right after a search alike. With REF's side of the
+slice now carrying the same load as ML's, the reference lines were refit to sixteen matchlines, and REF sits
+about 30 mV above the midpoint of a full match and a one-bit miss at tt (match margin 366 mV, miss margin
+429 mV). The four-stage step pulse lets every slice's losing body step in the power-up training at every
+corner. The slice alone now trips within 0.3 mV of zero with its inputs held or floating at VDD, so the training
+has little left to remove, but the trained offset in test mode leans -5.4 to -2.0 mV, test mode's own shift (pending
+list). The spread of REF at SEN over the pattern comes mostly from the strobe's scatter of about 15 ps between
+searches at the bench's time-step tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a
+key latch input that borrows into the latch's window, at most 38% of it. The parts not built yet and
+the open items are listed with their reasons in `signoff/pending`, which CI prints.
 
 Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
 caught in the CI run: two in the replica and one in the cell, which the model bench judges, one in the layout
@@ -174,25 +179,27 @@ fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on witho
 
 ## CPU time
 
-One thread a run. A whole-macro run holds about 5.5 GB, so CI runs signoff on as many CPUs as memory allows
-(four on a 24 GB machine). The CI run above took 181.4 CPU-minutes in all (user and system time, printed at the
-end of `.ci/run`), against the budget of 200; the table gives each run's wall time in that run, which is close to
-its CPU time except in the fault runs, where signoff ran a fault's five corners at once on the four CPUs. The
-Makefile asks glibc for transparent huge pages on its heap, which took about a tenth off each whole-macro run with
-the same figures (failure notes). The two replica faults moved from the sense bench (ten runs of about 90 s) to
-the model bench (about 30 s a run), which paid for the sense bench's second search and write. The offset bench's
-90 runs took 93 to 108 minutes in the last four CI runs, so at its slowest the total would be about 196.
+One thread a run. A whole-macro run holds about 5.7 GB, so CI runs signoff on as many CPUs as memory allows
+(four on a 24 GB machine). The CI run above printed no CPU total before this was written; its benches took about 370 CPU-minutes by the table below (user and system time, printed at the
+end of `.ci/run`), against the budget of 200. It ran on a machine about twice as slow as the one of the CI run of
+2026-12-26 08:15 (181.4 CPU-minutes): on it the offset bench of that run's design, unchanged, took 140 s at tt
+without mismatch (a run of 10:14 while other simulations shared the machine) against 55 to 69 s then, and the
+sense bench, whose deck and circuit changed little, took 171 to 192 s a run against 95 to 109 s. The budget
+therefore holds only if this machine's figures are scaled to that one's, an estimate and not a measurement, and
+a CI run on a machine of the earlier speed has not been made. The table gives each run's wall time in this run,
+which is close to its CPU time except in the fault runs, where signoff ran a fault's five corners at once.
 
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 603 to 753 s | 59.7 min |
-| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 95 to 109 s | 8.4 min |
-| `energy` | preloaded macro, training, three all-miss searches | 1 | 232 s | 3.9 min |
-| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 55 to 69 s | 93.0 min |
-| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 5 to 9 s | 0.5 min |
-| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 22 to 33 s (clean runs), 27 to 68 s (fault runs) | 2.3 min, and 14.2 min for the faults |
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 953 to 1223 s | 95.4 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 171 to 192 s | 15.3 min |
+| `energy` | preloaded macro, training, three all-miss searches | 1 | 361 s | 6.0 min |
+| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 138 to 203 s | 230.3 min |
+| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF (run of 12:54, not reached in CI) | 5 | 41 to 44 s | 3.6 min |
+| `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low (run of 12:54, not reached in CI) | 5 | 59 to 88 s | 6.2 min |
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 50 to 79 s | 5.7 min |
 | `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
-| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 334 s | 5.6 min |
+| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 745 s | 12.4 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -214,12 +221,16 @@ pulse generator as schematics).
 | Leakage of a full-match row with every stack off, keeper current | DC sweeps of 16 matching cells, and of the slice with its precharge off |
 | Matchline and reference-line capacitance against voltage, precharge kicks | each line drained by a constant current after its precharge lets go |
 | Search-line edge, strobe time (SL 50% to SEN 50%) | the replica behind its key gate and the precharge buffer, with 16 slices on SEN and REF |
+| REF-minus-ML kick at SEN | the transistor reference below, REF against its full-match line over the 200 ps after SEN |
 | Trim step | one slice strobed with its inputs 60 mV apart, both step pulses fired, times the body-to-gate ratio from a DC balance of the input pair |
 | Body capacitance, body droop over 10 us | a known charge on one body; a trained slice (one body at 0.15 V) with the clock stopped |
 | CLSA noise (an estimate) | `.noise` of the input pair at its strobe bias, integrated from 100 kHz to 5 GHz |
 
 Each line follows C(V) dV/dt = -I(V) - I_stack(V, V_SL(t)) from VDD plus its precharge kick, up to the strobe.
-After training, the offset of a row is uniform within one trim step. A row whose untrained offset (from the
+After training, the offset of a row is uniform within one trim step about a systematic mean. The ML side steps
+last and stops as soon as it overtakes REF, so the mean leans half a step toward ML, and the REF-minus-ML kick over
+the 200 ps after SEN, measured on the transistor reference, is counted whole against the margin on the side that it
+favours. A row whose untrained offset (from the
 kit's matching constant for the 4/0.5 input pair, 3.96 mV) lies beyond the 20-step range keeps the excess. The
 droop counts against the margin, and kT/C on both body capacitors and the CLSA noise add as a Gaussian. The
 rates are printed as base-10 logarithms, because they lie far below the smallest number a double can hold. A
@@ -235,14 +246,17 @@ the last two rows are the model's own).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| SL to SEN, ns | 0.384 | 0.580 | 0.296 | 0.332 | 0.491 |
-| Matchline capacitance at VDD - 0.4 V, fF | 47.3 | 46.7 | 46.8 | 46.2 | 48.5 |
+| SL to SEN, ns | 0.382 | 0.576 | 0.295 | 0.330 | 0.489 |
+| Matchline capacitance at VDD - 0.4 V, fF | 47.4 | 46.8 | 47.0 | 46.3 | 48.7 |
+| Reference line against matchline capacitance | 2.004 | 1.988 | 2.005 | 1.997 | 2.012 |
 | One-miss current at VDD - 0.4 V, uA | 104.5 | 67.1 | 147.2 | 138.9 | 57.7 |
-| Trim step, gate-referred, mV | 3.74 | 3.10 | 4.50 | 4.48 | 3.29 |
-| Body droop over 10 us, gate-referred, mV | 0.006 | 0.005 | 0.28 | 0.30 | 0.21 |
-| CLSA noise (estimate), mV rms | 0.62 | 0.54 | 0.69 | 0.70 | 0.77 |
-| Match minus one-bit miss, model / transistors, mV | 783 / 767 | 747 / 733 | 832 / 829 | 861 / 866 | 539 / 520 |
-| log10 of the macro's miss and false-match rates | -88068, -55326 | -102683, -67700 | -92528, -43383 | -103929, -39454 | -25068, -15013 |
+| Trim step, gate-referred, mV | 3.76 | 3.10 | 4.54 | 4.50 | 3.31 |
+| Training's lean toward ML, mV | 1.88 | 1.55 | 2.27 | 2.25 | 1.66 |
+| REF-minus-ML kick at SEN, transistor reference, mV | 53.2 | 64.3 | 54.5 | 59.8 | 45.7 |
+| Body droop over 10 us, gate-referred, mV | 0.006 | 0.005 | 0.281 | 0.305 | 0.213 |
+| CLSA noise (estimate), mV rms | 0.61 | 0.53 | 0.68 | 0.69 | 0.76 |
+| Match minus one-bit miss, model / transistors, mV | 777 / 761 | 740 / 726 | 827 / 824 | 856 / 863 | 535 / 516 |
+| log10 of the macro's miss and false-match rates | -52081, -92804 | -54706, -121897 | -56502, -76133 | -63302, -73560 | -13291, -27438 |
 
 With margins of 240 mV or more against less than 1 mV of random error, the sense path itself does not err at
 any corner; an error would need a circuit fault or an offset far outside what the kit's mismatch gives. The
@@ -268,9 +282,15 @@ tt / ss_cold / ff_hot / sf_hot / fs_hot, so `model_miss_margin` failed at four c
 `make layout` draws `sense_slice` with Magic from the kit's device generators (`layout/sense_slice.tcl`): the
 input pair mirrored about the slice's axis with two dummies each, each input device in its own p-well in one
 deep n-well, the two MIM capacitors alike over the pair, the leak diodes in the substrate beside it, and the
-matchline precharge and keeper. The cell is 43.55 x 24.00 um (six 4.0 um rows of the array's estimated cell).
-signoff checks it in `signoff/slice.toml`: Magic's and the kit's KLayout DRC, LVS with Magic and netgen, and a
-capacitance-only extraction (207 fF of wiring, about 25 fF of it on each body, in the run of 2026-12-25 12:20).
+matchline precharge and keeper. The slice is drawn as two mirror halves, so REF carries the same devices and
+wiring as ML: a dummy precharge with its gate tied off, the keeper's inverter, and in place of the keeper's long
+pfet a pfet capacitor with source and drain on REF and its gate on that inverter's output, which gives REF the on
+keeper's channel without a path to VDD in test mode. Each half has its own packet charge inverter, and OUT and
+OUTB cross at the axis so that each couples alike to the control tracks. The cell is 54.40 x 24.00 um (six 4.0 um
+rows of the array's estimated cell). signoff checks it in `signoff/slice.toml`: Magic's and the kit's KLayout DRC,
+LVS with Magic and netgen, a capacitance-only extraction (260 fF of wiring, about 25 fF of it on each body), the
+decision bench, and the untrained trip of one slice without mismatch with both inputs held, both floating at VDD
+and both floating 0.4 V below VDD (`benches/slice_trip.sp`), each held by a project row.
 
 The p-well of each input device forms a junction with the deep n-well, which sits at VDD. The kit's diode card
 for it pumps charge into a kicked floating node (`tests/cases/pw2dn_pump.sp`), and an ideal capacitor in the
@@ -378,29 +398,48 @@ trip point; with TRAIN_OFF the mean trip was +5.88 mV and the sigma 7.48 mV (-14
 without mismatch gave every row the same trip (+4.50 mV trained, +5.00 mV untrained), so it said nothing about
 rows and was repeated with mismatch.
 
-**Offset on the product's strobe path.** The CI offset bench makes SEN and the reference precharge from digital
-stand-ins, because the same bench on the product's replica, key gate, clock buffer, test gate, step pulse
-generator and output buffers (`benches/offset_product.sp`, the other 15 slices as current mirrors on each column
-line) takes about 550 s of CPU a run at tt, and its 90 runs would not fit CI's budget. `make strobe-path` runs
-both benches without mismatch at the three offset corners, and with `--samples` the product's bench on mismatch
-samples at tt. These runs predate the present replica (its reference enable, three-stage SEN buffer and
-reference stop) and have not been repeated on it. In the run of 2026-12-25 16:58 (Magic's extraction without
-the well junction):
+**Offset with search traffic.** `make offset-traffic CORNER=... SAMPLES=...` judges the offset rows on
+`benches/offset_traffic.sp`. There the slice takes SEN from the product's strobe pulse generator and buffer,
+STEP from the product's step pulse generator and REF through the product's test gate. PRE_B, the search lines
+and the timing line come from timed sources with the product's delays at the corner, REF's node carries a
+sixteenth of the reference net with its share of the reference miss, and the hold before the trip search is
+searches in normal mode in which the sampled row matches and misses in turn. A run costs about 2.2 times the CI
+bench's, which CI's budget does not hold (pending list). Without mismatch, on the symmetric slice (runs of
+2026-12-26 12:53 to 13:03):
 
-| Corner | Trained offset, stand-ins | Trained offset, product path | Untrained, stand-ins | Untrained, product path | Highest body, stand-ins / product |
-|---|---|---|---|---|---|
-| tt | -1.92 mV | +5.89 mV | +11.48 mV | +14.35 mV | 0.098 / 0.069 V |
-| ss_cold | -2.01 mV | +10.46 mV | +8.96 mV | +11.10 mV | 0.081 / 0.001 V |
-| ff_hot | +0.59 mV | +7.68 mV | +15.76 mV | +21.87 mV | 0.114 / 0.107 V |
+| Corner | Trained | Untrained | Kick at SEN | Bodies |
+|---|---|---|---|---|
+| tt | -7.45 mV | -10.02 mV | 56.3 mV | -0.066 to +0.022 V |
+| ss_cold | -4.86 mV | -7.84 mV | 55.7 mV | -0.051 to +0.019 V |
+| ff_hot | -7.61 mV | -11.70 mV | 63.0 mV | -0.086 to +0.027 V |
 
-In test mode the tester holds REF through the test gate while each matchline floats, so the strobe's kick no
-longer cancels and every row reads a few millivolts high. That shift is common to all rows, and the tester
-procedure removes it. The two benches also train to different bodies (at ss_cold the product path leaves both
-within 1 mV of VSS), so the strobe path changes the training as well; in training SEN rises through the
-replica's weaker TSTROBE branch rather than through the strobe pulse, and we have not yet separated the two
-causes. Four mismatch samples at tt on the product path (run of 2026-12-25 17:22, with the well
-junction) trained to +5.98, +3.90, +3.31 and +5.83 mV, a sigma of 1.35 mV against the stand-in bench's 1.28 mV
-on 30 samples, and read +10.44, +6.39, +2.24 and +19.79 mV untrained.
+On 30 samples at tt, before the symmetric slice and the four-stage step width (run of 2026-12-26 11:19 to 12:44,
+165 CPU-minutes), the trained sigma was 1.41 mV (mean -1.14 mV), the untrained sigma 6.40 mV (mean +11.39 mV) and
+every offset row was met. In test mode the tester holds REF through the test gate while ML floats through the
+strobe, so the kick no longer cancels and every row reads a few millivolts low. That shift is common to all
+rows, and the tester procedure removes it, but the trained mean's row judges it (pending list).
+
+**Offset on the whole product path.** `make strobe-path` runs `benches/offset_product.sp`, the slice behind the
+product's replica, key gate, clock buffer, test gate, step pulse generator and output buffers, against the CI
+bench, without mismatch at the three offset corners. A run now takes about 2400 s of CPU. With the four-stage
+step width, before the symmetric slice, it read +4.38 mV trained and +15.84 mV untrained at tt (run of
+2026-12-26 11:38) and +5.09 and +12.22 mV at ss_cold (10:51). It has not been run on mismatch seeds.
+
+**Offset at the decision point.** `make decision-point` runs `benches/decision_point.sp` on the CI offset
+bench's 30 seeds at tt and without mismatch at the three offset corners: the slice on the product's strobe as in
+the traffic bench, with the trip searched in normal mode, REF falling as in a search and the sampled row's miss
+set by the tester's search-line level. The trip is REF - ML at SEN's mid-point. In the run of 2026-12-26 12:36 to
+13:11 (169 s of CPU a run) it was -121.6 mV trained with a sigma of 6.0 mV and -115.4 mV untrained with a sigma
+of 9.0 mV, and -119.2 and -116.8 mV without mismatch. Read at SEN, the trip carries a large systematic term
+because ML still falls about 1 mV/ps while the latch decides, so the means are compared with the run without
+mismatch (-2.4 mV trained, +1.8 mV untrained). The seeds also draw the mismatch of the strobe, the reference share
+and the step pulse, which the product's rows share, and REF at SEN alone correlates 0.85 with the trained trip.
+The ss_cold run without mismatch gave no figure (failure notes).
+
+**Mirror pairs.** `make mirror-caps` lists the extracted capacitance of each REF-side node of the slice against
+its ML-side mirror (REF and ML, the pair's drains, OUT and OUTB, the bodies) and their couplings to PARK, DIS,
+CHG, SEN and the step lines. In the extraction of 2026-12-26 11:23 REF carries 10.24 fF against ML's 9.73 fF and
+every coupling agrees within 0.06 fF.
 
 **Reference enable.** `make replica-case CORNER=...` runs `tests/cases/replica_enable.sp`: the replica behind its
 key gate and clock buffers with 16 extracted slices on REF and SEN and every row matching, searching at 4, 12 and
@@ -448,11 +487,18 @@ and cap) ended with BIST_PASS low, with ten wildcard searches returning too few 
 
 ## Before a release
 
-These items stand between the macro and a release; the first is on the pending list that CI prints.
+These items stand between the macro and a release; the first two are on the pending list that CI prints.
 
 - The CI offset bench makes SEN and the reference precharge from digital stand-ins. The bench on the product's
-  strobe path exists but costs about 550 s of CPU a run, and on it the training ends differently (a few mV
-  at nominal), a cause not yet separated from the test-mode kick.
+  strobe, step pulse and test gate with search traffic costs about 2.2 times as much a run and runs outside CI,
+  and the whole product path has not been run on mismatch seeds.
+- In test mode the trained offset reads 2 to 4.5 mV low at the offset corners, a shift common to every row, so
+  the trained mean's row is missed. A test gate that lets REF float through the strobe as ML does would remove
+  the shift, and a half-size last packet would take out the training's lean of half a step. Neither is built.
+- The decision-point run has no figure at ss_cold, and its seeds mix the row's mismatch with that of the blocks
+  that the rows share.
+- In the last CI run 4 of the 30 ss_cold offset samples printed no figure (failure notes), so that run is not
+  signed off.
 - Only the sense slice is drawn. The array, the drivers, the replica, the periphery and the step pulse generator
   are schematics with estimated wire loads, and the macro has no layout, abstract or timing view.
 - The test-mode search right after a self-test, where TEST_EN now rises with READY, has been checked in the logic
@@ -464,8 +510,8 @@ These items stand between the macro and a release; the first is on the pending l
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- CI took 181.4 CPU-minutes in its last run against a budget of 200, with a run-to-run spread of up to 15
-  minutes in the offset bench alone.
+- CI took about 370 CPU-minutes (summed from its runs) in its last run on a machine about twice as slow as the one of the run before
+  (181.4), against a budget of 200; it has not been run on a machine of the earlier speed since.
 
 ## Files
 

@@ -64,8 +64,8 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
 | Inputs, hold after the rising CLK edge | 0.5 ns as run | every whole-macro bench |
-| Controller inputs and outputs, worst slack | setup 0.00 ns (a key latch input borrowing 1.56 ns of its 4.41 ns window), hold 0.03 ns, at 8 ns with a 5% derate | routed controller, CI `flow` of 2026-12-26 08:15 |
-| Search delay, search line 50% to CLSA output 90% | 0.787 / 1.074 / 0.639 / 0.708 / 1.041 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-26 08:15, schematic with the extracted slice |
+| Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.03 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.6% of its window | routed controller, CI `flow` of 2026-12-26 13:12 |
+| Search delay, search line 50% to CLSA output 90% | 0.754 / 1.051 / 0.623 / 0.687 / 1.016 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-26 13:12, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
 | READY low before a training | one cycle | controller |
 | Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
@@ -75,34 +75,38 @@ timing must treat as clock latency of the macro's inputs.
 
 ## Electrical characteristics
 
-Whole-macro figures come from the CI run of 2026-12-26 08:15, with the extracted sense slice on every matchline
+Whole-macro figures come from the CI run of 2026-12-26 13:12, with the extracted sense slice on every matchline
 and the array, drivers, replica and step pulse generator as schematics with estimated wire loads. The sense
 figures are the worse of a search right after a write and one right after a search. Offset figures come from one
-extracted slice with the controller, 30 mismatch samples at each offset corner.
+extracted slice with the controller, 30 mismatch samples at each offset corner, of which 4 at ss_cold printed no
+figure (failure notes); the ss_cold figures are over the other 26.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Wrong match bits over the test pattern | 0 | 0 | 0 | 0 | 0 | 0 | CI `search`, extracted slice |
-| Search delay | 3.0 ns max (2.0 ns at tt) | 0.787 ns | 1.074 ns | 0.639 ns | 0.708 ns | 1.041 ns | CI `search`, extracted slice |
-| Full match minus one-bit miss at the strobe | 120 mV min | 796 mV | 770 mV | 849 mV | 864 mV | 540 mV | CI `sense`, extracted slice |
-| Full match above REF at the strobe | 40 mV min | 399 mV | 377 mV | 448 mV | 467 mV | 275 mV | CI `sense`, extracted slice |
-| REF above a one-bit miss at the strobe | 40 mV min | 397 mV | 392 mV | 399 mV | 393 mV | 266 mV | CI `sense`, extracted slice |
-| SEN rise, 10 to 90% | 300 ps max (project row) | 151 ps | 209 ps | 128 ps | 144 ps | 166 ps | CI `sense`, extracted slice |
-| Spread of REF at SEN over the test pattern | 50 mV max (project row) | 34.7 mV | 20.2 mV | 13.5 mV | 34.3 mV | 24.1 mV | CI `search`, extracted slice |
-| Energy per all-miss search | 15 pJ max | 12.17 pJ | | | | | CI `energy`, extracted slice |
-| Offset sigma, training on, 10 us after training | 5 mV max | 1.29 mV | 0.93 mV | 1.02 mV | | | CI `offset`, extracted slice, 30 samples |
-| Offset sigma, training off | | 8.82 mV | 10.29 mV | 8.23 mV | | | CI `offset`, extracted slice, 30 samples |
-| Highest stored body bias | 0.3 V max | 0.179 V | 0.189 V | 0.188 V | | | CI `offset`, extracted slice |
-| Lowest stored body bias | -0.5 V min | -0.067 V | -0.050 V | -0.085 V | | | CI `offset`, extracted slice |
-| Model's match minus miss against transistors | 15% max | 2.11% | 1.93% | 0.32% | 0.58% | 3.67% | CI `model`, model |
-| Full match above REF, model | 40 mV min | 432 mV | 408 mV | 487 mV | 523 mV | 299 mV | CI `model`, model |
-| REF above a one-bit miss, model | 40 mV min | 351 mV | 339 mV | 345 mV | 337 mV | 240 mV | CI `model`, model |
+| Search delay | 3.0 ns max (2.0 ns at tt) | 0.754 ns | 1.051 ns | 0.623 ns | 0.687 ns | 1.016 ns | CI `search`, extracted slice |
+| Full match minus one-bit miss at the strobe | 120 mV min | 794 mV | 775 mV | 844 mV | 861 mV | 534 mV | CI `sense`, extracted slice |
+| Full match above REF at the strobe | 40 mV min | 366 mV | 348 mV | 407 mV | 425 mV | 248 mV | CI `sense`, extracted slice |
+| REF above a one-bit miss at the strobe | 40 mV min | 429 mV | 426 mV | 437 mV | 434 mV | 286 mV | CI `sense`, extracted slice |
+| SEN rise, 10 to 90% | 300 ps max (project row) | 139 ps | 200 ps | 119 ps | 135 ps | 155 ps | CI `sense`, extracted slice |
+| Spread of REF at SEN over the test pattern | 50 mV max (project row) | 37.2 mV | 22.6 mV | 11.1 mV | 37.8 mV | 22.5 mV | CI `search`, extracted slice |
+| Energy per all-miss search | 15 pJ max | 12.16 pJ | | | | | CI `energy`, extracted slice |
+| Offset sigma, training on, 10 us after training | 5 mV max | 1.20 mV | 0.99 mV | 1.16 mV | | | CI `offset`, extracted slice, 30 samples |
+| Offset mean, training on, test mode | | -4.83 mV | -2.04 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples |
+| Offset sigma, training off | | 8.28 mV | 9.54 mV | 8.38 mV | | | CI `offset`, extracted slice, 30 samples |
+| Highest stored body bias | 0.3 V max | 0.160 V | 0.166 V | 0.154 V | | | CI `offset`, extracted slice |
+| Lowest stored body bias | -0.5 V min | -0.064 V | -0.050 V | -0.081 V | | | CI `offset`, extracted slice |
+| Model's match minus miss against transistors | 15% max | 2.15% | 1.97% | 0.40% | 0.82% | 3.65% | CI `model`, model |
+| Full match above REF, model | 40 mV min | 390 mV | 367 mV | 438 mV | 471 mV | 271 mV | CI `model`, model |
+| REF above a one-bit miss, model | 40 mV min | 387 mV | 373 mV | 389 mV | 385 mV | 265 mV | CI `model`, model |
 
 The sense margins at fs_hot (slow nfet, 1.62 V, 85 C) are the smallest, with more than 200 mV to spare. The
 spread of REF at SEN comes mostly from the strobe's scatter between searches at the benches' time-step tolerance;
 in the first ten searches of the search bench at the tightest tolerance (a run of 2026-12-26 06:57 outside CI,
-schematic with the extracted slice) REF at SEN stayed within 8.6 mV at tt. On the same 30 seeds at
-tt, training cuts the offset sigma by 6.8 times against training disabled (the specification asks for 2).
+schematic with the extracted slice) REF at SEN stayed within 8.6 mV at tt. On the same 30 seeds at tt, training
+cuts the offset sigma by 6.88 times against training disabled (the specification asks for 2). In test mode the
+tester holds REF through the test gate while the matchlines float through the strobe, so every row's trained
+offset reads a few millivolts low, a shift common to all rows that the tester procedure removes.
 
 ## Training
 
@@ -110,7 +114,7 @@ Two DISCHARGE cycles reset both body nodes of every CLSA to VSS. Forty TRAIN cyc
 the search lines low and both inputs precharged to VDD. In each TRAIN cycle a charge packet of about 2 fF is
 shared onto the body of the losing side, the REF side in the first 20 cycles and the ML side in the next 20, so a
 side that overtakes stops stepping and the residual offset is below one step. The bodies stay between
--0.5 V and +0.3 V (CI: -0.085 V to +0.189 V over the 90 offset samples). Each body has a reverse-biased diode to VSS, so with the clock stopped the
+-0.5 V and +0.3 V (CI: -0.081 V to +0.166 V over the 90 offset samples). Each body has a reverse-biased diode to VSS, so with the clock stopped the
 bodies rest a few millivolts above VSS at every corner (`make stopped`, README).
 
 ## Test mode and the tester procedure
@@ -175,17 +179,19 @@ currents, the strobe time from the replica, the trim step and the body droop), a
 the miss and false-match rates of a row and of the macro. The offset it uses is the training's residual within
 one step, the droop, and, for rows beyond the trim range, the untrained offset from the kit's matching
 constants. Noise is an estimate from `.noise` of the input pair at its strobe bias, since ngspice's devices are
-silent in transient. The figures below are from the CI run of 2026-12-26 08:15 (block runs on the schematic
+silent in transient. The figures below are from the CI run of 2026-12-26 13:12 (block runs on the schematic
 cells and the extracted slice; the rates are the model's own).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| Strobe time, search line 50% to SEN 50% | 0.384 ns | 0.580 ns | 0.296 ns | 0.332 ns | 0.491 ns |
+| Strobe time, search line 50% to SEN 50% | 0.382 ns | 0.576 ns | 0.295 ns | 0.330 ns | 0.489 ns |
 | One-miss current at VDD - 0.4 V | 104.5 uA | 67.1 uA | 147.2 uA | 138.9 uA | 57.7 uA |
-| Trim step, gate-referred | 3.74 mV | 3.10 mV | 4.50 mV | 4.48 mV | 3.29 mV |
-| CLSA noise (estimate) | 0.62 mV | 0.54 mV | 0.69 mV | 0.70 mV | 0.77 mV |
-| log10 of the macro's miss rate per search | -88068 | -102683 | -92528 | -103929 | -25068 |
-| log10 of the macro's false-match rate per search | -55326 | -67700 | -43383 | -39454 | -15013 |
+| Trim step, gate-referred | 3.76 mV | 3.10 mV | 4.54 mV | 4.50 mV | 3.31 mV |
+| Training's lean toward ML | 1.88 mV | 1.55 mV | 2.27 mV | 2.25 mV | 1.66 mV |
+| REF-minus-ML kick at SEN | 53.2 mV | 64.3 mV | 54.5 mV | 59.8 mV | 45.7 mV |
+| CLSA noise (estimate) | 0.61 mV | 0.53 mV | 0.68 mV | 0.69 mV | 0.76 mV |
+| log10 of the macro's miss rate per search | -52081 | -54706 | -56502 | -63302 | -13291 |
+| log10 of the macro's false-match rate per search | -92804 | -121897 | -76133 | -73560 | -27438 |
 
 With margins of 240 mV or more against less than 1 mV of random error, the sense path does not err at any
 corner; an error needs a circuit fault or an offset far outside what the kit's mismatch gives. The rates are
@@ -195,7 +201,9 @@ printed as logarithms because they lie far below the smallest number a double ho
 
 The plots are made by `doc/plots.py` (`make plots`) from the signoff folder of the CI run of 2026-12-26 08:15
 and from `signoff sim signoff/sapcam.toml sense --corner tt` of 06:37 on the same netlists, which keeps its waves
-(extracted slice on every matchline). The strobe plot shows the search that follows a search.
+(extracted slice on every matchline). They show the design before the symmetric slice, the refit reference lines
+and the four-stage step pulse, and have not been remade since. The strobe plot shows the search that follows a
+search.
 
 ![Matchlines and REF around the strobe](plot_strobe.png)
 
