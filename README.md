@@ -180,7 +180,7 @@ fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on witho
 ## CPU time
 
 One thread a run. A whole-macro run holds about 5.7 GB, so CI runs signoff on as many CPUs as memory allows
-(four on a 24 GB machine). The CI run above printed no CPU total before this was written; its benches took about 370 CPU-minutes by the table below (user and system time, printed at the
+(four on a 24 GB machine). The CI run above printed no CPU total before this was written; its clean bench runs alone took about 365 CPU-minutes by the table below, before the fault runs (user and system time, printed at the
 end of `.ci/run`), against the budget of 200. It ran on a machine about twice as slow as the one of the CI run of
 2026-12-26 08:15 (181.4 CPU-minutes): on it the offset bench of that run's design, unchanged, took 140 s at tt
 without mismatch (a run of 10:14 while other simulations shared the machine) against 55 to 69 s then, and the
@@ -197,7 +197,7 @@ which is close to its CPU time except in the fault runs, where signoff ran a fau
 | `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 138 to 203 s | 230.3 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF (run of 12:54, not reached in CI) | 5 | 41 to 44 s | 3.6 min |
 | `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low (run of 12:54, not reached in CI) | 5 | 59 to 88 s | 6.2 min |
-| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 50 to 79 s | 5.7 min |
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 50 to 79 s (clean runs) | 5.7 min (clean runs) |
 | `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
 | `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 745 s | 12.4 min |
 
@@ -510,7 +510,7 @@ These items stand between the macro and a release; the first two are on the pend
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- CI took about 370 CPU-minutes (summed from its runs) in its last run on a machine about twice as slow as the one of the run before
+- CI took more than 365 CPU-minutes (its clean bench runs alone) in its last run on a machine about twice as slow as the one of the run before
   (181.4), against a budget of 200; it has not been run on a machine of the earlier speed since.
 
 ## Files
