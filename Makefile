@@ -47,11 +47,11 @@ $(BUILD)/rtl/sapcam_ctrl_training.vvp: $(RTL_SOURCES)
 
 # The offset bench's host: the controller in test mode and the tester's trip search. The second image searches
 # in normal mode before the trip search, for benches/offset_traffic.sp.
-$(BUILD)/rtl/offset_host.vvp: $(RTL_SOURCES) benches/offset_host.sv benches/offset_traffic_host.sv
+$(BUILD)/rtl/offset_host.vvp: $(RTL_SOURCES) benches/trip_search.sv benches/offset_host.sv benches/offset_traffic_host.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -s offset_host $(RTL_SOURCES) benches/offset_host.sv
-	$(IVERILOG) -g2012 -o $(@D)/offset_traffic_host.vvp -s offset_traffic_host $(RTL_SOURCES) benches/offset_host.sv \
-	  benches/offset_traffic_host.sv
+	$(IVERILOG) -g2012 -o $@ -s offset_host $(RTL_SOURCES) benches/trip_search.sv benches/offset_host.sv
+	$(IVERILOG) -g2012 -o $(@D)/offset_traffic_host.vvp -s offset_traffic_host $(RTL_SOURCES) benches/trip_search.sv \
+	  benches/offset_host.sv benches/offset_traffic_host.sv
 
 # The tester procedure's build: the product's phases, and a period that puts a training inside a sweep.
 $(BUILD)/rtl/sapcam_ctrl_tester.vvp: $(RTL_SOURCES)
@@ -268,9 +268,9 @@ offset-traffic: all layout extracted
 
 # The trained and untrained trips where the product decides: normal-mode trip searches after a hold of search
 # traffic, on the offset bench's 30 mismatch seeds at tt and without mismatch at the three offset corners.
-$(BUILD)/rtl/decision_point_host.vvp: $(RTL_SOURCES) benches/decision_point_host.sv
+$(BUILD)/rtl/decision_point_host.vvp: $(RTL_SOURCES) benches/trip_search.sv benches/decision_point_host.sv
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -s decision_point_host $(RTL_SOURCES) benches/decision_point_host.sv
+	$(IVERILOG) -g2012 -o $@ -s decision_point_host $(RTL_SOURCES) benches/trip_search.sv benches/decision_point_host.sv
 
 decision-point: $(BUILD)/rtl/decision_point_host.vvp $(EXTRACTED_SLICE)
 	python3 -m sapcam.decision_point --out $(BUILD)/decision_point --slice $(EXTRACTED_SLICE)

@@ -27,22 +27,10 @@ module offset_host #(
   output logic [BITS-1:0] code
 );
 
-  localparam logic [BITS-1:0] MIDDLE = 1 << (BITS - 1);
-
   // CONTROLLER
   logic test_ref = !TRAFFIC;
-  logic unused_ready, unused_wclk, unused_bist_done, unused_bist_pass;
-  logic [15:0] unused_key, unused_kmask, unused_wdata, unused_wmask;
-  logic [3:0]  unused_addr;
-
-  sapcam_ctrl #(.PERIOD(PERIOD), .PHASE_CYCLES(20)) controller (
-    .clk, .rst_n, .search(1'b1), .write(1'b0), .train_off, .test_ref, .bist_start(1'b0),
-    .key('0), .kmask('1), .addr('0), .wdata('0), .wmask('0), .match('0),
-    .ready(unused_ready), .sclk, .wclk(unused_wclk), .tstrobe, .chg, .park, .dis, .pha, .phb, .test_en,
-    .bist_done(unused_bist_done), .bist_pass(unused_bist_pass),
-    .key_l(unused_key), .kmask_l(unused_kmask), .addr_l(unused_addr), .wdata_l(unused_wdata),
-    .wmask_l(unused_wmask)
-  );
+  searching_controller #(.PERIOD(PERIOD)) controller (.clk, .rst_n, .train_off, .test_ref, .sclk, .tstrobe, .chg,
+    .park, .dis, .pha, .phb, .test_en);
 
   // CYCLE COUNT
   // Cycle k has CLK high from its rising edge; the count starts with the first edge and ignores reset.
@@ -53,41 +41,8 @@ module offset_host #(
   // With TRAFFIC the host searches in normal mode until shortly before the trip search.
   always @(posedge clk) test_ref <= !TRAFFIC || cycle + 1 >= TRIP_ON - SETTLE - 1;
 
-  // DECISIONS
-  // OUTB falls on a match and OUT on a miss; each strobe is read over its whole high phase.
-  logic out_fell = 1'b0, outb_fell = 1'b0;
-  always @(posedge clk) begin
-    out_fell  = 1'b0;
-    outb_fell = 1'b0;
-  end
-  always @(negedge out)  if (clk) out_fell  = 1'b1;
-  always @(negedge outb) if (clk) outb_fell = 1'b1;
-
   // TRIP SEARCH
-  // Each search starts at VREF_EXT = VDD and sets one bit a strobe, highest first; a miss clears the bit
-  // under test. An unresolved strobe lies at the trip itself and is taken as a miss. Between searches
-  // VREF_EXT rests at VDD.
-  int step;
-  always_comb begin
-    step = -1;
-    if (cycle >= TRIP_ON && cycle < TRIP_ON + BITS) step = cycle - TRIP_ON;
-    if (cycle >= TRIP_OFF && cycle < TRIP_OFF + BITS) step = cycle - TRIP_OFF;
-  end
-
-  initial begin
-    code = MIDDLE;
-    measuring = 1'b0;
-  end
-
-  always @(posedge clk) measuring <= (cycle + 1 >= TRIP_ON && cycle + 1 < TRIP_ON + BITS)
-                                   || (cycle + 1 >= TRIP_OFF && cycle + 1 < TRIP_OFF + BITS);
-
-  always @(negedge clk)
-    if (step >= 0) begin
-      if (out_fell || !outb_fell) code[BITS - 1 - step] <= 1'b0;
-      if (step < BITS - 1) code[BITS - 2 - step] <= 1'b1;
-    end else begin
-      code <= MIDDLE;
-    end
+  // Searches VREF_EXT, which rests at VDD between searches.
+  trip_search #(.TRIP_ON(TRIP_ON), .TRIP_OFF(TRIP_OFF), .BITS(BITS)) tester (.clk, .out, .outb, .measuring, .code);
 
 endmodule

@@ -533,6 +533,25 @@ Offset samples without a figure at ss_cold
    In the CI run of 2026-12-26 13:12, 4 of the 30 ss_cold samples of the offset bench printed no figure. In
    samples 14 and 26 the trained trip search left the latch unresolved at a level below a strobe that read a
    match, and in samples 24 and 25 the untrained search found no miss inside the tester's range; the bench's
-   own checks refuse both. The other 26 samples and both other corners gave figures. The cause has not been
-   worked out yet (the runs' waves were not kept), so the offset rows at ss_cold lack four values and the run is
-   not signed off. The limit stays as it is.
+   own checks refused both. Runs of the same four seeds at 16:52 with every node kept reproduced all four. At
+   ss_cold the latch leaves strobes within about 2 mV of its trip unresolved, and the tester takes those as
+   misses, so its search converges on the trip from below. The inversions were tiny: an unresolved strobe 1 uV
+   (sample 26) and 33 uV (sample 14) below a match. The level read as SEN begins is good only to about half a
+   tester step, since REF is still settling by about 3 mV a nanosecond from the previous strobe's kick (REF sat
+   8 to 12 mV above VREF_EXT at the strobes of sample 14). In samples 24 and 25 the untrained search had two
+   unresolved strobes above every match and no definite miss. The trips are now found by ``sapcam.trip_check``
+   from strobes that the deck prints, with tests. It leaves levels within half a tester step (0.25 mV)
+   unordered, and it takes an unresolved strobe as the bound on the side that has no decided strobe. To keep a
+   latch that cannot fall one way from giving a figure, the two searches of a run together need a definite
+   match and a definite miss. The limit is unchanged.
+
+Offset hold at the analog time-step tolerance, again
+   To bring CI's CPU down, the offset bench's hold was run again at ngspice's analog time-step tolerance (7).
+   On a 100-cycle probe of the hold at tt (sample 1, 2026-12-26 16:58) this took 27% fewer Newton iterations.
+   But it moved the body difference by -0.2 mV over the 100 cycles, where the default tolerance moved it by
+   +0.53 mV and a run at a tenth of the relative tolerance by +0.48 mV. Over whole runs (``signoff sim`` of
+   17:36, samples 1 and 2 at the three offset corners) the trained trips moved by up to 1.3 mV against CI's
+   (tt sample 1: -3.79 mV against -5.10 mV), and the untrained trips stayed within 0.01 mV. The hold keeps the
+   tolerance of 1. On the same probe, control edges of 200 ps in place of 100 ps saved 8% of the hold but moved
+   the body difference by 1.4 mV, and were not taken either. KLU in place of ngspice's default solver gave the
+   same bodies within 2 uV, took about 12% less time and is used.

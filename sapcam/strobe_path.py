@@ -9,6 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sapcam import trip_check
 from sapcam.crossings import Crossing, header, simulation_failed
 
 LEAF_CELLS = ["tcam_cell", "sl_driver", "replica", "step_pulse"]
@@ -37,9 +38,16 @@ def deck(root, corner, bench, slice_netlist, seed=None):
 
 
 def figures_of(text):
-    """The bench's printed figures; all five or none."""
+    """The bench's printed figures; all five or none. A deck that prints its trip strobes (benches/offset.sp)
+    has its trips found by sapcam.trip_check, as signoff's post does."""
+    lines = text.splitlines()
+    if any(line.startswith("trip strobe:") for line in lines):
+        try:
+            lines += trip_check.check(text)
+        except trip_check.TripError:
+            return None
     found = {}
-    for line in text.splitlines():
+    for line in lines:
         match = FIGURE.match(line)
         if match:
             found[match.group(1)] = float(match.group(2))

@@ -106,6 +106,20 @@ xsb3n SEN sen2 VSS VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=
 xstopp SEN_STOP sen2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ leads SEN by about the enable's own fall
 xstopn SEN_STOP sen2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
+* LOCAL WIRING
+* Estimates at 0.15 fF per um of met1 for a strobe block about 10 um across; the series nodes (ntl, nx, nh,
+* py) are shared diffusion and carry none.
+cw_tstrobe_b tstrobe_b VSS 0.6f $ 4 um, TSTROBE's inverter to its two gates
+cw_fire fire VSS 0.9f $ 6 um, to the delay line and the strobe pair
+cw_dly dly1 VSS 0.5f $ 3 um between delay stages, and as much on each below
+cw_dly2 dly2 VSS 0.5f
+cw_dly3 dly3 VSS 0.5f
+cw_dly4 dly4 VSS 0.5f
+cw_ended ended VSS 0.9f $ 6 um, back to the strobe pair
+cw_senb senb VSS 0.9f $ 6 um, the strobe pair to the buffer
+cw_sen1 sen1 VSS 0.9f $ 6 um
+cw_sen2 sen2 VSS 1.5f $ 10 um, to the last stage and the stop inverter
+
 .ends replica_strobe
 
 .subckt replica_line REF SLR PRE_B TEST_REF GO VDD VSS

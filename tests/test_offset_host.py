@@ -5,7 +5,8 @@ import subprocess
 
 import pytest
 
-SOURCES = ["rtl/sapcam_ctrl.sv", "rtl/sapcam_bist.sv", "benches/offset_host.sv", "benches/offset_traffic_host.sv",
+SOURCES = ["rtl/sapcam_ctrl.sv", "rtl/sapcam_bist.sv", "benches/trip_search.sv", "benches/offset_host.sv",
+           "benches/offset_traffic_host.sv",
            "tests/cases/offset_host_tb.sv"]
 
 
