@@ -555,3 +555,21 @@ Offset hold at the analog time-step tolerance, again
    tolerance of 1. On the same probe, control edges of 200 ps in place of 100 ps saved 8% of the hold but moved
    the body difference by 1.4 mV, and were not taken either. KLU in place of ngspice's default solver gave the
    same bodies within 2 uV, took about 12% less time and is used.
+
+Reference-enable fault lost its node
+   When the strobe moved into its own subcircuit (``replica_strobe``), the planted reference-enable fault still
+   tied the enable devices to ``sen2``, which now exists only inside that subcircuit. In the CI run of
+   2026-12-26 17:20 the patched replica left ``xreplica.sen2`` floating, ngspice stopped on a singular matrix in
+   the model bench at every corner, and the fault counted as not caught. The fault is now the same slip at the
+   new level: the stop inverter that drives the enable takes the strobe buffer's first stage instead of its
+   second. The transistor reference's full match then sat 4.7 mV above REF at tt (``signoff sim`` of 19:17),
+   under the 40 mV of ``reference_match_margin``.
+
+Long compare device no longer caught
+   The planted slip that draws both compare stacks' search-line devices at L = 0.5 um took the model's one-bit
+   miss margin from about 390 mV to 81 / 140 / 53 / 45 / 52 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot in the
+   fault run of the CI run of 2026-12-26 17:20, all above the 40 mV of ``model_miss_margin``, so the fault was
+   not caught. Without the replica's new local wiring the margins at ff_hot / sf_hot / fs_hot were 50.0 / 43.0 /
+   49.9 mV (``signoff sim`` of 19:17), so the margin that lets the slip through came with the symmetric slice and
+   the refit reference lines, not with the wiring. No row of the configuration fails with it. The fault stays as
+   it is and is listed as a miss on the pending list.

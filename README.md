@@ -497,8 +497,6 @@ These items stand between the macro and a release; the first two are on the pend
   the shift, and a half-size last packet would take out the training's lean of half a step. Neither is built.
 - The decision-point run has no figure at ss_cold, and its seeds mix the row's mismatch with that of the blocks
   that the rows share.
-- In the last CI run 4 of the 30 ss_cold offset samples printed no figure (failure notes), so that run is not
-  signed off.
 - Only the sense slice is drawn. The array, the drivers, the replica, the periphery and the step pulse generator
   are schematics with estimated wire loads, and the macro has no layout, abstract or timing view.
 - The test-mode search right after a self-test, where TEST_EN now rises with READY, has been checked in the logic
@@ -520,8 +518,8 @@ These items stand between the macro and a release; the first two are on the pend
 | `spice/` | one block a file; `tcam_array.spice` and `sapcam.spice` are written by `gen_array.py` and `gen_top.py` |
 | `layout/` | the Magic script that draws the sense slice |
 | `rtl/` | the controller and its self-test (top module `sapcam_ctrl`), run in ngspice through d_cosim |
-| `benches/` | plain ngspice decks, one per bench, the offset bench's host and tester, and the logic bench in `benches/logic/` |
-| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the bench measurements, the crossing, strobe-path and tester runs, and the error-and-noise model with its bench |
+| `benches/` | plain ngspice decks, one per bench, the offset benches' hosts with their shared controller and trip search, and the logic bench in `benches/logic/` |
+| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the bench measurements (the offset bench's trip check among them), the crossing, strobe-path and tester runs, and the error-and-noise model with its bench |
 | `flow/` | the controller through the stock OpenROAD flow on sky130hd, and its timing at slow and fast |
 | `tests/` | pytest tests, own cases in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
