@@ -384,7 +384,7 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
        wire).
      - ``make mirror-caps``: REF 10.24 fF against ML 9.73 fF, every coupling to PARK, DIS, CHG and SEN alike
        within 0.06 fF (REF 4.49 against ML 9.59 fF before). Slice bench ``trip`` (rows ``slice_trip_held``,
-       ``slice_trip_floating``, ``slice_trip_decision_level``) in ``signoff run signoff/slice.toml`` of 2026-12-26 12:54: -0.27, -0.02, +1.70 / -0.30, -0.25, +0.16 / -0.08, +0.23, +2.02 / -0.14, -0.05, +1.12 / -0.39, +0.17, +2.88 mV (held,
+       ``slice_trip_floating``, ``slice_trip_decision_level``) in the CI run of 2026-12-26 19:15: -0.27, -0.02, +1.70 / -0.30, -0.25, +0.16 / -0.08, +0.23, +2.02 / -0.14, -0.05, +1.12 / -0.39, +0.17, +2.88 mV (held,
        floating, floating 0.4 V low) at tt / ss_cold / ff_hot / sf_hot / fs_hot. Model bench row
        ``reference_line_ratio`` in the same run: 2.004 / 1.988 / 2.005 / 1.997 / 2.012.
    * - RV11
@@ -412,8 +412,8 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - Project rows ``strobe_kick`` (the kick within a quarter of the smaller margin of the same search),
        ``offset_trained_bound`` (trained mean plus and minus 3 sigma inside the specification's 5 mV at the
        offset corners) and ``latch_borrow`` (at most half of what the latch can lend).
-     - CI run of 2026-12-26 13:12: kick 11.7 / 9.6 / 12.5 / 13.3 / 7.9% of the smaller margin at the five corners, latch
-       borrow at most 37.6%, trained offset mean -4.83 / -2.04 / -5.44 mV with sigma 1.20 / 0.99 / 1.16 mV at tt / ss_cold /
+     - CI run of 2026-12-26 19:15: kick 9.4 / 9.7 / 12.9 / 14.7 / 10.2% of the smaller margin at the five corners, latch
+       borrow at most 37.6%, trained offset mean -4.83 / -2.15 / -5.44 mV with sigma 1.20 / 1.07 / 1.16 mV at tt / ss_cold /
        ff_hot. The mean's row is missed and stays on the pending list with its three attempts.
    * - RV13
      - The 10 us hold before the trip search was all-masked searches in test mode, so ML and REF stayed near
@@ -434,8 +434,10 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - Probed before replacing the CI bench: 100 hold cycles with traffic took 239 time points and 0.49 s of
        CPU a cycle at the XSPICE tolerance, 128 and 0.33 s at the analog one. Three attempts brought a run to
        276 s against the CI bench's 147 s on the same loaded machine (about 2.2 times; pending list), since its
-       129 devices against 43 set the cost. The CI bench is kept.
-     - Pending item ``offset_sen_stand_in``; CPU per bench in the README from the CI run of 2026-12-26 13:12.
+       129 devices against 43 set the cost. The CI bench is kept. It alone takes about 60% of CI's CPU, which
+       is over its budget (pending item ``ci_cpu``, with its attempts).
+     - Pending items ``offset_sen_stand_in`` and ``ci_cpu``; CPU per bench in the README from the CI run of
+       2026-12-26 19:15.
    * - RV16
      - With the other slices as capacitors REF carried a sixteenth of its kick while ML carried a whole one.
      - serious
@@ -457,5 +459,5 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
        packet that would centre the training's end needs a new slice device and column line and is not
        built; the trained mean's row is open.
      - ``make training-case`` (runs of 2026-12-26 12:38): the losing body steps at ss_cold (18.4 mV) and tt
-       (21.9 mV), where before the fix 20 losing strobes at ss_cold gave no step. CI run of 2026-12-26 13:12: ``search_training_step``
-       17.9 / 18.4 / 19.9 / 22.7 / 20.2 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot.
+       (21.9 mV), where before the fix 20 losing strobes at ss_cold gave no step. CI run of 2026-12-26 19:15: ``search_training_step``
+       23.2 / 18.5 / 20.6 / 20.2 / 14.8 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot.

@@ -543,17 +543,19 @@ Offset samples without a figure at ss_cold
    from strobes that the deck prints, with tests. It leaves levels within half a tester step (0.25 mV)
    unordered, and it takes an unresolved strobe as the bound on the side that has no decided strobe. To keep a
    latch that cannot fall one way from giving a figure, the two searches of a run together need a definite
-   match and a definite miss. The limit is unchanged.
+   match and a definite miss. The limit is unchanged. In the CI run of 2026-12-26 17:20 all 90 samples gave
+   figures (ss_cold: trained sigma 1.08 mV, mean -2.15 mV), and ``signoff sim`` of 17:05 on ss_cold samples 1
+   to 26 gave sample 14 a trained trip of -0.90 mV and sample 24 an untrained one of -7.44 mV.
 
 Offset hold at the analog time-step tolerance, again
    To bring CI's CPU down, the offset bench's hold was run again at ngspice's analog time-step tolerance (7).
-   On a 100-cycle probe of the hold at tt (sample 1, 2026-12-26 16:58) this took 27% fewer Newton iterations.
+   On a 100-cycle probe of the hold at tt (sample 1, 2026-12-26 16:59) this took 27% fewer Newton iterations.
    But it moved the body difference by -0.2 mV over the 100 cycles, where the default tolerance moved it by
    +0.53 mV and a run at a tenth of the relative tolerance by +0.48 mV. Over whole runs (``signoff sim`` of
-   17:36, samples 1 and 2 at the three offset corners) the trained trips moved by up to 1.3 mV against CI's
-   (tt sample 1: -3.79 mV against -5.10 mV), and the untrained trips stayed within 0.01 mV. The hold keeps the
-   tolerance of 1. On the same probe, control edges of 200 ps in place of 100 ps saved 8% of the hold but moved
-   the body difference by 1.4 mV, and were not taken either. KLU in place of ngspice's default solver gave the
+   17:01, samples 1 and 2 at the three offset corners) the trained trips moved by up to 1.3 mV against those of
+   the CI run of 13:12 (tt sample 1: -3.79 mV against -5.10 mV), and the untrained trips stayed within 0.01 mV.
+   The hold keeps the tolerance of 1. On the same probe, control edges of 200 ps in place of 100 ps saved 8% of
+   the hold but moved the body difference by 1.4 mV, and were not taken either. KLU in place of ngspice's default solver gave the
    same bodies within 2 uV, took about 12% less time and is used.
 
 Reference-enable fault lost its node
@@ -562,14 +564,14 @@ Reference-enable fault lost its node
    2026-12-26 17:20 the patched replica left ``xreplica.sen2`` floating, ngspice stopped on a singular matrix in
    the model bench at every corner, and the fault counted as not caught. The fault is now the same slip at the
    new level: the stop inverter that drives the enable takes the strobe buffer's first stage instead of its
-   second. The transistor reference's full match then sat 4.7 mV above REF at tt (``signoff sim`` of 19:17),
+   second. The transistor reference's full match then sat 4.7 mV above REF at tt (``signoff sim`` of 19:09),
    under the 40 mV of ``reference_match_margin``.
 
 Long compare device no longer caught
    The planted slip that draws both compare stacks' search-line devices at L = 0.5 um took the model's one-bit
    miss margin from about 390 mV to 81 / 140 / 53 / 45 / 52 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot in the
-   fault run of the CI run of 2026-12-26 17:20, all above the 40 mV of ``model_miss_margin``, so the fault was
+   fault runs of the CI runs of 2026-12-26 17:20 and 19:15, all above the 40 mV of ``model_miss_margin``, so the fault was
    not caught. Without the replica's new local wiring the margins at ff_hot / sf_hot / fs_hot were 50.0 / 43.0 /
-   49.9 mV (``signoff sim`` of 19:17), so the margin that lets the slip through came with the symmetric slice and
+   49.9 mV (``signoff sim`` of 19:09), so the margin that lets the slip through came with the symmetric slice and
    the refit reference lines, not with the wiring. No row of the configuration fails with it. The fault stays as
    it is and is listed as a miss on the pending list.

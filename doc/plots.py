@@ -60,7 +60,9 @@ def offsets(folder, out):
         logs = sorted((folder / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
         if not logs:
             raise SystemExit(f"no offset runs at {corner} in {folder}")
-        values = [printed(log) for log in logs]
+        # The trips are printed by the bench's post (sapcam.trip_check) into post.log.
+        values = [printed(log) | (printed(log.with_name("post.log")) if log.with_name("post.log").exists() else {})
+                  for log in logs]
         on = [value["vos_on_mv"] for value in values]
         off = [value["vos_off_mv"] for value in values]
         spread = np.linspace(-0.15, 0.15, len(values))

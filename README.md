@@ -93,46 +93,46 @@ is caught, as is a stuck row.
 
 ## Results
 
-"CI" is the `.ci/run` that started at 13:12 on 2026-12-26 in a clean clone of commit 905f631 (about 100 minutes
-on four workers); the figures are read from its `build/signoff/` folders. That run failed: 4 of the 30 ss_cold
-offset samples printed no figure (failure notes), so the five offset rows failed at ss_cold, and `make test`
-stopped before the slice configuration, whose figures come from `signoff run signoff/slice.toml` of 12:54 on the
-same slice. Every whole-macro bench ran the extracted
+"CI" is the `.ci/run` that started at 19:15 on 2026-12-26 in a clean clone of commit b233037 (98 minutes
+on four workers); the figures are read from its `build/signoff/` folders. Both configurations ran whole: the
+macro's ended open, with only the items of the pending list failing, and the slice's passed. Every whole-macro bench ran the extracted
 sense slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the replica and
 the step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows "met on the
 schematic". The offset, decision and trip benches run the extracted slice alone, and the model bench runs its
-block decks and its own transistor reference on the same netlists. The offset means and the untrained sigmas were
-computed here from the `vos_on_mv` and `vos_off_mv` that the 30 sample runs of each corner printed. Each sense
+block decks and its own transistor reference on the same netlists. The offset bench prints each strobe of its two trip
+searches, and its post (`sapcam.trip_check`, with tests) prints the trained and untrained trips, `vos_on_mv` and
+`vos_off_mv`; the offset means and the untrained sigmas were computed here from those of the 30 sample runs of
+each corner. Each sense
 figure is the worse of the sense bench's two searches, one right after a write and one right after a search.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
 | Wrong match bits over the test pattern | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `search` |
-| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.754 / 1.051 / 0.623 / 0.687 / 1.016 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Smallest step of a losing body over the 16 slices, power-up training | 8.8 mV min (project row) | 17.9 / 18.4 / 19.9 / 22.7 / 20.2 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 37.2 / 22.6 / 11.1 / 37.8 / 22.5 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Energy per all-miss search | 15 pJ max | 12.16 pJ | tt | CI, `energy` |
-| Full match minus one-bit miss at the strobe | 120 mV min | 794 / 775 / 844 / 861 / 534 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| Full match above REF at the strobe | 40 mV min | 366 / 348 / 407 / 425 / 248 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF above a one-bit miss at the strobe | 40 mV min | 429 / 426 / 437 / 434 / 286 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF against the matching lines from SEN to the slowest decision, share of the smaller margin | 25% max (project row) | 11.2 / 10.1 / 9.6 / 11.2 / 8.5 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| REF kick minus matchline kick over 200 ps after SEN, share of the smaller margin | 25% max (project row) | 11.7 / 9.6 / 12.5 / 13.3 / 7.9 % (+43 / +34 / +52 / +58 / +20 mV) | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| SEN rise, 10 to 90% | 300 ps max (project row) | 139 / 200 / 119 / 135 / 155 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
-| Offset sigma, training on | 5 mV max (3 mV stretch) | 1.20 / 0.99 / 1.16 mV | tt / ss_cold / ff_hot (30 samples each; at ss_cold the 26 that printed a figure, failure notes) | CI, `offset` |
-| Offset mean, training on | mean plus and minus 3 sigma within 5 mV (project row, pending) | -4.83 / -2.04 / -5.44 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset sigma, training off | no limit | 8.28 / 9.54 / 8.38 mV | tt / ss_cold / ff_hot | CI, `offset` |
-| Offset mean, training off | no limit | -6.34 / -2.53 / -7.54 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Smallest step of a losing body over the 16 slices, power-up training | 8.8 mV min (project row) | 23.2 / 18.5 / 20.6 / 20.2 / 14.8 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 21.5 / 32.9 / 16.4 / 36.7 / 21.2 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
+| Energy per all-miss search | 15 pJ max | 12.19 pJ | tt | CI, `energy` |
+| Full match minus one-bit miss at the strobe | 120 mV min | 812 / 798 / 877 / 896 / 568 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Full match above REF at the strobe | 40 mV min | 374 / 354 / 427 / 451 / 264 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF above a one-bit miss at the strobe | 40 mV min | 438 / 443 / 447 / 440 / 304 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF against the matching lines from SEN to the slowest decision, share of the smaller margin | 25% max (project row) | 9.2 / 9.8 / 10.9 / 13.1 / 10.7 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| REF kick minus matchline kick over 200 ps after SEN, share of the smaller margin | 25% max (project row) | 9.4 / 9.7 / 12.9 / 14.7 / 10.2 % (+36 / +35 / +56 / +65 / +27 mV) | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| SEN rise, 10 to 90% | 300 ps max (project row) | 140 / 201 / 124 / 135 / 148 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
+| Offset sigma, training on | 5 mV max (3 mV stretch) | 1.20 / 1.07 / 1.16 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
+| Offset mean, training on | mean plus and minus 3 sigma within 5 mV (project row, pending) | -4.83 / -2.15 / -5.44 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset sigma, training off | no limit | 8.28 / 9.38 / 8.38 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset mean, training off | no limit | -6.34 / -3.59 / -7.54 mV | tt / ss_cold / ff_hot | CI, `offset` |
 | Untrained over trained sigma | 2 min | 6.88 | tt | CI, `offset` |
 | Highest stored body bias | 0.3 V max | 0.160 / 0.166 / 0.154 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Lowest stored body bias | -0.5 V min | -0.064 / -0.050 / -0.081 V | tt / ss_cold / ff_hot | CI, `offset` |
 | Trainings between the first one and the end of the trained search | 0 | 0 in every sample | tt, ss_cold, ff_hot | CI, `offset` |
-| Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | `signoff run signoff/slice.toml` of 12:54, `decision` |
-| Untrained trip of one slice without mismatch: inputs held, floating at VDD, floating at VDD - 0.4 V | 2, 2 and 5 mV max magnitude (project rows) | -0.27, -0.02, +1.70 / -0.30, -0.25, +0.16 / -0.08, +0.23, +2.02 / -0.14, -0.05, +1.12 / -0.39, +0.17, +2.88 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | `signoff run signoff/slice.toml` of 12:54, `trip` |
-| Model's match minus one-bit miss against its transistor reference | 15% max | 2.15 / 1.97 / 0.40 / 0.82 / 3.65 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| Full match above REF at the strobe, model | 40 mV min (project row) | 390 / 367 / 438 / 471 / 271 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| REF above a one-bit miss at the strobe, model | 40 mV min (project row) | 387 / 373 / 389 / 385 / 265 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| Full match above REF at the strobe, the model bench's transistor reference | 40 mV min (project row) | 366 / 345 / 407 / 438 / 253 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
-| REF above a one-bit miss at the strobe, the model bench's transistor reference | 40 mV min (project row) | 395 / 381 / 417 / 425 / 264 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Wrong decisions of the drawn slice at 40 mV either side of REF | 0 | 0 at every corner | tt, ss_cold, ff_hot, sf_hot, fs_hot | CI, `decision` |
+| Untrained trip of one slice without mismatch: inputs held, floating at VDD, floating at VDD - 0.4 V | 2, 2 and 5 mV max magnitude (project rows) | -0.27, -0.02, +1.70 / -0.30, -0.25, +0.16 / -0.08, +0.23, +2.02 / -0.14, -0.05, +1.12 / -0.39, +0.17, +2.88 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `trip` |
+| Model's match minus one-bit miss against its transistor reference | 15% max | 1.74 / 1.95 / 0.30 / 0.19 / 3.56 % | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Full match above REF at the strobe, model | 40 mV min (project row) | 403 / 381 / 454 / 489 / 280 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| REF above a one-bit miss at the strobe, model | 40 mV min (project row) | 399 / 386 / 392 / 391 / 274 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| Full match above REF at the strobe, the model bench's transistor reference | 40 mV min (project row) | 380 / 358 / 422 / 450 / 262 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
+| REF above a one-bit miss at the strobe, the model bench's transistor reference | 40 mV min (project row) | 409 / 395 / 426 / 428 / 274 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
 | A reference line's capacitance against a matchline's | 1.975 to 2.025 (project row) | 2.004 / 1.988 / 2.005 / 1.997 / 2.012 | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `model` |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus | CI, `logic` |
 | Routed controller: worst setup and hold slack, routing violations | 0 ns min, 0 ns min, 0 | 0.00 ns, 0.03 ns, 0 | slow and fast libraries, 5% derate | CI, `flow` |
@@ -141,25 +141,28 @@ figure is the worse of the sense bench's two searches, one right after a write a
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
 corner (fs_hot), in a search right after a write and in one right after a search alike. With REF's side of the
 slice now carrying the same load as ML's, the reference lines were refit to sixteen matchlines, and REF sits
-about 30 mV above the midpoint of a full match and a one-bit miss at tt (match margin 366 mV, miss margin
-429 mV). The four-stage step pulse lets every slice's losing body step in the power-up training at every
+about 30 mV above the midpoint of a full match and a one-bit miss at tt (match margin 374 mV, miss margin
+438 mV). The four-stage step pulse lets every slice's losing body step in the power-up training at every
 corner. The slice alone now trips within 0.3 mV of zero with its inputs held or floating at VDD, so the training
-has little left to remove, but the trained offset in test mode leans -5.4 to -2.0 mV, test mode's own shift (pending
+has little left to remove, but the trained offset in test mode leans -5.4 to -2.1 mV, test mode's own shift (pending
 list). The spread of REF at SEN over the pattern comes mostly from the strobe's scatter of about 15 ps between
 searches at the bench's time-step tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a
 key latch input that borrows into the latch's window, at most 38% of it. The parts not built yet and
 the open items are listed with their reasons in `signoff/pending`, which CI prints.
 
-Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design, and each was
-caught in the CI run: two in the replica and one in the cell, which the model bench judges, one in the layout
-and one in the logic. The replica's faults are aimed at the model bench, whose transistor reference holds the
-replica, the product's strobe and 16 extracted slices in one search from rest at about a third of the sense
-bench's CPU. With two reference misses on each reference line (one per CLSA instead of one per two) the model's
-REF-above-miss margin fell to -49.7 / -68.5 / -28.7 / -63.7 / -49.7 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot,
-and `model_miss_margin` failed at every corner (the transistor reference's own margin fell to 34 to 64 mV). With the
-reference misses enabled by the inverted strobe the transistor reference's full match sat only 2.0 to 3.4 mV
-above REF, and `reference_match_margin` failed at every corner. With the two p-wells of the drawn slice merged,
-LVS found the two bodies joined.
+Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design: two in the
+replica and one in the cell, which the model bench judges, one in the layout and one in the logic. In the CI run
+four were caught and the cell's was not. The replica's faults are aimed at the model bench, whose transistor
+reference holds the replica, the product's strobe and 16 extracted slices in one search from rest at about a
+third of the sense bench's CPU. With two reference misses on each reference line (one per CLSA instead of one
+per two) the model's REF-above-miss margin fell to -2.8 / -13.1 / -23.7 / -62.1 / 3.2 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot, and
+`model_miss_margin` failed at every corner. With the stop inverter that drives the reference misses' enable taken
+from the strobe buffer's first stage instead of its second, the misses are enabled by the inverted strobe: the
+transistor reference's full match sat only 4.7 / 4.7 / 4.8 / 5.2 / 4.0 mV above REF, and `reference_match_margin` failed at every
+corner. With both compare stacks' search-line devices at L = 0.5 um the model's miss margin fell from about
+390 mV to 81 / 140 / 53 / 45 / 52 mV, above the row's 40 mV at every corner, so that fault is no longer caught; it was caught in
+the CI run of 2026-12-26 08:15, before the symmetric slice and the refit reference lines (pending list, failure
+notes). With the two p-wells of the drawn slice merged, LVS found the two bodies joined.
 
 The controller and self-test have their own bench in Icarus (`benches/logic/`, run by `make logic-bench` and by
 signoff as the `logic` bench), around a behavioural array and sense path that can carry a row, column,
@@ -180,32 +183,35 @@ fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on witho
 ## CPU time
 
 One thread a run. A whole-macro run holds about 5.7 GB, so CI runs signoff on as many CPUs as memory allows
-(four on a 24 GB machine). The CI run above printed no CPU total before this was written; its clean bench runs alone took about 365 CPU-minutes by the table below, before the fault runs (user and system time, printed at the
-end of `.ci/run`), against the budget of 200. It ran on a machine about twice as slow as the one of the CI run of
-2026-12-26 08:15 (181.4 CPU-minutes): on it the offset bench of that run's design, unchanged, took 140 s at tt
-without mismatch (a run of 10:14 while other simulations shared the machine) against 55 to 69 s then, and the
-sense bench, whose deck and circuit changed little, took 171 to 192 s a run against 95 to 109 s. The budget
-therefore holds only if this machine's figures are scaled to that one's, an estimate and not a measurement, and
-a CI run on a machine of the earlier speed has not been made. The table gives each run's wall time in this run,
-which is close to its CPU time except in the fault runs, where signoff ran a fault's five corners at once.
+(four on a 24 GB machine). The CI run above took 350.7 CPU-minutes (user and system time, printed at the end of
+`.ci/run`) against the budget of 200, and the one of 17:20 on the same design took 374.9. The budget is not met
+(pending list). The offset bench's 90 runs take about 60% of it: each run simulates 1336 cycles of 8 ns, at about
+114 time points a cycle and 3.6 Newton iterations a point, over the 84 transistors of the slice, the step pulse
+and REF's precharge, two thirds of it in device evaluation. The cuts tried on it without fewer samples, corners
+or rows moved the trained trips or the bodies, and only KLU was kept (failure notes). The CI run of 2026-12-26
+08:15 took 181.4 CPU-minutes, on a machine about twice as fast by the same design's flow and offset runs, before
+the slice took REF's dummies and the step pulse its four-stage width. The table gives each run's wall time in this run, which is
+close to its CPU time except in the fault runs, where signoff ran a fault's five corners at once. One
+whole-macro sense run for the plots (about 4 minutes) shared the machine while CI ran its offset runs.
 
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 953 to 1223 s | 95.4 min |
-| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 171 to 192 s | 15.3 min |
-| `energy` | preloaded macro, training, three all-miss searches | 1 | 361 s | 6.0 min |
-| `offset` | one extracted slice with the controller: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 138 to 203 s | 230.3 min |
-| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF (run of 12:54, not reached in CI) | 5 | 41 to 44 s | 3.6 min |
-| `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low (run of 12:54, not reached in CI) | 5 | 59 to 88 s | 6.2 min |
-| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 50 to 79 s (clean runs) | 5.7 min (clean runs) |
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 908 to 1050 s | 84.8 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 156 to 165 s | 13.4 min |
+| `energy` | preloaded macro, training, three all-miss searches | 1 | 336 s | 5.6 min |
+| `offset` | one extracted slice with the controller and the step pulse: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 122 to 163 s | 207.1 min |
+| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 11 to 16 s | 1.1 min |
+| `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low | 5 | 29 to 35 s | 2.6 min |
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 57 to 87 s (clean runs) | 6.0 min (clean runs) |
 | `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
-| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 745 s | 12.4 min |
+| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 677 s | 11.3 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
 controller's outputs follow its inputs by 100 ps. The search and sense benches run at ngspice's analog time-step
 tolerance (7) instead of the 1 it sets for decks with XSPICE devices, which halved the search run; the energy
-and offset benches keep 1.
+and offset benches keep 1, since at 7 the offset bench's trained trips moved by up to 1.3 mV. The offset bench
+solves with KLU.
 
 ## Error-and-noise model
 
@@ -246,17 +252,17 @@ the last two rows are the model's own).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| SL to SEN, ns | 0.382 | 0.576 | 0.295 | 0.330 | 0.489 |
+| SL to SEN, ns | 0.394 | 0.596 | 0.305 | 0.342 | 0.506 |
 | Matchline capacitance at VDD - 0.4 V, fF | 47.4 | 46.8 | 47.0 | 46.3 | 48.7 |
 | Reference line against matchline capacitance | 2.004 | 1.988 | 2.005 | 1.997 | 2.012 |
 | One-miss current at VDD - 0.4 V, uA | 104.5 | 67.1 | 147.2 | 138.9 | 57.7 |
 | Trim step, gate-referred, mV | 3.76 | 3.10 | 4.54 | 4.50 | 3.31 |
 | Training's lean toward ML, mV | 1.88 | 1.55 | 2.27 | 2.25 | 1.66 |
-| REF-minus-ML kick at SEN, transistor reference, mV | 53.2 | 64.3 | 54.5 | 59.8 | 45.7 |
+| REF-minus-ML kick at SEN, transistor reference, mV | 57.9 | 66.9 | 59.5 | 62.2 | 48.0 |
 | Body droop over 10 us, gate-referred, mV | 0.006 | 0.005 | 0.281 | 0.305 | 0.213 |
 | CLSA noise (estimate), mV rms | 0.61 | 0.53 | 0.68 | 0.69 | 0.76 |
-| Match minus one-bit miss, model / transistors, mV | 777 / 761 | 740 / 726 | 827 / 824 | 856 / 863 | 535 / 516 |
-| log10 of the macro's miss and false-match rates | -52081, -92804 | -54706, -121897 | -56502, -76133 | -63302, -73560 | -13291, -27438 |
+| Match minus one-bit miss, model / transistors, mV | 802 / 788 | 767 / 753 | 846 / 848 | 880 / 878 | 555 / 535 |
+| log10 of the macro's miss and false-match rates | -54701, -100076 | -58760, -130864 | -59852, -78494 | -68118, -76317 | -14259, -29762 |
 
 With margins of 240 mV or more against less than 1 mV of random error, the sense path itself does not err at
 any corner; an error would need a circuit fault or an offset far outside what the kit's mismatch gives. The
@@ -492,7 +498,7 @@ These items stand between the macro and a release; the first two are on the pend
 - The CI offset bench makes SEN and the reference precharge from digital stand-ins. The bench on the product's
   strobe, step pulse and test gate with search traffic costs about 2.2 times as much a run and runs outside CI,
   and the whole product path has not been run on mismatch seeds.
-- In test mode the trained offset reads 2 to 4.5 mV low at the offset corners, a shift common to every row, so
+- In test mode the trained offset reads 2 to 5.5 mV low at the offset corners, a shift common to every row, so
   the trained mean's row is missed. A test gate that lets REF float through the strobe as ML does would remove
   the shift, and a half-size last packet would take out the training's lean of half a step. Neither is built.
 - The decision-point run has no figure at ss_cold, and its seeds mix the row's mismatch with that of the blocks
@@ -508,8 +514,10 @@ These items stand between the macro and a release; the first two are on the pend
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- CI took more than 365 CPU-minutes (its clean bench runs alone) in its last run on a machine about twice as slow as the one of the run before
-  (181.4), against a budget of 200; it has not been run on a machine of the earlier speed since.
+- CI took 350.7 CPU-minutes in its last run against a budget of 200 (pending list), about 60% of it in the
+  offset bench's 90 runs.
+- The planted fault of a long compare device is no longer caught by any row: the design's miss margin of about
+  390 mV leaves 45 mV or more with it (pending list).
 
 ## Files
 

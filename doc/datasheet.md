@@ -64,8 +64,8 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
 | Inputs, hold after the rising CLK edge | 0.5 ns as run | every whole-macro bench |
-| Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.03 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.6% of its window | routed controller, CI `flow` of 2026-12-26 13:12 |
-| Search delay, search line 50% to CLSA output 90% | 0.754 / 1.051 / 0.623 / 0.687 / 1.016 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-26 13:12, schematic with the extracted slice |
+| Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.03 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.6% of its window | routed controller, CI `flow` of 2026-12-26 19:15 |
+| Search delay, search line 50% to CLSA output 90% | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-26 19:15, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
 | READY low before a training | one cycle | controller |
 | Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
@@ -75,30 +75,29 @@ timing must treat as clock latency of the macro's inputs.
 
 ## Electrical characteristics
 
-Whole-macro figures come from the CI run of 2026-12-26 13:12, with the extracted sense slice on every matchline
+Whole-macro figures come from the CI run of 2026-12-26 19:15, with the extracted sense slice on every matchline
 and the array, drivers, replica and step pulse generator as schematics with estimated wire loads. The sense
 figures are the worse of a search right after a write and one right after a search. Offset figures come from one
-extracted slice with the controller, 30 mismatch samples at each offset corner, of which 4 at ss_cold printed no
-figure (failure notes); the ss_cold figures are over the other 26.
+extracted slice with the controller, 30 mismatch samples at each offset corner.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | sf_hot | fs_hot | Source |
 |---|---|---|---|---|---|---|---|
 | Wrong match bits over the test pattern | 0 | 0 | 0 | 0 | 0 | 0 | CI `search`, extracted slice |
-| Search delay | 3.0 ns max (2.0 ns at tt) | 0.754 ns | 1.051 ns | 0.623 ns | 0.687 ns | 1.016 ns | CI `search`, extracted slice |
-| Full match minus one-bit miss at the strobe | 120 mV min | 794 mV | 775 mV | 844 mV | 861 mV | 534 mV | CI `sense`, extracted slice |
-| Full match above REF at the strobe | 40 mV min | 366 mV | 348 mV | 407 mV | 425 mV | 248 mV | CI `sense`, extracted slice |
-| REF above a one-bit miss at the strobe | 40 mV min | 429 mV | 426 mV | 437 mV | 434 mV | 286 mV | CI `sense`, extracted slice |
-| SEN rise, 10 to 90% | 300 ps max (project row) | 139 ps | 200 ps | 119 ps | 135 ps | 155 ps | CI `sense`, extracted slice |
-| Spread of REF at SEN over the test pattern | 50 mV max (project row) | 37.2 mV | 22.6 mV | 11.1 mV | 37.8 mV | 22.5 mV | CI `search`, extracted slice |
-| Energy per all-miss search | 15 pJ max | 12.16 pJ | | | | | CI `energy`, extracted slice |
-| Offset sigma, training on, 10 us after training | 5 mV max | 1.20 mV | 0.99 mV | 1.16 mV | | | CI `offset`, extracted slice, 30 samples |
-| Offset mean, training on, test mode | | -4.83 mV | -2.04 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples |
-| Offset sigma, training off | | 8.28 mV | 9.54 mV | 8.38 mV | | | CI `offset`, extracted slice, 30 samples |
+| Search delay | 3.0 ns max (2.0 ns at tt) | 0.775 ns | 1.076 ns | 0.637 ns | 0.708 ns | 1.022 ns | CI `search`, extracted slice |
+| Full match minus one-bit miss at the strobe | 120 mV min | 812 mV | 798 mV | 877 mV | 896 mV | 568 mV | CI `sense`, extracted slice |
+| Full match above REF at the strobe | 40 mV min | 374 mV | 354 mV | 427 mV | 451 mV | 264 mV | CI `sense`, extracted slice |
+| REF above a one-bit miss at the strobe | 40 mV min | 438 mV | 443 mV | 447 mV | 440 mV | 304 mV | CI `sense`, extracted slice |
+| SEN rise, 10 to 90% | 300 ps max (project row) | 140 ps | 201 ps | 124 ps | 135 ps | 148 ps | CI `sense`, extracted slice |
+| Spread of REF at SEN over the test pattern | 50 mV max (project row) | 21.5 mV | 32.9 mV | 16.4 mV | 36.7 mV | 21.2 mV | CI `search`, extracted slice |
+| Energy per all-miss search | 15 pJ max | 12.19 pJ | | | | | CI `energy`, extracted slice |
+| Offset sigma, training on, 10 us after training | 5 mV max | 1.20 mV | 1.07 mV | 1.16 mV | | | CI `offset`, extracted slice, 30 samples |
+| Offset mean, training on, test mode | | -4.83 mV | -2.15 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples |
+| Offset sigma, training off | | 8.28 mV | 9.38 mV | 8.38 mV | | | CI `offset`, extracted slice, 30 samples |
 | Highest stored body bias | 0.3 V max | 0.160 V | 0.166 V | 0.154 V | | | CI `offset`, extracted slice |
 | Lowest stored body bias | -0.5 V min | -0.064 V | -0.050 V | -0.081 V | | | CI `offset`, extracted slice |
-| Model's match minus miss against transistors | 15% max | 2.15% | 1.97% | 0.40% | 0.82% | 3.65% | CI `model`, model |
-| Full match above REF, model | 40 mV min | 390 mV | 367 mV | 438 mV | 471 mV | 271 mV | CI `model`, model |
-| REF above a one-bit miss, model | 40 mV min | 387 mV | 373 mV | 389 mV | 385 mV | 265 mV | CI `model`, model |
+| Model's match minus miss against transistors | 15% max | 1.74% | 1.95% | 0.30% | 0.19% | 3.56% | CI `model`, model |
+| Full match above REF, model | 40 mV min | 403 mV | 381 mV | 454 mV | 489 mV | 280 mV | CI `model`, model |
+| REF above a one-bit miss, model | 40 mV min | 399 mV | 386 mV | 392 mV | 391 mV | 274 mV | CI `model`, model |
 
 The sense margins at fs_hot (slow nfet, 1.62 V, 85 C) are the smallest, with more than 200 mV to spare. The
 spread of REF at SEN comes mostly from the strobe's scatter between searches at the benches' time-step tolerance;
@@ -179,19 +178,19 @@ currents, the strobe time from the replica, the trim step and the body droop), a
 the miss and false-match rates of a row and of the macro. The offset it uses is the training's residual within
 one step, the droop, and, for rows beyond the trim range, the untrained offset from the kit's matching
 constants. Noise is an estimate from `.noise` of the input pair at its strobe bias, since ngspice's devices are
-silent in transient. The figures below are from the CI run of 2026-12-26 13:12 (block runs on the schematic
+silent in transient. The figures below are from the CI run of 2026-12-26 19:15 (block runs on the schematic
 cells and the extracted slice; the rates are the model's own).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| Strobe time, search line 50% to SEN 50% | 0.382 ns | 0.576 ns | 0.295 ns | 0.330 ns | 0.489 ns |
+| Strobe time, search line 50% to SEN 50% | 0.394 ns | 0.596 ns | 0.305 ns | 0.342 ns | 0.506 ns |
 | One-miss current at VDD - 0.4 V | 104.5 uA | 67.1 uA | 147.2 uA | 138.9 uA | 57.7 uA |
 | Trim step, gate-referred | 3.76 mV | 3.10 mV | 4.54 mV | 4.50 mV | 3.31 mV |
 | Training's lean toward ML | 1.88 mV | 1.55 mV | 2.27 mV | 2.25 mV | 1.66 mV |
-| REF-minus-ML kick at SEN | 53.2 mV | 64.3 mV | 54.5 mV | 59.8 mV | 45.7 mV |
+| REF-minus-ML kick at SEN | 57.9 mV | 66.9 mV | 59.5 mV | 62.2 mV | 48.0 mV |
 | CLSA noise (estimate) | 0.61 mV | 0.53 mV | 0.68 mV | 0.69 mV | 0.76 mV |
-| log10 of the macro's miss rate per search | -52081 | -54706 | -56502 | -63302 | -13291 |
-| log10 of the macro's false-match rate per search | -92804 | -121897 | -76133 | -73560 | -27438 |
+| log10 of the macro's miss rate per search | -54701 | -58760 | -59852 | -68118 | -14259 |
+| log10 of the macro's false-match rate per search | -100076 | -130864 | -78494 | -76317 | -29762 |
 
 With margins of 240 mV or more against less than 1 mV of random error, the sense path does not err at any
 corner; an error needs a circuit fault or an offset far outside what the kit's mismatch gives. The rates are
@@ -199,11 +198,9 @@ printed as logarithms because they lie far below the smallest number a double ho
 
 ## Plots
 
-The plots are made by `doc/plots.py` (`make plots`) from the signoff folder of the CI run of 2026-12-26 08:15
-and from `signoff sim signoff/sapcam.toml sense --corner tt` of 06:37 on the same netlists, which keeps its waves
-(extracted slice on every matchline). They show the design before the symmetric slice, the refit reference lines
-and the four-stage step pulse, and have not been remade since. The strobe plot shows the search that follows a
-search.
+The plots are made by `doc/plots.py` (`make plots`) from the signoff folder of the CI run of 2026-12-26 19:15
+and from `signoff sim signoff/sapcam.toml sense --corner tt` of 19:43 on the same netlists, which keeps its waves
+(extracted slice on every matchline). The strobe plot shows the search that follows a search.
 
 ![Matchlines and REF around the strobe](plot_strobe.png)
 
