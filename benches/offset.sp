@@ -82,8 +82,8 @@ vtrain_off train_off_src 0 pwl(0 0 {train_off_start*tcycle} 0 {train_off_start*t
 rtrain_off train_off_src train_off 100
 
 .save v(ml) v(ref) v(out) v(outb) v(dis) v(tstrobe) v(measuring) v(xslice.body_ref) v(xslice.body_ml) v(vdd)
-* KLU solves the same matrix in about 12% less time than the default solver (100-cycle probe of the hold at tt,
-* bodies within 2 uV).
+* KLU solves the same matrix in about 12% less time than the default solver, with the bodies within 2 uV
+* (100-cycle probe of the hold at tt, 2026-12-26 17:04).
 .options method=trap klu
 .tran 0.25n {(trip_off_start + 10)*tcycle} 0 1n
 

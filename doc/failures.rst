@@ -555,8 +555,8 @@ Offset hold at the analog time-step tolerance, again
    17:01, samples 1 and 2 at the three offset corners) the trained trips moved by up to 1.3 mV against those of
    the CI run of 13:12 (tt sample 1: -3.79 mV against -5.10 mV), and the untrained trips stayed within 0.01 mV.
    The hold keeps the tolerance of 1. On the same probe, control edges of 200 ps in place of 100 ps saved 8% of
-   the hold but moved the body difference by 1.4 mV, and were not taken either. KLU in place of ngspice's default solver gave the
-   same bodies within 2 uV, took about 12% less time and is used.
+   the hold but moved the body difference by 1.4 mV, and were not taken either. On a probe of 17:04, KLU in place of ngspice's
+   default solver gave the same bodies within 2 uV, took about 12% less time and is used.
 
 Reference-enable fault lost its node
    When the strobe moved into its own subcircuit (``replica_strobe``), the planted reference-enable fault still

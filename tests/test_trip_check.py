@@ -57,14 +57,14 @@ def test_unresolved_strobes_give_their_mean():
 
 
 def test_unresolved_strobe_bounds_a_search_without_a_miss():
-    # Seed 24 at ss_cold, untrained, of the run of 2026-12-26 16:52 with the CI deck (levels in mV, rounded).
+    # Seed 24 at ss_cold, untrained: levels read from the waves of a run of the CI deck (2026-12-26 16:52), rounded.
     strobes = [balanced(-7.19), match(-64.49), match(-41.63), match(-23.66), match(-14.52), match(-9.88),
                balanced(-7.62), match(-9.46), match(-8.05)]
     assert trip_check.trip(strobes) == pytest.approx(-7.405)
 
 
 def test_inversion_within_half_a_step_is_not_ordered():
-    # Seed 14 at ss_cold, trained: an unresolved strobe 0.033 mV below a match.
+    # Seed 14 at ss_cold, trained, from the same run: an unresolved strobe 0.033 mV below a match.
     strobes = [match(-5.157), miss(51.772), miss(30.417), miss(12.463), miss(3.314), balanced(-1.302),
                balanced(-0.530), match(-1.269), balanced(-0.877)]
     assert trip_check.trip(strobes) == pytest.approx((-1.302 - 0.530 - 0.877) / 3)

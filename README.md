@@ -410,7 +410,9 @@ STEP from the product's step pulse generator and REF through the product's test 
 and the timing line come from timed sources with the product's delays at the corner, REF's node carries a
 sixteenth of the reference net with its share of the reference miss, and the hold before the trip search is
 searches in normal mode in which the sampled row matches and misses in turn. A run costs about 2.2 times the CI
-bench's, which CI's budget does not hold (pending list). Without mismatch, on the symmetric slice (runs of
+bench's, which CI's budget does not hold (pending list). Its trips are now found by `sapcam.trip_check`, as
+the CI bench's are; the runs below found them with the deck's own check, which ordered every strobe without
+slack, and the bench has not been run since. Without mismatch, on the symmetric slice (runs of
 2026-12-26 12:53 to 13:03):
 
 | Corner | Trained | Untrained | Kick at SEN | Bodies |
