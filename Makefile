@@ -12,7 +12,7 @@ RTL_PERIODS  := 1250 1600
 RTL_IMAGES   := $(foreach period,$(RTL_PERIODS),$(BUILD)/rtl/sapcam_ctrl_p$(period).vvp)
 RTL_IMAGES   += $(BUILD)/rtl/sapcam_ctrl_bench.vvp $(BUILD)/rtl/offset_host.vvp
 
-.PHONY: all python rtl bench netlists layout extracted flow test search retention stopped crossings training tester strobe-path plots bist replica-case training-case mirror-caps offset-traffic decision-point logic-bench clean
+.PHONY: all python rtl bench netlists layout extracted flow controller-netlist test search retention stopped crossings training tester strobe-path plots bist replica-case training-case mirror-caps offset-traffic decision-point logic-bench clean
 
 all: python rtl bench
 
@@ -145,11 +145,27 @@ mirror-caps: $(MAGIC_SLICE)
 	python3 -m sapcam.mirror_caps --extraction $(MAGIC_SLICE)
 
 # LOGIC FLOW
-FLOW_TOP   := sapcam_ctrl
-FLOW_BUILD := $(BUILD)/flow
+# The routed controller is built once from its sources; `make flow` then times it, and its transistor netlist with
+# the routed wiring goes into the energy bench.
+FLOW_TOP     := sapcam_ctrl
+FLOW_BUILD   := $(BUILD)/flow
+FLOW_RESULTS := $(FLOW_BUILD)/results/sky130hd/$(FLOW_TOP)/base
+FLOW_INPUTS  := $(RTL_SOURCES) flow/config.mk flow/constraints.sdc flow/post_cts.tcl flow/run.sh
+CONTROLLER_NETLIST := $(FLOW_BUILD)/sapcam_ctrl_routed.spice
+KIT_CELLS    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-flow:
-	@flow/run.sh $(FLOW_BUILD) $(FLOW_TOP) $(RTL_SOURCES)
+$(FLOW_RESULTS)/6_final.spef: $(FLOW_INPUTS)
+	@flow/run.sh route $(FLOW_BUILD) $(FLOW_TOP) $(RTL_SOURCES)
+	@test -s $(FLOW_RESULTS)/6_final.v && test -s $@ || { echo "flow: no routed netlist or SPEF"; exit 1; }
+
+flow: $(FLOW_RESULTS)/6_final.spef
+	@flow/run.sh timing $(FLOW_BUILD) $(FLOW_TOP) $(RTL_SOURCES)
+
+controller-netlist: $(CONTROLLER_NETLIST)
+
+$(CONTROLLER_NETLIST): $(FLOW_RESULTS)/6_final.spef sapcam/controller_netlist.py
+	python3 -m sapcam.controller_netlist --verilog $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
+	  --cells $(KIT_CELLS) --out $@
 
 # RUNS
 # The search run at typical, then the match vector of every search beside the behavioural TCAM's.
@@ -275,7 +291,7 @@ $(BUILD)/rtl/decision_point_host.vvp: $(RTL_SOURCES) benches/trip_search.sv benc
 decision-point: $(BUILD)/rtl/decision_point_host.vvp $(EXTRACTED_SLICE)
 	python3 -m sapcam.decision_point --out $(BUILD)/decision_point --slice $(EXTRACTED_SLICE)
 
-test: all layout extracted
+test: all layout extracted controller-netlist
 	python3 -m pytest -q tests
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

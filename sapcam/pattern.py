@@ -323,6 +323,17 @@ TRAINING_PHASE_CYCLES = 20
 TRAINING_PERIOD = 50
 
 
+def controller_energy_plan(count=3):
+    """The energy plan's searches for the routed controller, which trains with the product's 20-step phases."""
+    first = RESET_RELEASE_EDGE + SYNC_EDGES
+    start = first + 2 + 2 * TRAINING_PHASE_CYCLES + MARGIN_CYCLES + 1
+    plan = Schedule(trainings=[first])
+    for index in range(count):
+        plan.edges[start + index] = Operation("search", 0, energy_key(), 0, "all-miss key")
+    plan.last_edge = start + count
+    return plan
+
+
 def training_plan(phase_cycles=TRAINING_PHASE_CYCLES, period=TRAINING_PERIOD):
     """Reset training, two searches, a periodic training with the product's phases, the same searches again."""
     first = RESET_RELEASE_EDGE + SYNC_EDGES
@@ -393,6 +404,9 @@ def main(argv=None):
     (args.out / "energy_preload.spice").write_text(preload(entries()) + start_levels(plan))
     energy = description(plan, entries())
     (args.out / "energy_expected.json").write_text(json.dumps(energy, indent=1) + "\n")
+
+    plan = controller_energy_plan()
+    (args.out / "controller_energy_stimulus.spice").write_text(stimulus(plan))
 
 
 if __name__ == "__main__":
