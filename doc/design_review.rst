@@ -461,3 +461,8 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - ``make training-case`` (runs of 2026-12-26 12:38): the losing body steps at ss_cold (18.4 mV) and tt
        (21.9 mV), where before the fix 20 losing strobes at ss_cold gave no step. CI run of 2026-12-26 19:15: ``search_training_step``
        23.2 / 18.5 / 20.6 / 20.2 / 14.8 mV at tt / ss_cold / ff_hot / sf_hot / fs_hot.
+   * - RV21
+     - The energy bench ran the controller through d_cosim, so its clock tree (22 clkbuf_16) drew nothing.
+     - serious
+     - The bench adds the routed controller as transistor cells, and the tree takes small buffers.
+     - ``energy``: 17.21 pJ, open (pending list).

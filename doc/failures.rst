@@ -575,3 +575,35 @@ Long compare device no longer caught
    49.9 mV (``signoff sim`` of 19:09), so the margin that lets the slip through came with the symmetric slice and
    the refit reference lines, not with the wiring. No row of the configuration fails with it. The fault stays as
    it is and is listed as a miss on the pending list.
+
+Controller left out of the search energy
+   The energy bench integrated VDD's current over the macro while the controller and self-test ran through
+   d_cosim, which draws no supply current, so its 12.19 pJ a search left out the controller that is clocked from
+   the same VDD in every cycle. The bench now adds a second run: the routed controller as the kit's transistor
+   cells, each net with its wire capacitance from the flow's SPEF, trained and then searching as the macro's run
+   does. With the clock tree that CTS chose by itself (22 clkbuf_16 and two bufinv_16 balancing loads for 126
+   sinks) the controller drew 9.11 pJ in the last search cycle (run ending 2026-12-27 08:17, tt), 21.30 pJ in all
+   against the specification's 15 pJ. Three attempts, the first kept:
+
+   - The tree is built of clkbuf_2 and clkbuf_4 without balancing loads (21 clkbuf_4). The controller took
+     5.02 pJ (run ending 08:17), 17.21 pJ in all, with setup and hold met (0.00 and 0.014 ns). Clusters of 40
+     sinks within 100 um in place of 20 within 60 um gave the same netlist.
+   - Clock gates on the self-test's 30 flip-flops (a dlclkp enabled from a start to the last check) and on the
+     36 write-field latches (open only under a write request). With TRAIN_OFF through reset, which skips the
+     42 training cycles and reads 1.5 to 3% below the trained run, the controller took 4.10 pJ against 4.88 pJ for
+     the kept tree (runs ending 08:24 and 08:52). The routed timing failed. The gated groups' clocks arrived
+     0.5 to 0.8 ns after the others' and moved the mean arrival that the port budgets count from, so the key
+     latches' output paths missed setup by 0.45 ns and WDATA missed hold at the write latches by 0.09 ns. In the
+     same run with each group of cells on its own supply, the clock buffers drew 58% of the controller's
+     charge, the flip-flops and latches 27%, the combinational cells 15% and the port buffers 1%.
+   - The same gates with the sequencer and the other latches behind a gate held open, so that every group sits
+     one gate deep. Setup was met, but WDATA still missed hold at the write latches by 0.05 ns, which the repair
+     could not fix without breaking the same inputs' setup, also with a 0.2 ns hold margin. The open gate and its
+     buffers took back the saving (5.07 pJ with TRAIN_OFF, run ending 08:46). With only the self-test gated
+     behind the open gate, hold missed by 0.01 ns at the fast corner and the controller took 5.18 pJ (08:56).
+
+   The macro's own 12.19 pJ splits, in a run with each block on a supply of its own (run ending 08:37, tt,
+   outside CI), into 6.58 pJ in the 16 sense slices (the matchline precharge, the CLSA outputs and the pair's
+   nodes), 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates and search-line drivers, 0.74 pJ in
+   the input and output buffers, 0.39 pJ in the match latches and 0.36 pJ in the precharge buffer. The
+   specification's row stays open at 17.21 pJ (pending list).

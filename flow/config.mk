@@ -22,6 +22,12 @@ export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
+# CLOCK TREE
+# The tree switches in every cycle and drives about 130 sinks, so it is built of small buffers without balancing
+# loads, which CTS would otherwise add beside clkbuf_16 buffers.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} -sink_clustering_size 20 -sink_clustering_max_diameter 60
+
 # FLOORPLAN AND PLACEMENT
 # Port buffering otherwise picks clkdlybuf4s15_1, a delay cell, and took the block from 44% to 73% of
 # its core.

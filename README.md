@@ -7,7 +7,8 @@ clock cycle. The matchlines are precharged high and sensed at small swing by cur
 capacitors cancels its offset. The bias is trained at power-up and every 10 us while searches are held off.
 
 The circuits are hand-written SPICE on sky130A, the controller is SystemVerilog run in ngspice through d_cosim
-and Icarus Verilog, and the measurements are Python. The sense slice (CLSA, body trim, matchline precharge and
+and Icarus Verilog, and the measurements are Python. The energy bench also runs the routed controller as the kit's
+transistor cells with its routed wiring. The sense slice (CLSA, body trim, matchline precharge and
 keeper) is drawn in Magic, and every bench runs its extraction on each matchline; the array, the drivers and the
 replica are still schematics.
 
@@ -111,7 +112,7 @@ figure is the worse of the sense bench's two searches, one right after a write a
 | Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Smallest step of a losing body over the 16 slices, power-up training | 8.8 mV min (project row) | 23.2 / 18.5 / 20.6 / 20.2 / 14.8 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 21.5 / 32.9 / 16.4 / 36.7 / 21.2 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Energy per all-miss search | 15 pJ max | 12.19 pJ | tt | CI, `energy` |
+| Energy per all-miss search, the macro with its routed controller | 15 pJ max | 17.21 pJ (macro 12.19, controller 5.02), not met (pending list) | tt | CI, `energy` |
 | Full match minus one-bit miss at the strobe | 120 mV min | 812 / 798 / 877 / 896 / 568 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Full match above REF at the strobe | 40 mV min | 374 / 354 / 427 / 451 / 264 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF above a one-bit miss at the strobe | 40 mV min | 438 / 443 / 447 / 440 / 304 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
@@ -149,6 +150,19 @@ list). The spread of REF at SEN over the pattern comes mostly from the strobe's 
 searches at the bench's time-step tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a
 key latch input that borrows into the latch's window, at most 38% of it. The parts not built yet and
 the open items are listed with their reasons in `signoff/pending`, which CI prints.
+
+An all-miss search takes 17.21 pJ at tt, against the specification's 15 pJ. The energy bench runs two decks and
+adds them, each integrating its own supply over the last of three back-to-back searches after the power-up
+training (`sapcam.energy_bench`). The macro's deck (`benches/energy.sp`) runs the controller through d_cosim,
+which draws no supply current. The controller's deck (`benches/controller_energy.sp`) runs the routed controller
+from `make flow` as the kit's transistor cells with junction areas, each net loaded by its routed wire from the
+flow's SPEF (`sapcam.controller_netlist`), behind the macro's input buffers and into the first stages of its
+output buffers, which sit on a supply of their own since the macro's deck counts them. It trains with the
+product's 20-step phases and takes the same key. The controller's 5.02 pJ is mostly its clock tree and the
+clocks of its 126 flip-flops and latches, which switch in every cycle. The macro's own 12.19 pJ is 6.58 pJ in the
+sense slices, 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates and search-line drivers and
+1.49 pJ in the buffers, match latches and precharge buffer (a run with each block on its own supply outside CI).
+The attempts at closing the gap are in the failure notes.
 
 Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design: two in the
 replica and one in the cell, which the model bench judges, one in the layout and one in the logic. In the CI run
@@ -198,13 +212,13 @@ whole-macro sense run for the plots (about 4 minutes) shared the machine while C
 |---|---|---|---|---|
 | `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 908 to 1050 s | 84.8 min |
 | `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 156 to 165 s | 13.4 min |
-| `energy` | preloaded macro, training, three all-miss searches | 1 | 336 s | 5.6 min |
+| `energy` | preloaded macro, training, three all-miss searches; the routed controller as transistors, the product's training and the same three searches (55 cycles) | 1 | 336 s + 1041 s | 23.0 min |
 | `offset` | one extracted slice with the controller and the step pulse: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 122 to 163 s | 207.1 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 11 to 16 s | 1.1 min |
 | `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low | 5 | 29 to 35 s | 2.6 min |
 | `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 57 to 87 s (clean runs) | 6.0 min (clean runs) |
 | `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
-| `flow` | the controller through the stock OpenROAD flow and its timing at slow and fast | 1 | 677 s | 11.3 min |
+| `flow` | the controller's timing at slow and fast on the routed result that `make test` builds with the stock OpenROAD flow before signoff (about 350 s) | 1 | 677 s | 11.3 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -510,12 +524,13 @@ These items stand between the macro and a release; the first two are on the pend
 - The test-mode search right after a self-test, where TEST_EN now rises with READY, has been checked in the logic
   bench only.
 - The routed controller is timed at the kit's 1.60 V and 1.95 V libraries, not at 1.62 V and 1.98 V, with one
-  nominal RC set, and its hold slack is about 25 ps. Its clock tree adds about 1.8 ns behind CLK at the slow
+  nominal RC set, and its hold slack is about 14 ps. Its clock tree adds about 1.3 ns behind CLK at the slow
   corner, which the chip must budget as input latency.
 - The well junction's capacitance keeps its typical value at every corner.
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
+- An all-miss search takes 17.21 pJ with the routed controller, against 15 pJ (pending list).
 - CI took 350.7 CPU-minutes in its last run against a budget of 200 (pending list), about 60% of it in the
   offset bench's 90 runs.
 - The planted fault of a long compare device is no longer caught by any row: the design's miss margin of about
@@ -529,7 +544,7 @@ These items stand between the macro and a release; the first two are on the pend
 | `layout/` | the Magic script that draws the sense slice |
 | `rtl/` | the controller and its self-test (top module `sapcam_ctrl`), run in ngspice through d_cosim |
 | `benches/` | plain ngspice decks, one per bench, the offset benches' hosts with their shared controller and trip search, and the logic bench in `benches/logic/` |
-| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the bench measurements (the offset bench's trip check among them), the crossing, strobe-path and tester runs, and the error-and-noise model with its bench |
+| `sapcam/` | behavioural TCAM, test pattern and stimulus writer, raw-file reader, the routed controller's transistor netlist writer, the bench measurements (the offset bench's trip check among them), the energy bench, the crossing, strobe-path and tester runs, and the error-and-noise model with its bench |
 | `flow/` | the controller through the stock OpenROAD flow on sky130hd, and its timing at slow and fast |
 | `tests/` | pytest tests, own cases in `tests/cases/`, the planted faults in `tests/faults/` |
 | `signoff/` | the two configurations, the locked limits and the pending list |
