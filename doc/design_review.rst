@@ -188,9 +188,7 @@ extracted slice.
        to 800 CPU-minutes against CI's 200, and the CI bench keeps the stand-ins, listed as open. Outside CI,
        ``make strobe-path`` runs both benches. Without mismatch the product path reads the trained offset 7 to
        12 mV higher than the stand-ins (+5.9, +10.5, +7.7 mV against -1.9, -2.0, +0.6 mV at tt, ss_cold,
-       ff_hot) and the untrained one 2 to 6 mV higher, since in test mode the tester holds REF through the test
-       gate while ML floats, so the strobe's kick no longer cancels. A shift common to every row is what the
-       tester procedure removes. On four mismatch samples at tt the trained offsets were +5.98, +3.90, +3.31 and
+       ff_hot) and the untrained one 2 to 6 mV higher. On four mismatch samples at tt the trained offsets were +5.98, +3.90, +3.31 and
        +5.83 mV, a sigma of 1.35 mV against 1.28 mV for the stand-in bench's 30 samples.
      - ``make strobe-path`` of 2026-12-25 16:58 (nominal, Magic's extraction without the well junction) and
        17:22 (four samples at tt, with the well junction); listed as open.
@@ -466,3 +464,8 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - serious
      - The bench adds the routed controller as transistor cells, and the tree takes small buffers.
      - ``energy``: 17.21 pJ, open (pending list).
+   * - RV22
+     - The documents gave a 0.5 ns input hold at the pins and called the CI bench's trained mean test mode's shift.
+     - minor
+     - Hold given as the controller's clock insertion delay. Means named as the stand-in bench's.
+     - README and datasheet.

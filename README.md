@@ -41,9 +41,12 @@ replica are still schematics.
 | TRAIN_OFF | in | skips TRAIN after DISCHARGE, for offset measurement |
 | BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test start (rising level at a clock edge), done, and its result |
 
-Every input is held by a latch that is transparent while CLK is low, so inputs must be set up before the rising
-edge and may change right after it. A request is taken at a rising edge only if READY was high in the cycle
-before that edge. SEARCH with WRITE performs the write and leaves MATCH unchanged.
+Every input is held by a latch that is transparent while CLK is low. Inputs must be set up before the rising edge
+and held after it for the routed controller's clock insertion delay, about 1.3 ns (slow) and 0.4 ns (fast), since
+the latches close when the controller's clock reaches them. The whole-macro benches change their inputs 0.5 ns
+after the edge, which holds only because they run the controller 0.1 ns behind its inputs. A request is taken at
+a rising edge only if READY was high in the cycle before that edge. SEARCH with WRITE performs the write and
+leaves MATCH unchanged.
 
 ## Operation
 
@@ -120,7 +123,7 @@ figure is the worse of the sense bench's two searches, one right after a write a
 | REF kick minus matchline kick over 200 ps after SEN, share of the smaller margin | 25% max (project row) | 9.4 / 9.7 / 12.9 / 14.7 / 10.2 % (+36 / +35 / +56 / +65 / +27 mV) | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | SEN rise, 10 to 90% | 300 ps max (project row) | 140 / 201 / 124 / 135 / 148 ps | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Offset sigma, training on | 5 mV max (3 mV stretch) | 1.20 / 1.07 / 1.16 mV | tt / ss_cold / ff_hot (30 samples each) | CI, `offset` |
-| Offset mean, training on | mean plus and minus 3 sigma within 5 mV (project row, pending) | -4.83 / -2.15 / -5.44 mV | tt / ss_cold / ff_hot | CI, `offset` |
+| Offset mean, training on | mean plus and minus 3 sigma within 5 mV (project row, pending) | -4.83 / -2.15 / -5.44 mV on the CI offset bench, whose SEN and REF precharge are XSPICE stand-ins and whose REF is a one-slice share | tt / ss_cold / ff_hot | CI, `offset` |
 | Offset sigma, training off | no limit | 8.28 / 9.38 / 8.38 mV | tt / ss_cold / ff_hot | CI, `offset` |
 | Offset mean, training off | no limit | -6.34 / -3.59 / -7.54 mV | tt / ss_cold / ff_hot | CI, `offset` |
 | Untrained over trained sigma | 2 min | 6.88 | tt | CI, `offset` |
@@ -145,11 +148,13 @@ slice now carrying the same load as ML's, the reference lines were refit to sixt
 about 30 mV above the midpoint of a full match and a one-bit miss at tt (match margin 374 mV, miss margin
 438 mV). The four-stage step pulse lets every slice's losing body step in the power-up training at every
 corner. The slice alone now trips within 0.3 mV of zero with its inputs held or floating at VDD, so the training
-has little left to remove, but the trained offset in test mode leans -5.4 to -2.1 mV, test mode's own shift (pending
-list). The spread of REF at SEN over the pattern comes mostly from the strobe's scatter of about 15 ps between
-searches at the bench's time-step tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a
-key latch input that borrows into the latch's window, at most 38% of it. The parts not built yet and
-the open items are listed with their reasons in `signoff/pending`, which CI prints.
+has little left to remove. The trained mean of -4.83 to -2.15 mV comes from the CI offset bench, whose SEN and
+REF precharge are XSPICE stand-ins and whose REF is a one-slice share of the reference net, and keeps the trained
+mean's row open (pending list); the whole-macro tester run read a mean trip of -0.44 mV. The spread of REF at SEN
+over the pattern comes mostly from the strobe's scatter of about 15 ps between searches at the bench's time-step
+tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a key latch input that borrows into
+the latch's window, at most 38% of it. The parts not built yet and the open items are listed with their reasons
+in `signoff/pending`, which CI prints.
 
 An all-miss search takes 17.21 pJ at tt, against the specification's 15 pJ. The energy bench runs two decks and
 adds them, each integrating its own supply over the last of three back-to-back searches after the power-up
@@ -437,9 +442,8 @@ slack, and the bench has not been run since. Without mismatch, on the symmetric 
 
 On 30 samples at tt, before the symmetric slice and the four-stage step width (run of 2026-12-26 11:19 to 12:44,
 165 CPU-minutes), the trained sigma was 1.41 mV (mean -1.14 mV), the untrained sigma 6.40 mV (mean +11.39 mV) and
-every offset row was met. In test mode the tester holds REF through the test gate while ML floats through the
-strobe, so the kick no longer cancels and every row reads a few millivolts low. That shift is common to all
-rows, and the tester procedure removes it, but the trained mean's row judges it (pending list).
+every offset row was met. The means of this bench and of the CI bench follow their stand-ins for the rest of the
+column, so neither is the product's trained mean; the whole-macro tester run below read a mean trip of -0.44 mV.
 
 **Offset on the whole product path.** `make strobe-path` runs `benches/offset_product.sp`, the slice behind the
 product's replica, key gate, clock buffer, test gate, step pulse generator and output buffers, against the CI
@@ -514,9 +518,10 @@ These items stand between the macro and a release; the first two are on the pend
 - The CI offset bench makes SEN and the reference precharge from digital stand-ins. The bench on the product's
   strobe, step pulse and test gate with search traffic costs about 2.2 times as much a run and runs outside CI,
   and the whole product path has not been run on mismatch seeds.
-- In test mode the trained offset reads 2 to 5.5 mV low at the offset corners, a shift common to every row, so
-  the trained mean's row is missed. A test gate that lets REF float through the strobe as ML does would remove
-  the shift, and a half-size last packet would take out the training's lean of half a step. Neither is built.
+- The trained mean's row is judged on the CI offset bench, whose SEN and REF precharge are XSPICE stand-ins and
+  whose REF is a one-slice share. There it reads -4.83 / -2.15 / -5.44 mV at tt / ss_cold / ff_hot and the row
+  is missed. A half-size last packet would take out the training's lean of half a step toward ML, and is not
+  built.
 - The decision-point run has no figure at ss_cold, and its seeds mix the row's mismatch with that of the blocks
   that the rows share.
 - Only the sense slice is drawn. The array, the drivers, the replica, the periphery and the step pulse generator
@@ -525,7 +530,7 @@ These items stand between the macro and a release; the first two are on the pend
   bench only.
 - The routed controller is timed at the kit's 1.60 V and 1.95 V libraries, not at 1.62 V and 1.98 V, with one
   nominal RC set, and its hold slack is about 14 ps. Its clock tree adds about 1.3 ns behind CLK at the slow
-  corner, which the chip must budget as input latency.
+  corner, which the chip must budget as input latency and as the inputs' hold at the pins.
 - The well junction's capacitance keeps its typical value at every corner.
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.

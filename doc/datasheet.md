@@ -63,7 +63,7 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 | Parameter | Value | Source |
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
-| Inputs, hold after the rising CLK edge | 0.5 ns as run | every whole-macro bench |
+| Inputs, hold after the rising CLK edge | the routed controller's clock insertion delay, about 1.3 ns (slow) and 0.4 ns (fast) | routed controller of `make flow` of 2026-12-27 09:00, OpenSTA at the slow and fast libraries; the whole-macro benches ran 0.5 ns only with the controller 0.1 ns behind its inputs |
 | Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.03 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.6% of its window | routed controller, CI `flow` of 2026-12-26 19:15 |
 | Search delay, search line 50% to CLSA output 90% | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-26 19:15, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
@@ -71,7 +71,8 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 | Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
 
 The routed controller's clock tree adds about 1.3 ns (slow) and 0.4 ns (fast) behind CLK, which the chip's own
-timing must treat as clock latency of the macro's inputs.
+timing must treat as clock latency of the macro's inputs, and for which every input must be held after the
+rising edge at the pins.
 
 ## Electrical characteristics
 
@@ -91,7 +92,7 @@ extracted slice with the controller, 30 mismatch samples at each offset corner.
 | Spread of REF at SEN over the test pattern | 50 mV max (project row) | 21.5 mV | 32.9 mV | 16.4 mV | 36.7 mV | 21.2 mV | CI `search`, extracted slice |
 | Energy per all-miss search, macro with its routed controller | 15 pJ max | 17.21 pJ, not met | | | | | CI `energy`: macro 12.19 pJ (extracted slice), controller 5.02 pJ (routed, flow's wiring) |
 | Offset sigma, training on, 10 us after training | 5 mV max | 1.20 mV | 1.07 mV | 1.16 mV | | | CI `offset`, extracted slice, 30 samples |
-| Offset mean, training on, test mode | | -4.83 mV | -2.15 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples |
+| Offset mean, training on, test mode | | -4.83 mV | -2.15 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples, SEN and REF precharge from XSPICE stand-ins and REF a one-slice share |
 | Offset sigma, training off | | 8.28 mV | 9.38 mV | 8.38 mV | | | CI `offset`, extracted slice, 30 samples |
 | Highest stored body bias | 0.3 V max | 0.160 V | 0.166 V | 0.154 V | | | CI `offset`, extracted slice |
 | Lowest stored body bias | -0.5 V min | -0.064 V | -0.050 V | -0.081 V | | | CI `offset`, extracted slice |
@@ -108,9 +109,10 @@ The sense margins at fs_hot (slow nfet, 1.62 V, 85 C) are the smallest, with mor
 spread of REF at SEN comes mostly from the strobe's scatter between searches at the benches' time-step tolerance;
 in the first ten searches of the search bench at the tightest tolerance (a run of 2026-12-26 06:57 outside CI,
 schematic with the extracted slice) REF at SEN stayed within 8.6 mV at tt. On the same 30 seeds at tt, training
-cuts the offset sigma by 6.88 times against training disabled (the specification asks for 2). In test mode the
-tester holds REF through the test gate while the matchlines float through the strobe, so every row's trained
-offset reads a few millivolts low, a shift common to all rows that the tester procedure removes.
+cuts the offset sigma by 6.88 times against training disabled (the specification asks for 2). The offset means
+come from the CI offset bench, whose SEN and REF precharge are XSPICE stand-ins and whose REF is a one-slice share
+of the reference net, so they are that bench's and not the product's; the whole-macro tester run read a mean trip
+of -0.44 mV at tt.
 
 ## Training
 
@@ -129,10 +131,9 @@ precharged as usual, so a training never trims against the tester.
 
 The tester searches with an all-masked key, so every matchline stays at VDD, and steps VREF_EXT from below to
 above VDD. A row reads a match while VREF_EXT lies below its trip point and a miss above it. The trip point of
-each row, less the mean trip point of all rows, is its offset. The tester holds REF while the matchlines float,
-so the strobe's kick no longer cancels and every row trips a few millivolts high; subtracting the mean removes
-this shift. The procedure is run once with training on, once with a training inside the sweep (which must leave
-every trip point where it was), and once after a reset with TRAIN_OFF.
+each row, less the mean trip point of all rows, is its offset, so what every row shares drops out. The procedure is
+run once with training on, once with a training inside the sweep (which must leave every trip point where it was),
+and once after a reset with TRAIN_OFF.
 
 `make tester` runs the procedure on the transistor macro at tt (extracted slice on every matchline, the kit's
 mismatch with seed 1, the product's 20-step training and a 108-cycle training period so that a training falls
