@@ -586,7 +586,7 @@ Controller left out of the search energy
    against the specification's 15 pJ. Three attempts, the first kept:
 
    - The tree is built of clkbuf_2 and clkbuf_4 without balancing loads (21 clkbuf_4). The controller took
-     5.02 pJ (run ending 08:17), 17.21 pJ in all, with setup and hold met (0.00 and 0.014 ns). Clusters of 40
+     5.02 pJ (run ending 08:17), 17.22 pJ in all, with setup and hold met (0.00 and 0.014 ns). Clusters of 40
      sinks within 100 um in place of 20 within 60 um gave the same netlist.
    - Clock gates on the self-test's 30 flip-flops (a dlclkp enabled from a start to the last check) and on the
      36 write-field latches (open only under a write request). With TRAIN_OFF through reset, which skips the
@@ -606,4 +606,4 @@ Controller left out of the search energy
    outside CI), into 6.58 pJ in the 16 sense slices (the matchline precharge, the CLSA outputs and the pair's
    nodes), 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates and search-line drivers, 0.74 pJ in
    the input and output buffers, 0.39 pJ in the match latches and 0.36 pJ in the precharge buffer. The
-   specification's row stays open at 17.21 pJ (pending list).
+   specification's row stays open at 17.22 pJ (pending list).

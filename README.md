@@ -115,7 +115,7 @@ figure is the worse of the sense bench's two searches, one right after a write a
 | Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Smallest step of a losing body over the 16 slices, power-up training | 8.8 mV min (project row) | 23.2 / 18.5 / 20.6 / 20.2 / 14.8 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 21.5 / 32.9 / 16.4 / 36.7 / 21.2 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Energy per all-miss search, the macro with its routed controller | 15 pJ max | 17.21 pJ (macro 12.19, controller 5.02), not met (pending list) | tt | CI, `energy` |
+| Energy per all-miss search, the macro with its routed controller | 15 pJ max | 17.22 pJ (macro 12.19, controller 5.02), not met (pending list) | tt | CI, `energy` |
 | Full match minus one-bit miss at the strobe | 120 mV min | 812 / 798 / 877 / 896 / 568 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Full match above REF at the strobe | 40 mV min | 374 / 354 / 427 / 451 / 264 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF above a one-bit miss at the strobe | 40 mV min | 438 / 443 / 447 / 440 / 304 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
@@ -156,7 +156,7 @@ tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a k
 the latch's window, at most 38% of it. The parts not built yet and the open items are listed with their reasons
 in `signoff/pending`, which CI prints.
 
-An all-miss search takes 17.21 pJ at tt, against the specification's 15 pJ. The energy bench runs two decks and
+An all-miss search takes 17.22 pJ at tt, against the specification's 15 pJ. The energy bench runs two decks and
 adds them, each integrating its own supply over the last of three back-to-back searches after the power-up
 training (`sapcam.energy_bench`). The macro's deck (`benches/energy.sp`) runs the controller through d_cosim,
 which draws no supply current. The controller's deck (`benches/controller_energy.sp`) runs the routed controller
@@ -535,7 +535,7 @@ These items stand between the macro and a release; the first two are on the pend
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- An all-miss search takes 17.21 pJ with the routed controller, against 15 pJ (pending list).
+- An all-miss search takes 17.22 pJ with the routed controller, against 15 pJ (pending list).
 - CI took 350.7 CPU-minutes in its last run against a budget of 200 (pending list), about 60% of it in the
   offset bench's 90 runs.
 - The planted fault of a long compare device is no longer caught by any row: the design's miss margin of about
