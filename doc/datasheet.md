@@ -64,8 +64,8 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
 | Inputs, hold after the rising CLK edge | the routed controller's clock insertion delay, about 1.3 ns (slow) and 0.4 ns (fast) | routed controller of `make flow` of 2026-12-27 09:00, OpenSTA at the slow and fast libraries; the whole-macro benches ran 0.5 ns only with the controller 0.1 ns behind its inputs |
-| Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.03 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.6% of its window | routed controller, CI `flow` of 2026-12-26 19:15 |
-| Search delay, search line 50% to CLSA output 90% | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-26 19:15, schematic with the extracted slice |
+| Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.01 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.4% of its window | routed controller, CI `flow` of 2026-12-27 09:22 |
+| Search delay, search line 50% to CLSA output 90% | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-27 09:22, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
 | READY low before a training | one cycle | controller |
 | Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
@@ -76,7 +76,7 @@ rising edge at the pins.
 
 ## Electrical characteristics
 
-Whole-macro figures come from the CI run of 2026-12-26 19:15, with the extracted sense slice on every matchline
+Whole-macro figures come from the CI run of 2026-12-27 09:22, with the extracted sense slice on every matchline
 and the array, drivers, replica and step pulse generator as schematics with estimated wire loads. The sense
 figures are the worse of a search right after a write and one right after a search. Offset figures come from one
 extracted slice with the controller, 30 mismatch samples at each offset corner.
@@ -184,7 +184,7 @@ currents, the strobe time from the replica, the trim step and the body droop), a
 the miss and false-match rates of a row and of the macro. The offset it uses is the training's residual within
 one step, the droop, and, for rows beyond the trim range, the untrained offset from the kit's matching
 constants. Noise is an estimate from `.noise` of the input pair at its strobe bias, since ngspice's devices are
-silent in transient. The figures below are from the CI run of 2026-12-26 19:15 (block runs on the schematic
+silent in transient. The figures below are from the CI run of 2026-12-27 09:22 (block runs on the schematic
 cells and the extracted slice; the rates are the model's own).
 
 | Figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
