@@ -158,17 +158,19 @@ the latch's window, at most 38% of it. The parts not built yet and the open item
 in `signoff/pending`, which CI prints.
 
 An all-miss search takes 17.22 pJ at tt, against the specification's 15 pJ. The energy bench runs two decks and
-adds them, each integrating its own supply over the last of three back-to-back searches after the power-up
-training (`sapcam.energy_bench`). The macro's deck (`benches/energy.sp`) runs the controller through d_cosim,
-which draws no supply current. The controller's deck (`benches/controller_energy.sp`) runs the routed controller
-from `make flow` as the kit's transistor cells with junction areas, each net loaded by its routed wire from the
-flow's SPEF (`sapcam.controller_netlist`), behind the macro's input buffers and into the first stages of its
-output buffers, which sit on a supply of their own since the macro's deck counts them. It trains with the
-product's 20-step phases and takes the same key. The controller's 5.02 pJ is mostly its clock tree and the
-clocks of its 126 flip-flops and latches, which switch in every cycle. The macro's own 12.19 pJ is 6.58 pJ in the
-sense slices, 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates and search-line drivers and
-1.49 pJ in the buffers, match latches and precharge buffer (a run with each block on its own supply outside CI).
-The attempts at closing the gap are in the failure notes.
+adds them, each integrating its own supply over the last of three back-to-back searches after the power-up training
+(`sapcam.energy_bench`). The macro's deck (`benches/energy.sp`) runs the controller through d_cosim, which draws no
+supply current. The controller's deck (`benches/controller_energy.sp`) runs the routed controller from `make flow`
+as the kit's transistor cells, each net loaded by its routed wire from the flow's SPEF
+(`sapcam.controller_netlist`). The kit's cell netlists carry no junction areas and no internal wiring, so each
+transistor is given 0.29 um of diffusion on either side, as the project's own netlists draw it, and the cells'
+internal wiring is left out. The controller sits behind the macro's input buffers and drives the first stages of
+its output buffers, which sit on a supply of their own since the macro's deck counts them. It trains with the
+product's 20-step phases and takes the same key. Its clock tree and its 126 flip-flops and latches switch in every
+cycle, and in a run of a variant with each group of its cells on its own supply they drew 85% of its charge. The
+macro's own 12.19 pJ is 6.58 pJ in the sense slices, 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates
+and search-line drivers and 1.49 pJ in the buffers, match latches and precharge buffer (a run with each block on
+its own supply outside CI). The attempts at closing the gap are in the failure notes.
 
 Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design: two in the
 replica and one in the cell, which the model bench judges, one in the layout and one in the logic. In the CI run
