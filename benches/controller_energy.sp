@@ -231,6 +231,7 @@ xout_wmaskl15 wmaskl15_q wmaskl15_out vdd_buffers 0 output_buffer_x4
 .meas tran search_pj param='-supply_charge*vdd*1e12'
 
 .options klu
-* The logic moves only around the clock edges, so the step may grow to 1 ns between them.
-.tran 0.2n {tstop} 0 1n
+* The logic moves only around the clock edges. With TRAIN_OFF, a 1 ns largest step read the search 1.4% below a
+* 0.1 ns one, and 0.2 ns read it within 0.5%.
+.tran 0.05n {tstop} 0 0.2n
 .end

@@ -463,7 +463,7 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - The energy bench ran the controller through d_cosim, so its clock tree (22 clkbuf_16) drew nothing.
      - serious
      - The bench adds the routed controller as transistor cells, and the tree takes small buffers.
-     - ``energy``: 17.22 pJ, open (pending list).
+     - ``energy``: 17.33 pJ, open (pending list).
    * - RV22
      - The documents gave a 0.5 ns input hold at the pins and called the CI bench's trained mean test mode's shift.
      - minor

@@ -586,24 +586,30 @@ Controller left out of the search energy
    against the specification's 15 pJ. Three attempts, the first kept:
 
    - The tree is built of clkbuf_2 and clkbuf_4 without balancing loads (21 clkbuf_4). The controller took
-     5.02 pJ (run ending 08:17), 17.22 pJ in all, with setup and hold met (0.00 and 0.014 ns). Clusters of 40
+     5.02 pJ (run ending 08:17), 17.22 pJ in all (5.13 and 17.33 pJ at the 0.2 ns step below), with setup and hold met (0.00 and 0.014 ns). Clusters of 40
      sinks within 100 um in place of 20 within 60 um gave the same netlist.
    - Clock gates on the self-test's 30 flip-flops (a dlclkp enabled from a start to the last check) and on the
-     36 write-field latches (open only under a write request). With TRAIN_OFF through reset, which skips the
-     42 training cycles and reads 1.5 to 3% below the trained run, the controller took 4.10 pJ against 4.88 pJ for
-     the kept tree (runs ending 08:24 and 08:52). The routed timing failed. The gated groups' clocks arrived
-     0.5 to 0.8 ns after the others' and moved the mean arrival that the port budgets count from, so the key
-     latches' output paths missed setup by 0.45 ns and WDATA missed hold at the write latches by 0.09 ns. In the
-     same run with each group of cells on its own supply, the clock buffers drew 58% of the controller's
-     charge, the flip-flops and latches 27%, the combinational cells 15% and the port buffers 1%.
+     36 write-field latches (open only under a write request). Without a reset the gated latches stayed unknown
+     until the first write, and the logic bench's reset test counted 52524 unknown output bits, so they took a
+     reset. With TRAIN_OFF through reset, which skips the 42 training cycles and reads 1.5 to 3% below the
+     trained run, the controller took 4.10 pJ against 4.88 pJ for the kept tree (runs ending 08:24 and 08:52).
+     The routed timing failed. The gated groups' clocks arrived 0.5 to 0.8 ns after the others' and moved the
+     mean arrival that the port budgets count from, so the key latches' output paths missed setup by 0.45 ns
+     and WDATA missed hold at the write latches by 0.09 ns. In a run of the same netlist with each group of cells on
+     its own supply (08:31), the clock buffers drew 58% of the controller's charge, the flip-flops and latches 27%, the
+     combinational cells 15% and the port buffers 1%.
    - The same gates with the sequencer and the other latches behind a gate held open, so that every group sits
      one gate deep. Setup was met, but WDATA still missed hold at the write latches by 0.05 ns, which the repair
      could not fix without breaking the same inputs' setup, also with a 0.2 ns hold margin. The open gate and its
      buffers took back the saving (5.07 pJ with TRAIN_OFF, run ending 08:46). With only the self-test gated
      behind the open gate, hold missed by 0.01 ns at the fast corner and the controller took 5.18 pJ (08:56).
 
+   The controller's deck first let the step grow to 1 ns between clock edges. With TRAIN_OFF that read 4.88 pJ
+   against 4.95 pJ with a 0.1 ns largest step and 4.97 pJ with 0.2 ns (runs ending 11:03 and 10:52), so the deck
+   now takes 0.2 ns. The figures of the three attempts were all taken at 1 ns, so they compare with each other.
+
    The macro's own 12.19 pJ splits, in a run with each block on a supply of its own (run ending 08:37, tt,
    outside CI), into 6.58 pJ in the 16 sense slices (the matchline precharge, the CLSA outputs and the pair's
    nodes), 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates and search-line drivers, 0.74 pJ in
    the input and output buffers, 0.39 pJ in the match latches and 0.36 pJ in the precharge buffer. The
-   specification's row stays open at 17.22 pJ (pending list).
+   specification's row stays open at 17.33 pJ (pending list).

@@ -42,8 +42,9 @@ replica are still schematics.
 | BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test start (rising level at a clock edge), done, and its result |
 
 Every input is held by a latch that is transparent while CLK is low. Inputs must be set up before the rising edge
-and held after it for the routed controller's clock insertion delay, about 1.3 ns (slow) and 0.4 ns (fast), since
-the latches close when the controller's clock reaches them. The whole-macro benches change their inputs 0.5 ns
+and held after it for the routed controller's clock insertion delay, about 1.3 ns (slow) and 0.4 ns (fast) by
+OpenSTA on the routed result of 2026-12-27 at the slow and fast libraries, since the latches close when the
+controller's clock reaches them. The whole-macro benches change their inputs 0.5 ns
 after the edge, which holds only because they run the controller 0.1 ns behind its inputs. A request is taken at
 a rising edge only if READY was high in the cycle before that edge. SEARCH with WRITE performs the write and
 leaves MATCH unchanged.
@@ -116,7 +117,7 @@ figure is the worse of the sense bench's two searches, one right after a write a
 | Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Smallest step of a losing body over the 16 slices, power-up training | 8.8 mV min (project row) | 23.2 / 18.5 / 20.6 / 20.2 / 14.8 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 21.5 / 32.9 / 16.4 / 36.7 / 21.2 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Energy per all-miss search, the macro with its routed controller | 15 pJ max | 17.22 pJ (macro 12.19, controller 5.02), not met (pending list) | tt | CI, `energy` |
+| Energy per all-miss search, the macro with its routed controller | 15 pJ max | 17.33 pJ (macro 12.19, controller 5.13), not met (pending list) | tt | `signoff sim` of 2026-12-27 11:26, after CI (CI, at a 1 ns largest step in the controller's deck, gave 17.22) |
 | Full match minus one-bit miss at the strobe | 120 mV min | 812 / 798 / 877 / 896 / 568 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Full match above REF at the strobe | 40 mV min | 374 / 354 / 427 / 451 / 264 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF above a one-bit miss at the strobe | 40 mV min | 438 / 443 / 447 / 440 / 304 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
@@ -157,20 +158,20 @@ tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a k
 the latch's window, at most 38% of it. The parts not built yet and the open items are listed with their reasons
 in `signoff/pending`, which CI prints.
 
-An all-miss search takes 17.22 pJ at tt, against the specification's 15 pJ. The energy bench runs two decks and
-adds them, each integrating its own supply over the last of three back-to-back searches after the power-up training
-(`sapcam.energy_bench`). The macro's deck (`benches/energy.sp`) runs the controller through d_cosim, which draws no
-supply current. The controller's deck (`benches/controller_energy.sp`) runs the routed controller from `make flow`
-as the kit's transistor cells, each net loaded by its routed wire from the flow's SPEF
-(`sapcam.controller_netlist`). The kit's cell netlists carry no junction areas and no internal wiring, so each
-transistor is given 0.29 um of diffusion on either side, as the project's own netlists draw it, and the cells'
-internal wiring is left out. The controller sits behind the macro's input buffers and drives the first stages of
-its output buffers, which sit on a supply of their own since the macro's deck counts them. It trains with the
-product's 20-step phases and takes the same key. Its clock tree and its 126 flip-flops and latches switch in every
-cycle, and in a run of a variant with each group of its cells on its own supply they drew 85% of its charge. The
-macro's own 12.19 pJ is 6.58 pJ in the sense slices, 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates
-and search-line drivers and 1.49 pJ in the buffers, match latches and precharge buffer (a run with each block on
-its own supply outside CI). The attempts at closing the gap are in the failure notes.
+An all-miss search takes 17.33 pJ at tt, against the specification's 15 pJ (`signoff sim` of 2026-12-27 11:26). The
+energy bench runs two decks and adds them, each integrating its own supply over the last of three back-to-back
+searches after the power-up training (`sapcam.energy_bench`). The macro's deck (`benches/energy.sp`) runs the
+controller through d_cosim, which draws no supply current. The controller's deck (`benches/controller_energy.sp`)
+runs the routed controller from `make flow` as the kit's transistor cells, each net loaded by its routed wire from
+the flow's SPEF (`sapcam.controller_netlist`). The kit's cell netlists carry no junction areas and no internal
+wiring, so each transistor is given 0.29 um of diffusion on either side, as the project's own netlists draw it, and
+the cells' internal wiring is left out. The controller sits behind the macro's input buffers and drives the first
+stages of its output buffers, which sit on a supply of their own since the macro's deck counts them. It trains with
+the product's 20-step phases and takes the same key. Its clock tree and its 126 flip-flops and latches switch in
+every cycle, and in a run of a variant with each group of its cells on its own supply they drew 85% of its charge.
+The macro's own 12.19 pJ is 6.58 pJ in the sense slices, 2.11 pJ in the replica and test gate, 2.02 pJ in the key
+gates and search-line drivers and 1.49 pJ in the buffers, match latches and precharge buffer (a run with each block
+on its own supply outside CI). The attempts at closing the gap are in the failure notes.
 
 Five faults are planted as patches in `tests/faults/` and run by signoff on a copy of the design: two in the
 replica and one in the cell, which the model bench judges, one in the layout and one in the logic. In the CI run
@@ -221,7 +222,7 @@ The controller's energy run holds about 7 GB, about 700 kB a transistor as in th
 |---|---|---|---|---|
 | `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 766 to 874 s | 70.2 min |
 | `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 119 to 146 s | 11.3 min |
-| `energy` | preloaded macro, training, three all-miss searches; the routed controller as transistors, the product's training and the same three searches (55 cycles) | 1 | 274 s + 944 s | 20.3 min |
+| `energy` | preloaded macro, training, three all-miss searches; the routed controller as transistors, the product's training and the same three searches (55 cycles) | 1 | 274 s + 944 s in CI; the controller's deck now takes a 0.2 ns largest step, and took 1371 s in the `signoff sim` of 11:26 | 20.3 min in CI, about 27 min now |
 | `offset` | one extracted slice with the controller and the step pulse: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 78 to 126 s | 154.8 min |
 | `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 10 to 14 s | 0.9 min |
 | `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low | 5 | 23 to 27 s | 2.0 min |
@@ -350,7 +351,7 @@ Two commands do all the set-up on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make search` | installs the Python packages (numpy, scipy, pytest), builds the controller, the stimuli and the slice's layout, then runs the whole macro searching its test pattern at typical and prints the match vectors |
-| `make test` | the test command: pytest, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the test command: builds the slice's layout and extraction and the routed controller with its transistor netlist, then runs pytest and `signoff run` on each configuration in `signoff/` |
 
 `.ci/run` installs the Debian packages it is missing and the Python packages, checks for ngspice 45 or newer and
 the kit, runs `make test`, and prints the CPU time of the whole run.
@@ -539,7 +540,7 @@ These items stand between the macro and a release; the first two are on the pend
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
-- An all-miss search takes 17.22 pJ with the routed controller, against 15 pJ (pending list).
+- An all-miss search takes 17.33 pJ with the routed controller, against 15 pJ (pending list).
 - CI took 280.7 CPU-minutes in its last run against a budget of 200 (pending list), about 55% of it in the
   offset bench's 90 runs.
 - The planted fault of a long compare device is no longer caught by any row: the design's miss margin of about
