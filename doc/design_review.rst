@@ -469,3 +469,9 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - minor
      - Hold given as the controller's clock insertion delay. Means named as the stand-in bench's.
      - README and datasheet.
+   * - RV23
+     - The documented pin hold was the clock latency from an ideal edge at the controller's port, short of that
+       with the input buffer's drive on CLK.
+     - serious
+     - Hold and latency from the timing session with the SDC's CLK drive.
+     - README and datasheet.

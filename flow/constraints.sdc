@@ -19,7 +19,7 @@ set_load 0.010 [all_outputs]
 # PORT BUDGETS
 # Inputs may change right after the rising edge, outputs leave the rest of the cycle to the periphery. The
 # budgets count from the mean clock arrival at the registers once the tree is built, so the chip must take
-# the tree's insertion delay behind the macro's CLK pin as clock latency.
+# the clock's latency from the macro's CLK pin, with the drive above, as clock latency and as the inputs' hold.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set data_inputs [all_inputs -no_clocks]

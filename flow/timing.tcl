@@ -21,6 +21,14 @@ foreach corner $::env(CORNERS) {
 }
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 
+# CLOCK LATENCY
+# From the CLK port, driven as the SDC drives every input, to the register clock pins; the documents take the
+# inputs' hold at the pins and the chip's clock latency from this report.
+foreach corner $::env(CORNERS) {
+  puts "clock latency at corner $corner"
+  report_clock_latency -clock clk -scene $corner -digits 3
+}
+
 # FIGURES
 proc worst_slack {path_delay} {
   set worst ""

@@ -41,13 +41,16 @@ replica are still schematics.
 | TRAIN_OFF | in | skips TRAIN after DISCHARGE, for offset measurement |
 | BIST_START, BIST_DONE, BIST_PASS | in, out, out | self-test start (rising level at a clock edge), done, and its result |
 
-Every input is held by a latch that is transparent while CLK is low. Inputs must be set up before the rising edge
-and held after it for the routed controller's clock insertion delay, about 1.3 ns (slow) and 0.4 ns (fast) by
-OpenSTA on the routed result of 2026-12-27 at the slow and fast libraries, since the latches close when the
-controller's clock reaches them. The whole-macro benches change their inputs 0.5 ns
-after the edge, which holds only because they run the controller 0.1 ns behind its inputs. A request is taken at
-a rising edge only if READY was high in the cycle before that edge. SEARCH with WRITE performs the write and
-leaves MATCH unchanged.
+Every input is held by a latch that is transparent while CLK is low, and the latches close when the controller's
+clock reaches them. Inputs must be set up before the rising edge and held after it at the pins for 1.89 ns (slow)
+and 0.55 ns (fast). These are the timing session of `make flow` of 2026-12-27 15:55 on the routed controller,
+with CLK driven as `flow/constraints.sdc` drives every input (a buf_1, standing for the macro's input buffer) and
+the 5% derate: the clock reaches the controller's registers 1.89 to 2.15 ns (slow) and 0.55 to 0.63 ns (fast)
+after the edge at the CLK pin, the SDC counts the inputs' minimum delay from the register nearest the mean
+arrival, whose early arrival gives the hold above, and every hold check there is met with 14 ps or more. The
+whole-macro benches change their inputs 0.5 ns after the edge, which holds only because they run the controller
+0.1 ns behind its inputs. A request is taken at a rising edge only if READY was high in the cycle before that
+edge. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 
 ## Operation
 
@@ -534,8 +537,10 @@ These items stand between the macro and a release; the first two are on the pend
 - The test-mode search right after a self-test, where TEST_EN now rises with READY, has been checked in the logic
   bench only.
 - The routed controller is timed at the kit's 1.60 V and 1.95 V libraries, not at 1.62 V and 1.98 V, with one
-  nominal RC set, and its hold slack is about 14 ps. Its clock tree adds about 1.3 ns behind CLK at the slow
-  corner, which the chip must budget as input latency and as the inputs' hold at the pins.
+  nominal RC set, and its hold slack is about 14 ps. With CLK driven as the SDC drives it, its clock reaches the
+  registers 1.89 to 2.15 ns behind the CLK pin at the slow corner (5% derate), which the chip must budget as
+  clock latency of the macro's inputs and outputs, and the inputs must be held 1.89 ns after the edge at the
+  pins (Pins).
 - The well junction's capacitance keeps its typical value at every corner.
 - The model's droop is taken with the clock stopped rather than over 10 us of searches, its noise is the input
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.

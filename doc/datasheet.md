@@ -63,16 +63,19 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 | Parameter | Value | Source |
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
-| Inputs, hold after the rising CLK edge | the routed controller's clock insertion delay, about 1.3 ns (slow) and 0.4 ns (fast) | routed controller of `make flow` of 2026-12-27 09:00, OpenSTA at the slow and fast libraries; the whole-macro benches ran 0.5 ns only with the controller 0.1 ns behind its inputs |
+| Inputs, hold after the rising CLK edge at the pins | 1.89 ns (slow) and 0.55 ns (fast), with CLK driven by a buf_1 as in the controller's SDC and a 5% derate | timing session of `make flow` of 2026-12-27 15:55 on the routed controller, OpenSTA at the slow and fast libraries; the whole-macro benches ran 0.5 ns only with the controller 0.1 ns behind its inputs |
 | Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.01 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.4% of its window | routed controller, CI `flow` of 2026-12-27 09:22 |
 | Search delay, search line 50% to CLSA output 90% | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-27 09:22, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
 | READY low before a training | one cycle | controller |
 | Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
 
-The routed controller's clock tree adds about 1.3 ns (slow) and 0.4 ns (fast) behind CLK, which the chip's own
-timing must treat as clock latency of the macro's inputs, and for which every input must be held after the
-rising edge at the pins.
+With CLK driven as the controller's SDC drives every input (a buf_1, standing for the macro's input buffer), the
+routed controller's clock reaches its registers 1.89 to 2.15 ns (slow) and 0.55 to 0.63 ns (fast) after the edge
+at the CLK pin, early and late ends with the 5% derate (timing session of `make flow` of 2026-12-27 15:55). The
+chip's own timing must treat this as clock latency of the macro's inputs and outputs. The SDC counts the inputs'
+minimum delay from the register nearest the mean arrival, whose early arrival gives the hold in the table, and
+every hold check there is met with 14 ps or more.
 
 ## Electrical characteristics
 
