@@ -101,9 +101,10 @@ is caught, as is a stuck row.
 
 ## Results
 
-"CI" is the `.ci/run` that started at 09:22 on 2026-12-27 in a clean clone of commit 614c151 (76 minutes
-on four workers); the figures are read from its `build/signoff/` folders. Every figure that the run of
-2026-12-26 19:15 also gave came out the same, to the digits printed. Both configurations ran whole: the
+"CI" is the `.ci/run` that started at 15:56 on 2026-12-27 in a clean clone of commit f586b64 (67 minutes
+on four workers); the figures are read from its `build/signoff/` folders. Against the run of 09:22 the same day,
+each row's worst, least and greatest figure in signoff's table came out the same to the digits printed, except
+the energy, whose controller deck now takes a 0.2 ns largest step (17.22 pJ then, at 1 ns). Both configurations ran whole: the
 macro's ended open, with only the items of the pending list failing, and the slice's passed. Every whole-macro bench ran the extracted
 sense slice, with its well junctions, on each of the 16 matchlines, with the array, the drivers, the replica and
 the step pulse generator as schematics with estimated wire loads; signoff therefore labels these rows "met on the
@@ -120,7 +121,7 @@ figure is the worse of the sense bench's two searches, one right after a write a
 | Search delay, search line 50% to CLSA output 90% | 3.0 ns max (2.0 ns at tt) | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Smallest step of a losing body over the 16 slices, power-up training | 8.8 mV min (project row) | 23.2 / 18.5 / 20.6 / 20.2 / 14.8 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
 | Spread of REF at SEN over the pattern's 24 searches | 50 mV max (project row) | 21.5 / 32.9 / 16.4 / 36.7 / 21.2 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `search` |
-| Energy per all-miss search, the macro with its routed controller | 15 pJ max | 17.33 pJ (macro 12.19, controller 5.13), not met (pending list) | tt | `signoff sim` of 2026-12-27 11:26, after CI (CI, at a 1 ns largest step in the controller's deck, gave 17.22) |
+| Energy per all-miss search, the macro with its routed controller | 15 pJ max | 17.33 pJ (macro 12.19, controller 5.13), not met (pending list) | tt | CI, `energy` |
 | Full match minus one-bit miss at the strobe | 120 mV min | 812 / 798 / 877 / 896 / 568 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | Full match above REF at the strobe | 40 mV min | 374 / 354 / 427 / 451 / 264 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
 | REF above a one-bit miss at the strobe | 40 mV min | 438 / 443 / 447 / 440 / 304 mV | tt / ss_cold / ff_hot / sf_hot / fs_hot | CI, `sense` |
@@ -161,7 +162,7 @@ tolerance (failure notes). The routed controller's setup slack of 0.00 ns is a k
 the latch's window, at most 38% of it. The parts not built yet and the open items are listed with their reasons
 in `signoff/pending`, which CI prints.
 
-An all-miss search takes 17.33 pJ at tt, against the specification's 15 pJ (`signoff sim` of 2026-12-27 11:26). The
+An all-miss search takes 17.33 pJ at tt, against the specification's 15 pJ (CI, `energy`: 17.3253 pJ). The
 energy bench runs two decks and adds them, each integrating its own supply over the last of three back-to-back
 searches after the power-up training (`sapcam.energy_bench`). The macro's deck (`benches/energy.sp`) runs the
 controller through d_cosim, which draws no supply current. The controller's deck (`benches/controller_energy.sp`)
@@ -209,10 +210,10 @@ fault (`tests/faults/bist_ignores_ready.patch`) lets the self-test step on witho
 ## CPU time
 
 One thread a run. A whole-macro run holds about 5.7 GB, so CI runs signoff on as many CPUs as memory allows
-(four on a 24 GB machine). The CI run above took 280.7 CPU-minutes (user and system time, printed at the end of
-`.ci/run`) against the budget of 200, and the one of 2026-12-26 19:15, without the controller's energy run and
-with a sense run for the plots sharing the machine, took 350.7. The budget is not met (pending list). The offset bench's 90 runs take about
-55% of it: each run simulates 1336 cycles of 8 ns, at about
+(four on a 24 GB machine). The CI run above took 247.4 CPU-minutes (user and system time, printed at the end of
+`.ci/run`) against the budget of 200, that of 09:22 the same day 280.7, and the one of 2026-12-26 19:15, without
+the controller's energy run and with a sense run for the plots sharing the machine, 350.7. The budget is not met
+(pending list). The offset bench's 90 runs take about 57% of it: each run simulates 1336 cycles of 8 ns, at about
 114 time points a cycle and 3.6 Newton iterations a point, over the 84 transistors of the slice, the step pulse
 and REF's precharge, two thirds of it in device evaluation. The cuts tried on it without fewer samples, corners
 or rows moved the trained trips or the bodies, and only KLU was kept (failure notes). The CI run of 2026-12-26
@@ -223,15 +224,15 @@ The controller's energy run holds about 7 GB, about 700 kB a transistor as in th
 
 | Bench | Content | Runs in CI | Time a run | Total |
 |---|---|---|---|---|
-| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 766 to 874 s | 70.2 min |
-| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 119 to 146 s | 11.3 min |
-| `energy` | preloaded macro, training, three all-miss searches; the routed controller as transistors, the product's training and the same three searches (55 cycles) | 1 | 274 s + 944 s in CI; the controller's deck now takes a 0.2 ns largest step, and took 1371 s in the `signoff sim` of 11:26 | 20.3 min in CI, about 27 min now |
-| `offset` | one extracted slice with the controller and the step pulse: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 78 to 126 s | 154.8 min |
-| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 10 to 14 s | 0.9 min |
-| `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low | 5 | 23 to 27 s | 2.0 min |
-| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 40 to 57 s (clean runs) | 4.0 min (clean runs) |
+| `search` | whole macro from a VDD ramp: power-up training, 16 writes, 24 searches, a periodic training (62 cycles) | 5 | 616 to 716 s | 56.9 min |
+| `sense` | preloaded macro, reset with TRAIN_OFF, a write and two mixed searches back to back (13 cycles) | 5 | 95 to 124 s | 9.2 min |
+| `energy` | preloaded macro, training, three all-miss searches; the routed controller as transistors, the product's training and the same three searches (55 cycles) | 1 | 218 s + 845 s | 17.7 min |
+| `offset` | one extracted slice with the controller and the step pulse: training, 10 us of searches, a nine-strobe trip search, then again with TRAIN_OFF | 90 | 83 to 117 s | 141.3 min |
+| `decision` | the extracted slice trained, then 24 strobes at 40 mV either side of REF | 5 | 8 to 11 s | 0.7 min |
+| `trip` | the extracted slice untrained, a trip search with inputs held, floating, and floating 0.4 V low | 5 | 19 to 22 s | 1.7 min |
+| `model` | seven small block runs and a transistor reference of two rows, replica and 16 extracted slices | 5, and 15 for its three circuit faults | 31 to 45 s (clean runs) | 3.3 min (clean runs) |
 | `logic` | the controller and self-test in Icarus, bench and reset test at three training periods | 1, and 1 for its fault | a few seconds | under 0.1 min |
-| `flow` | the controller through the stock OpenROAD flow, which `make test` runs before signoff, then its timing at slow and fast in signoff | 1 | 291 s + 3 s | 4.9 min |
+| `flow` | the controller through the stock OpenROAD flow, which `make test` runs before signoff, then its timing at slow and fast in signoff | 1 | 310 s + 2 s | 5.2 min |
 
 The whole-macro benches use a controller build with one step a phase and a 35-cycle period, so each training
 takes 4 cycles; the offset and decision benches run the product's 20 steps a phase. In every bench the
@@ -546,7 +547,7 @@ These items stand between the macro and a release; the first two are on the pend
   pair's alone, and its REF sits 25 to 37 mV below the transistors'.
 - The tester procedure has run once, at tt on one mismatch seed.
 - An all-miss search takes 17.33 pJ with the routed controller, against 15 pJ (pending list).
-- CI took 280.7 CPU-minutes in its last run against a budget of 200 (pending list), about 55% of it in the
+- CI took 247.4 CPU-minutes in its last run against a budget of 200 (pending list), about 57% of it in the
   offset bench's 90 runs.
 - The planted fault of a long compare device is no longer caught by any row: the design's miss margin of about
   390 mV leaves 45 mV or more with it (pending list).

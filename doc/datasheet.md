@@ -93,7 +93,7 @@ extracted slice with the controller, 30 mismatch samples at each offset corner.
 | REF above a one-bit miss at the strobe | 40 mV min | 438 mV | 443 mV | 447 mV | 440 mV | 304 mV | CI `sense`, extracted slice |
 | SEN rise, 10 to 90% | 300 ps max (project row) | 140 ps | 201 ps | 124 ps | 135 ps | 148 ps | CI `sense`, extracted slice |
 | Spread of REF at SEN over the test pattern | 50 mV max (project row) | 21.5 mV | 32.9 mV | 16.4 mV | 36.7 mV | 21.2 mV | CI `search`, extracted slice |
-| Energy per all-miss search, macro with its routed controller | 15 pJ max | 17.33 pJ, not met | | | | | `signoff sim` `energy` of 2026-12-27 11:26: macro 12.19 pJ (schematic with the extracted slice), controller 5.13 pJ (routed, flow's wiring) |
+| Energy per all-miss search, macro with its routed controller | 15 pJ max | 17.33 pJ, not met | | | | | CI `energy` of 2026-12-27 15:56: macro 12.19 pJ (schematic with the extracted slice), controller 5.13 pJ (routed, flow's wiring) |
 | Offset sigma, training on, 10 us after training | 5 mV max | 1.20 mV | 1.07 mV | 1.16 mV | | | CI `offset`, extracted slice, 30 samples |
 | Offset mean, training on, test mode | | -4.83 mV | -2.15 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples, SEN and REF precharge from XSPICE stand-ins and REF a one-slice share |
 | Offset sigma, training off | | 8.28 mV | 9.38 mV | 8.38 mV | | | CI `offset`, extracted slice, 30 samples |
