@@ -470,8 +470,7 @@ of it were rerun, first for its offset and then for the CPU that the repairs wou
      - Hold given as the controller's clock insertion delay. Means named as the stand-in bench's.
      - README and datasheet.
    * - RV23
-     - The documented pin hold was the clock latency from an ideal edge at the controller's port, short of that
-       with the input buffer's drive on CLK.
+     - The pin hold given was the clock latency from an ideal edge, short of that through the input buffer.
      - serious
-     - Hold and latency from the timing session with the SDC's CLK drive.
-     - README and datasheet.
+     - Hold and latency taken with the SDC's CLK drive; project rows guard the hold.
+     - Rows ``input_hold_slow``, ``input_hold_fast``.

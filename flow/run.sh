@@ -37,7 +37,8 @@ case $step in
       exit 1
     fi
     status=0
-    for figure in setup_slack_ns hold_slack_ns route_violations latch_borrow_share_pct; do
+    for figure in setup_slack_ns hold_slack_ns route_violations input_hold_slow_ns input_hold_fast_ns \
+                  latch_borrow_share_pct; do
       line=$(grep -E "^$figure = -?[0-9]+(\.[0-9]+)?$" "$build/timing.log" || true)
       if [ "$(printf '%s' "$line" | grep -c .)" -ne 1 ]; then
         echo "flow: no single $figure in $build/timing.log" >&2

@@ -23,7 +23,7 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 
 # CLOCK LATENCY
 # From the CLK port, driven as the SDC drives every input, to the register clock pins; the documents take the
-# inputs' hold at the pins and the chip's clock latency from this report.
+# chip's clock latency from this report.
 foreach corner $::env(CORNERS) {
   puts "clock latency at corner $corner"
   report_clock_latency -clock clk -scene $corner -digits 3
@@ -68,6 +68,20 @@ proc route_violations {} {
 puts [format "setup_slack_ns = %.4f" [worst_slack max]]
 puts [format "hold_slack_ns = %.4f" [worst_slack min]]
 puts "route_violations = [route_violations]"
+
+# INPUT HOLD AT THE PINS
+# Every minimum-delay path from a data input, several to each endpoint, at each corner.
+source [file join [file dirname [info script]] input_hold.tcl]
+foreach corner $::env(CORNERS) {
+  set paths {}
+  foreach path_end [find_timing_paths -from [all_inputs -no_clocks] -path_delay min -corner $corner \
+                      -group_path_count 10000 -endpoint_path_count 100] {
+    set start [lindex [get_property $path_end points] 0]
+    lappend paths [list [get_full_name [get_property $path_end startpoint]] [get_property $start arrival] \
+                     [get_property $path_end slack]]
+  }
+  puts [format "input_hold_%s_ns = %.4f" $corner [least_input_hold $paths]]
+}
 
 # LATCH BORROW
 source [file join [file dirname [info script]] latch_borrow.tcl]

@@ -47,8 +47,9 @@ and 0.55 ns (fast). These are the timing session of `make flow` of 2026-12-27 15
 with CLK driven as `flow/constraints.sdc` drives every input (a buf_1, standing for the macro's input buffer) and
 the 5% derate: the clock reaches the controller's registers 1.89 to 2.15 ns (slow) and 0.55 to 0.63 ns (fast)
 after the edge at the CLK pin, the SDC counts the inputs' minimum delay from the register nearest the mean
-arrival, whose early arrival gives the hold above, and every hold check there is met with 14 ps or more. The
-whole-macro benches change their inputs 0.5 ns after the edge, which holds only because they run the controller
+arrival, whose early arrival gives the hold above, and every hold check there is met with 14 ps or more. Two
+project rows hold the least hold that meets every hold check within these figures (`input_hold_slow` and
+`input_hold_fast`, from `flow/input_hold.tcl`). The whole-macro benches change their inputs 0.5 ns after the edge, which holds only because they run the controller
 0.1 ns behind its inputs. A request is taken at a rising edge only if READY was high in the cycle before that
 edge. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 
@@ -147,6 +148,7 @@ figure is the worse of the sense bench's two searches, one right after a write a
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | Icarus | CI, `logic` |
 | Routed controller: worst setup and hold slack, routing violations | 0 ns min, 0 ns min, 0 | 0.00 ns, 0.01 ns, 0 | slow and fast libraries, 5% derate | CI, `flow` |
 | Routed controller: largest borrowed share of a latch's lending window | 50% max (project row) | 37.4 % | slow and fast libraries | CI, `flow` |
+| Routed controller: least input hold after the CLK edge at the pins that meets every hold check | 1.89 ns max (slow) and 0.55 ns max (fast), the datasheet's hold (project rows) | 1.77 / 0.54 ns | slow / fast libraries, 5% derate, CLK driven by a buf_1 | CI, `flow` |
 
 Every match bit is right at every corner, and the sense margins hold with more than 200 mV to spare at the worst
 corner (fs_hot), in a search right after a write and in one right after a search alike. With REF's side of the

@@ -75,7 +75,9 @@ routed controller's clock reaches its registers 1.89 to 2.15 ns (slow) and 0.55 
 at the CLK pin, early and late ends with the 5% derate (timing session of `make flow` of 2026-12-27 15:55). The
 chip's own timing must treat this as clock latency of the macro's inputs and outputs. The SDC counts the inputs'
 minimum delay from the register nearest the mean arrival, whose early arrival gives the hold in the table, and
-every hold check there is met with 14 ps or more.
+every hold check there is met with 14 ps or more. The least hold that meets every hold check is 1.77 ns (slow)
+and 0.54 ns (fast) in the `signoff sim` of `flow` of 2026-12-27 17:13, and two project rows keep it within the
+table's figures.
 
 ## Electrical characteristics
 
