@@ -613,3 +613,13 @@ Controller left out of the search energy
    nodes), 2.11 pJ in the replica and test gate, 2.02 pJ in the key gates and search-line drivers, 0.74 pJ in
    the input and output buffers, 0.39 pJ in the match latches and 0.36 pJ in the precharge buffer. The
    specification's row stays open at 17.33 pJ (pending list).
+
+Input hold at the pins taken from an ideal clock edge
+   The documents asked every input to be held for the routed controller's clock insertion delay, about 1.3 ns
+   (slow) and 0.4 ns (fast), read with no drive on the controller's clk port. In the macro CLK comes through
+   an input buffer, which the controller's SDC models as a buf_1 on every input, and with that drive the clock
+   reaches the registers later. A host holding its inputs 1.3 ns at the slow corner would have the next cycle's
+   write data, masks or address taken. The documents now take the hold from the timing session with that drive:
+   1.89 ns (slow) and 0.55 ns (fast), the early arrival at the register from which the SDC counts the inputs'
+   minimum delay (`make flow` of 2026-12-27 15:55). The session prints the least hold that meets every hold
+   check, 1.77 ns and 0.54 ns, and two project rows keep it within the documented figures.
