@@ -621,5 +621,5 @@ Input hold at the pins taken from an ideal clock edge
    reaches the registers later. A host holding its inputs 1.3 ns at the slow corner would have the next cycle's
    write data, masks or address taken. The documents now take the hold from the timing session with that drive:
    1.89 ns (slow) and 0.55 ns (fast), the early arrival at the register from which the SDC counts the inputs'
-   minimum delay (`make flow` of 2026-12-27 15:55). The session prints the least hold that meets every hold
+   minimum delay (``make flow`` of 2026-12-27 15:55). The session prints the least hold that meets every hold
    check, 1.77 ns and 0.54 ns, and two project rows keep it within the documented figures.
