@@ -64,8 +64,8 @@ and dropped. SEARCH with WRITE performs the write and leaves MATCH unchanged.
 |---|---|---|
 | Inputs, set-up before the rising CLK edge | 7.5 ns as run (inputs change 0.5 ns after the previous edge) | every whole-macro bench; not characterised further |
 | Inputs, hold after the rising CLK edge at the pins | 1.89 ns (slow) and 0.55 ns (fast), with CLK driven by a buf_1 as in the controller's SDC and a 5% derate | timing session of `make flow` of 2026-12-27 15:55 on the routed controller, OpenSTA at the slow and fast libraries; the whole-macro benches ran 0.5 ns only with the controller 0.1 ns behind its inputs |
-| Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.01 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.4% of its window | routed controller, CI `flow` of 2026-12-27 09:22 |
-| Search delay, search line 50% to CLSA output 90% | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-27 09:22, schematic with the extracted slice |
+| Controller inputs and outputs, worst slack | setup and hold 0.00 ns and 0.01 ns, at 8 ns with a 5% derate; a key latch input borrows at most 37.4% of its window | routed controller, CI `flow` of 2026-12-27 17:15 |
+| Search delay, search line 50% to CLSA output 90% | 0.775 / 1.076 / 0.637 / 0.708 / 1.022 ns at tt / ss_cold / ff_hot / sf_hot / fs_hot | CI `search` of 2026-12-27 17:15, schematic with the extracted slice |
 | MATCH valid | before the next rising edge; every bench samples it 0.3 ns before that edge | CI `search` |
 | READY low before a training | one cycle | controller |
 | Training length | 42 cycles (2 DISCHARGE, 40 TRAIN) | controller |
@@ -81,7 +81,7 @@ table's figures.
 
 ## Electrical characteristics
 
-Whole-macro figures come from the CI run of 2026-12-27 09:22, with the extracted sense slice on every matchline
+Whole-macro figures come from the CI run of 2026-12-27 17:15, with the extracted sense slice on every matchline
 and the array, drivers, replica and step pulse generator as schematics with estimated wire loads. The sense
 figures are the worse of a search right after a write and one right after a search. Offset figures come from one
 extracted slice with the controller, 30 mismatch samples at each offset corner.
@@ -94,10 +94,10 @@ extracted slice with the controller, 30 mismatch samples at each offset corner.
 | Full match above REF at the strobe | 40 mV min | 374 mV | 354 mV | 427 mV | 451 mV | 264 mV | CI `sense`, extracted slice |
 | REF above a one-bit miss at the strobe | 40 mV min | 438 mV | 443 mV | 447 mV | 440 mV | 304 mV | CI `sense`, extracted slice |
 | SEN rise, 10 to 90% | 300 ps max (project row) | 140 ps | 201 ps | 124 ps | 135 ps | 148 ps | CI `sense`, extracted slice |
-| Spread of REF at SEN over the test pattern | 50 mV max (project row) | 21.5 mV | 32.9 mV | 16.4 mV | 36.7 mV | 21.2 mV | CI `search`, extracted slice |
-| Energy per all-miss search, macro with its routed controller | 15 pJ max | 17.33 pJ, not met | | | | | CI `energy` of 2026-12-27 15:56: macro 12.19 pJ (schematic with the extracted slice), controller 5.13 pJ (routed, flow's wiring) |
-| Offset sigma, training on, 10 us after training | 5 mV max | 1.20 mV | 1.07 mV | 1.16 mV | | | CI `offset`, extracted slice, 30 samples |
-| Offset mean, training on, test mode | | -4.83 mV | -2.15 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples, SEN and REF precharge from XSPICE stand-ins and REF a one-slice share |
+| Spread of REF at SEN over the test pattern | 50 mV max (project row) | 21.5 mV | 33.0 mV | 16.4 mV | 36.7 mV | 21.2 mV | CI `search`, extracted slice |
+| Energy per all-miss search, macro with its routed controller | 15 pJ max | 17.33 pJ, not met | | | | | CI `energy` of 2026-12-27 17:15: macro 12.19 pJ (schematic with the extracted slice), controller 5.13 pJ (routed, flow's wiring) |
+| Offset sigma, training on, 10 us after training | 5 mV max | 1.20 mV | 1.08 mV | 1.16 mV | | | CI `offset`, extracted slice, 30 samples |
+| Offset mean, training on, test mode | | -4.83 mV | -2.18 mV | -5.44 mV | | | CI `offset`, extracted slice, 30 samples, SEN and REF precharge from XSPICE stand-ins and REF a one-slice share |
 | Offset sigma, training off | | 8.28 mV | 9.38 mV | 8.38 mV | | | CI `offset`, extracted slice, 30 samples |
 | Highest stored body bias | 0.3 V max | 0.160 V | 0.166 V | 0.154 V | | | CI `offset`, extracted slice |
 | Lowest stored body bias | -0.5 V min | -0.064 V | -0.050 V | -0.081 V | | | CI `offset`, extracted slice |
