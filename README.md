@@ -159,7 +159,7 @@ slice now carrying the same load as ML's, the reference lines were refit to sixt
 about 30 mV above the midpoint of a full match and a one-bit miss at tt (match margin 374 mV, miss margin
 438 mV). The four-stage step pulse lets every slice's losing body step in the power-up training at every
 corner. The slice alone now trips within 0.3 mV of zero with its inputs held or floating at VDD, so the training
-has little left to remove. The trained mean of -4.83 to -2.18 mV comes from the CI offset bench, whose SEN and
+has little left to remove. The trained mean of -5.44 to -2.18 mV comes from the CI offset bench, whose SEN and
 REF precharge are XSPICE stand-ins and whose REF is a one-slice share of the reference net, and keeps the trained
 mean's row open (pending list); the whole-macro tester run read a mean trip of -0.44 mV. The spread of REF at SEN
 over the pattern comes mostly from the strobe's scatter of about 15 ps between searches at the bench's time-step
